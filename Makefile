@@ -1,0 +1,45 @@
+# tapir build: netlists, sequencer, checks
+SHELL := bash
+.SHELLFLAGS := -e -o pipefail -c
+export PDK := ihp-sg13g2
+PYTHON ?= python3
+
+LEAF_CELLS := tapir_bias tapir_mirror tapir_switch tapir_splitpath tapir_schmitt
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+NETLIST_DIR ?= netlist
+
+need = $(if $(shell command -v $(1)),,$(error $(1) is not on PATH; $(2)))
+need_file = $(if $(wildcard $(1)),,$(error $(1) is missing; $(2)))
+
+.PHONY: all netlists rtl check test signoff clean tools
+
+all: build/netlist rtl
+
+tools:
+	$(call need,xschem,install xschem)
+	$(call need,ngspice,install ngspice 45)
+	$(call need,iverilog,install Icarus Verilog)
+	$(call need,signoff,install the signoff command)
+	$(call need_file,$(XSCHEMRC),set PDK_ROOT to the folder that holds ihp-sg13g2)
+
+# Leaf cells
+# xschem writes the schematic's absolute path into each netlist, so that line is dropped
+# to keep a netlist built in one folder equal to one built in another.
+netlists:
+	$(MAKE) --no-print-directory NETLIST_DIR=netlist $(LEAF_CELLS:%=netlist/%.spice)
+
+build/netlist:
+	$(MAKE) --no-print-directory NETLIST_DIR=build/netlist $(LEAF_CELLS:%=build/netlist/%.spice)
+
+$(NETLIST_DIR)/%.spice: xschem/%.sch
+	$(call need,xschem,install xschem)
+	$(call need_file,$(XSCHEMRC),set PDK_ROOT to the folder that holds ihp-sg13g2)
+	mkdir -p build/xschem/$* $(NETLIST_DIR) "$${HOME:?}/.xschem"
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o build/xschem/$* $< > build/xschem/$*.log 2>&1 || { cat build/xschem/$*.log; exit 1; }
+	test -s build/xschem/$*/$*.spice || { echo "xschem wrote no netlist for $<"; exit 1; }
+	{ echo "* $*: made by make netlists from $< (xschem); do not edit"; \
+	  grep -v '^\*\* sch_path:' build/xschem/$*/$*.spice; } > $@
+
+clean:
+	rm -rf build
