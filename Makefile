@@ -11,7 +11,7 @@ NETLIST_DIR ?= netlist
 need = $(if $(shell command -v $(1)),,$(error $(1) is not on PATH; $(2)))
 need_file = $(if $(wildcard $(1)),,$(error $(1) is missing; $(2)))
 
-.PHONY: all netlists rtl check test signoff clean tools
+.PHONY: build/netlist all netlists rtl check test signoff convert setup clean tools
 
 all: build/netlist rtl
 
@@ -40,6 +40,36 @@ $(NETLIST_DIR)/%.spice: xschem/%.sch
 	test -s build/xschem/$*/$*.spice || { echo "xschem wrote no netlist for $<"; exit 1; }
 	{ echo "* $*: made by make netlists from $< (xschem); do not edit"; \
 	  grep -v '^\*\* sch_path:' build/xschem/$*/$*.spice; } > $@
+
+# Python side: measurement package and test tools
+setup: build/setup.stamp
+
+build/setup.stamp: pyproject.toml
+	$(call need,$(PYTHON),install Python 3.11 or newer)
+	mkdir -p build
+	$(PYTHON) -m pip install -q --disable-pip-version-check -e '.[test]'
+	touch $@
+
+# One conversion at tt on the default 13 pF sensor
+convert: all setup
+	$(call need,signoff,install the signoff command)
+	signoff sim signoff/tapir.toml convert --corner tt --at cs=13p
+
+# Whole test: unit tests, then every sign-off configuration
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+JOBS ?= $(shell nproc)
+
+test: setup
+	$(PYTHON) -m pytest -q tests
+
+signoff: all setup
+	$(call need,signoff,install the signoff command)
+	status=0; for config in $(CONFIGS); do signoff run -j $(JOBS) $$config || status=1; done; exit $$status
+
+check: all setup
+	$(MAKE) --no-print-directory test
+	status=0; $(MAKE) --no-print-directory signoff || status=1; \
+	echo; echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 clean:
 	rm -rf build

@@ -1,0 +1,45 @@
+tapir convert: one conversion at n = 8 with the sequencer in the loop
+.include ../spice/tapir_top.spice
+.include tapir_host.spice
+.include sensor.spice
+
+.param vdd=1.2 vddd=1.2 cs=13p
+
+* supplies
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+
+* 16 MHz clock, reset, start
+vclk clk 0 pulse(0 {vddd} 0 1n 1n 30.25n 62.5n)
+vrst rst_n 0 pwl(0 0 0.3u 0 0.301u {vddd})
+vstart start 0 pwl(0 0 1u 0 1.001u {vddd})
+
+xhost vddd 0 clk rst_n start osc_ref osc_sense en run_ref run_sense busy done error tapir_host
+xdut vdda 0 en run_ref run_sense sense osc_ref osc_sense tapir_top
+xsensor sense 0 tapir_sensor c={cs}
+
+.control
+set num_threads=1
+save v(vdda) v(osc_ref) v(osc_sense) v(run_ref) v(run_sense) v(en) v(done) v(error)
++ v(xhost.cr0) v(xhost.cr1) v(xhost.cr2) v(xhost.cr3) v(xhost.cr4) v(xhost.cr5) v(xhost.cr6)
++ v(xhost.cr7) v(xhost.cr8) v(xhost.cr9) v(xhost.cr10) v(xhost.cr11) v(xhost.cr12) v(xhost.cr13)
++ v(xhost.cr14) v(xhost.cr15) v(xhost.cr16) v(xhost.cr17) v(xhost.cr18) v(xhost.cr19) v(xhost.cr20)
++ v(xhost.cs0) v(xhost.cs1) v(xhost.cs2) v(xhost.cs3) v(xhost.cs4) v(xhost.cs5) v(xhost.cs6)
++ v(xhost.cs7) v(xhost.cs8) v(xhost.cs9) v(xhost.cs10) v(xhost.cs11) v(xhost.cs12) v(xhost.cs13)
++ v(xhost.cs14) v(xhost.cs15) v(xhost.cs16) v(xhost.cs17) v(xhost.cs18) v(xhost.cs19) v(xhost.cs20)
++ v(xdut.xcore.x_ref.chg_p) v(xdut.xcore.x_ref.chg_n) v(xdut.xcore.x_ref.dis_p) v(xdut.xcore.x_ref.dis_n)
++ v(xdut.xcore.x_sense.chg_p) v(xdut.xcore.x_sense.chg_n) v(xdut.xcore.x_sense.dis_p) v(xdut.xcore.x_sense.dis_n)
+
+* A conversion at ss_cold and 14 pF lasts about 150 us, so the run stops once done rises.
+stop when v(done) > 0.6
+tran 5n 200u
+write convert.raw
+
+* Cr and Cs as simulated, for the expected ratio
+let cr_value = @c.xdut.xcr1.c1[capacitance] + @c.xdut.xcr2.c1[capacitance]
+let cs_value = @c.xsensor.csensor[capacitance]
+echo "cr = $&cr_value" > capacitors.txt
+echo "cs = $&cs_value" >> capacitors.txt
+echo "n = 8" >> capacitors.txt
+.endc
+.end

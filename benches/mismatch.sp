@@ -1,0 +1,39 @@
+tapir mismatch: one sample of the ratio at 13 pF
+.lib cornerMOSlv.lib mos_tt_mismatch
+.lib cornerRES.lib res_typ_mismatch
+.lib cornerCAP.lib cap_typ_mismatch
+.include ../spice/tapir_top.spice
+.include sensor.spice
+
+.param vdd=1.2 vddd=1.2 cs=13p
+.param t_ref=1u t_sense=28u
+
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+
+* fixed enable sequence through kit buffers
+vref ref_on 0 pwl(0 0 {t_ref} 0 {t_ref+1n} 1 {t_sense} 1 {t_sense+1n} 0)
+vsense sense_on 0 pwl(0 0 {t_sense} 0 {t_sense+1n} 1)
+ben en_logic 0 v = v(vddd) * (v(ref_on) + v(sense_on))
+bref ref_logic 0 v = v(vddd) * v(ref_on)
+bsense sense_logic 0 v = v(vddd) * v(sense_on)
+xen en en_logic vddd 0 sg13g2_buf_1
+xrun_ref run_ref ref_logic vddd 0 sg13g2_buf_1
+xrun_sense run_sense sense_logic vddd 0 sg13g2_buf_1
+
+xdut vdda 0 en run_ref run_sense sense osc_ref osc_sense tapir_top
+xsensor sense 0 tapir_sensor c={cs}
+xin_ref osc_ref_in osc_ref vddd 0 sg13g2_buf_1
+xin_sense osc_sense_in osc_sense vddd 0 sg13g2_buf_1
+
+.control
+set num_threads=1
+save v(vdda) v(osc_ref) v(osc_sense) v(run_ref) v(run_sense)
+tran 5n 52u
+write mismatch.raw
+let cr_value = @c.xdut.xcr1.c1[capacitance] + @c.xdut.xcr2.c1[capacitance]
+let cs_value = @c.xsensor.csensor[capacitance]
+echo "cr = $&cr_value" > capacitors.txt
+echo "cs = $&cs_value" >> capacitors.txt
+.endc
+.end

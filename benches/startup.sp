@@ -1,0 +1,32 @@
+tapir startup: wake from en with the supply settled or ramping, then a second wake
+.include ../spice/tapir_top.spice
+.include sensor.spice
+
+.param vdd=1.2 vddd=1.2 cs=13p ramp=0 logic_ramp=0
+.param t_wake=1u t_sleep=37u t_rewake=39u
+.param t_rise={max(ramp, 1n)}
+.param vdda_start={vdd*(1-sgn(ramp))} vddd_start={vddd*(1-logic_ramp)}
+
+* vdda ramps from 0 V from the en edge; vddd is settled or ramps with it
+vdda vdda 0 pwl(0 {vdda_start} {t_wake} {vdda_start} {t_wake+t_rise} {vdd})
+vddd vddd 0 pwl(0 {vddd_start} {t_wake} {vddd_start} {t_wake+t_rise} {vddd})
+
+* en and run_ref from the logic supply through kit buffers, as the sequencer drives them
+vwake wake 0 pwl(0 0 {t_wake} 0 {t_wake+1n} 1 {t_sleep} 1 {t_sleep+1n} 0 {t_rewake} 0 {t_rewake+1n} 1)
+bwake wake_logic 0 v = v(vddd) * v(wake)
+xen en wake_logic vddd 0 sg13g2_buf_1
+xrun_ref run_ref wake_logic vddd 0 sg13g2_buf_1
+xrun_sense run_sense 0 vddd 0 sg13g2_buf_1
+
+xdut vdda 0 en run_ref run_sense sense osc_ref osc_sense tapir_top
+xsensor sense 0 tapir_sensor c={cs}
+xin_ref osc_ref_in osc_ref vddd 0 sg13g2_buf_1
+xin_sense osc_sense_in osc_sense vddd 0 sg13g2_buf_1
+
+.control
+set num_threads=1
+save v(vdda) v(en) v(osc_ref) v(xdut.bias_probe_p) v(xdut.bias_probe_m)
+tran 5n 75u
+write startup.raw
+.endc
+.end

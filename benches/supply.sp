@@ -1,0 +1,44 @@
+tapir supply: the ratio at 1.08 V and at 1.32 V
+.include ../spice/tapir_top.spice
+.include sensor.spice
+
+.param vdd=1.2 cs=13p
+.param t_ref=1u t_sense=40u
+
+* one IP at each end of the supply range, logic on the same supply
+vlow vdda_low 0 {0.9*vdd}
+vhigh vdda_high 0 {1.1*vdd}
+
+vref ref_on 0 pwl(0 0 {t_ref} 0 {t_ref+1n} 1 {t_sense} 1 {t_sense+1n} 0)
+vsense sense_on 0 pwl(0 0 {t_sense} 0 {t_sense+1n} 1)
+
+blow_ref ref_low 0 v = v(vdda_low) * v(ref_on)
+blow_sense sense_low 0 v = v(vdda_low) * v(sense_on)
+xen_low en_low ref_low_en vdda_low 0 sg13g2_buf_1
+blow_en ref_low_en 0 v = v(vdda_low) * (v(ref_on) + v(sense_on))
+xrun_ref_low run_ref_low ref_low vdda_low 0 sg13g2_buf_1
+xrun_sense_low run_sense_low sense_low vdda_low 0 sg13g2_buf_1
+xlow vdda_low 0 en_low run_ref_low run_sense_low sense_low_pin osc_ref_low osc_sense_low tapir_top
+xsensor_low sense_low_pin 0 tapir_sensor c={cs}
+xin_ref_low osc_ref_low_in osc_ref_low vdda_low 0 sg13g2_buf_1
+xin_sense_low osc_sense_low_in osc_sense_low vdda_low 0 sg13g2_buf_1
+
+bhigh_ref ref_high 0 v = v(vdda_high) * v(ref_on)
+bhigh_sense sense_high 0 v = v(vdda_high) * v(sense_on)
+xen_high en_high ref_high_en vdda_high 0 sg13g2_buf_1
+bhigh_en ref_high_en 0 v = v(vdda_high) * (v(ref_on) + v(sense_on))
+xrun_ref_high run_ref_high ref_high vdda_high 0 sg13g2_buf_1
+xrun_sense_high run_sense_high sense_high vdda_high 0 sg13g2_buf_1
+xhigh vdda_high 0 en_high run_ref_high run_sense_high sense_high_pin osc_ref_high osc_sense_high tapir_top
+xsensor_high sense_high_pin 0 tapir_sensor c={cs}
+xin_ref_high osc_ref_high_in osc_ref_high vdda_high 0 sg13g2_buf_1
+xin_sense_high osc_sense_high_in osc_sense_high vdda_high 0 sg13g2_buf_1
+
+.control
+set num_threads=1
+save v(vdda_low) v(vdda_high) v(osc_ref_low) v(osc_sense_low) v(osc_ref_high) v(osc_sense_high)
++ v(run_ref_low) v(run_sense_low) v(run_ref_high) v(run_sense_high)
+tran 5n 80u
+write supply.raw
+.endc
+.end

@@ -1,0 +1,96 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in it. They worked
+concrete cases through it (headroom, range, start-up and stability at the worst corner, the
+sequencer's mode changes, the CPU time of the longest run) and reported only faults they could show.
+The plan carries every fix below. A second reading of the plan added cases S1 to S4, which were
+checked against the circuit and logic as built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 33 20
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At ff_hot a conversion ends with the sense node at VH. en clamps the sink off, so the node holds
+       inside the Schmitt window and the Schmitt trigger draws about 1 uA in power-down.
+     - high
+     - Each timing node has a reset NMOS to vssa driven by run low, independent of the bias. Its
+       junction is counted in Cp.
+     - powerdown_current (current bench, powered down by the sequencer with the node near VH)
+   * - R2
+     - At ff_hot, 14 pF and n = 8, counting one clock edge gives about 366 and 436 counts, so
+       quantisation alone costs 0.5% and the count error reaches 1.35%.
+     - high
+     - f at most 240 kHz at ff_hot, both clock edges counted, analog total budgeted at 0.64% with
+       Cp at most 0.2 pF.
+     - function (convert at every corner); model_agreement is not built yet
+   * - R3
+     - The loop delay t_d counts twice in the period (the overshoot is undone on the next ramp), so
+       the offset was underestimated by almost half.
+     - medium
+     - T = 2 (C + Cp) dV / I + 4 t_d + 2 t_gap, with t_d at most 6 ns at ff_hot and 12 ns at ss_cold.
+     - ratio_error at every corner; model_agreement is not built yet
+   * - R4
+     - A beta multiplier on rhigh gives 1.2 uA at ss_cold, so the first good period comes after 20 us.
+     - high
+     - The reference uses rppd, and the plan bounds f and I / dV per corner.
+     - startup and bias_startup at every corner, supply settled and ramped
+   * - R5
+     - en falls and pulls the start-up node below vssa. A wake 125 ns later finds the coupling
+       capacitor charged the wrong way and the bias stays off.
+     - medium
+     - The power-down clamps empty the coupling capacitor while en is low, and the sequencer keeps
+       en low for at least 32 cycles.
+     - startup (second wake 2 us after a power-down); the sequencer's back-to-back case in its
+       Icarus test
+   * - R6
+     - An open sensor leaves only Cp on the sense node. The sense count is about 22 and done rises
+       with a plausible result.
+     - medium
+     - The sequencer raises error on a period under 16 cycles as well as after 4096 cycles with no edge.
+     - the sequencer's Icarus test (short period and timeout); the model bench is not built yet
+   * - R7
+     - One 13 pF cap_cmim of 93 x 93 um breaks the kit's largest-MIM rule (MIM.g), and CI would not
+       see it because Cr is outside the drawn core.
+     - medium
+     - Cr is two cap_cmim of 65.8 x 65.8 um in parallel.
+     - tests/test_mim_area.py, until a layout that holds Cr passes the kit's DRC
+   * - S1
+     - No figure measured the gap between the two paths. An overlap of 2 ns at each edge shifts both
+       periods alike and passes every binding row.
+     - high
+     - The convert bench measures the smallest gap over all four switch gates of both channels on
+       both edges, and the split-path bench does the same on one controller.
+     - convert_gap, splitpath_gap_min, splitpath_gap_max (rows of the project's own, every corner)
+   * - S2
+     - A start a few cycles after done could be ignored while busy is still high, so done would
+       hold and the host would read the old counts as new ones.
+     - medium
+     - busy stays high, and done and error stay low, until the 32-cycle off time has ended, so every
+       start after done or error is accepted.
+     - the sequencer's Icarus test (a start in the cycle after done)
+   * - S3
+     - A one-cycle reset mid-conversion returns to idle, and a start right after it raises en
+       within 0.25 us, before the coupling capacitor is empty.
+     - medium
+     - Reset enters the off-time state with its counter at zero, so en stays low for 32 cycles after
+       reset is released.
+     - the sequencer's Icarus test (a one-cycle reset followed by start)
+   * - S4
+     - The ramped start-up case did not say when en rises. With en rising after the ramp it repeats
+       the settled case, and with en rising at the start of the ramp the kick arrives while vdda is
+       near 0 V.
+     - medium
+     - en rises at the start of the 1 us vdda ramp, once with the logic supply settled and once with
+       it ramping too. The start-up kick lasts until the bias itself carries current.
+     - startup at ramp = 1u (logic supply settled), startup_logic_ramp and bias_startup_logic_ramp
+       (both ramping)
+
+Considered and not taken: a source follower ahead of each Schmitt trigger, which would make its
+offset common to VH and VL, has no headroom at 1.08 V.

@@ -1,0 +1,279 @@
+"""Figures of the transistor benches, from the raw files their decks write."""
+
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from tapir.waveform import WaveformError, crossings, edges, read_raw, worst
+
+GATE_MARGIN = 0.3
+CHANNELS = ("ref", "sense")
+COUNT_BITS = 21
+
+
+def read_values(path):
+    """name = number lines that a deck wrote with echo."""
+    if not path.exists():
+        raise WaveformError(f"{path} is missing")
+    values = {}
+    for line in path.read_text().splitlines():
+        match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
+        if not match:
+            raise WaveformError(f"{path}: cannot read '{line}'")
+        values[match[1]] = float(match[2])
+    return values
+
+
+def counted_edges(time, osc, run, threshold, periods):
+    """The rising edges of the n periods that the sequencer counted: the last n + 1 before run falls."""
+    run_rise, run_fall = edges_of(time, run, threshold)
+    rising = crossings(time, osc, threshold, rising=True)
+    inside = rising[(rising > run_rise) & (rising < run_fall)]
+    if len(inside) < periods + 1:
+        raise WaveformError(f"only {len(inside)} rising edges while run was high, {periods + 1} needed")
+    return inside[-(periods + 1):]
+
+
+def edges_of(time, signal, threshold):
+    """First rise and the fall after it of a signal that pulses once."""
+    rises = crossings(time, signal, threshold, rising=True)
+    if not len(rises):
+        raise WaveformError("a run signal never rises")
+    falls = crossings(time, signal, threshold, rising=False)
+    falls = falls[falls > rises[0]]
+    return rises[0], falls[0] if len(falls) else time[-1]
+
+
+def duties(time, osc, rising, threshold):
+    """High share of each period that starts at a rising edge, in percent."""
+    falling = crossings(time, osc, threshold, rising=False)
+    shares = []
+    for start, end in zip(rising[:-1], rising[1:]):
+        inside = falling[(falling > start) & (falling < end)]
+        if len(inside) != 1:
+            raise WaveformError(f"{len(inside)} falling edges in the period from {start:.4g} s")
+        shares.append(100.0 * (inside[0] - start) / (end - start))
+    return np.array(shares)
+
+
+PATHS = {"charge": ("chg_p", "chg_n"), "discharge": ("dis_p", "dis_n")}
+
+
+def path_events(time, gates, vdda):
+    """Times at which the charge and the discharge path start and stop conducting.
+
+    A transmission gate conducts while either half does, and a half counts as on once its gate is
+    GATE_MARGIN from its off rail, which is conservative against threshold voltages near 0.4 V.
+    """
+    levels = {"chg_p": (vdda - GATE_MARGIN, False), "dis_p": (vdda - GATE_MARGIN, False),
+              "chg_n": (GATE_MARGIN, True), "dis_n": (GATE_MARGIN, True)}
+    state, changes = {}, []
+    for gate, (level, on_when_high) in levels.items():
+        values = gates[gate]
+        state[gate] = bool(values[0] > level) == on_when_high
+        changes += [(moment, gate, on_when_high) for moment in crossings(time, values, level, rising=True)]
+        changes += [(moment, gate, not on_when_high) for moment in crossings(time, values, level, rising=False)]
+    conducting = {path: any(state[gate] for gate in halves) for path, halves in PATHS.items()}
+    events = [(time[0], path, True) for path, on in conducting.items() if on]
+    for moment, gate, on in sorted(changes):
+        state[gate] = on
+        for path, halves in PATHS.items():
+            now = any(state[gate] for gate in halves)
+            if now != conducting[path]:
+                conducting[path] = now
+                events.append((moment, path, now))
+    return events
+
+
+def gaps(events):
+    """Gap from one path stopping to the other starting; negative for the time both conduct."""
+    conducting = {"charge": False, "discharge": False}
+    last_off = {"charge": None, "discharge": None}
+    overlap_from, found = None, []
+    for moment, path, on in events:
+        other = "discharge" if path == "charge" else "charge"
+        if on and conducting[other]:
+            overlap_from = moment
+        elif on and last_off[other] is not None:
+            found.append(moment - last_off[other])
+        elif not on and conducting[other] and overlap_from is not None:
+            found.append(-(moment - overlap_from))
+            overlap_from = None
+        conducting[path] = on
+        if not on:
+            last_off[path] = moment
+    return found
+
+
+def convert(folder):
+    capacitors = read_values(folder / "capacitors.txt")
+    periods = int(capacitors["n"])
+    names = ["v(vdda)", "v(done)", "v(error)"] + [f"v(osc_{channel})" for channel in CHANNELS] + [f"v(run_{channel})" for channel in CHANNELS]
+    names += [f"v(xhost.c{letter}{bit})" for letter in "rs" for bit in range(COUNT_BITS)]
+    gate_names = [f"v(xdut.xcore.x_{channel}.{gate})" for channel in CHANNELS for gate in ("chg_p", "chg_n", "dis_p", "dis_n")]
+    time, traces = read_raw(folder / "convert.raw", names + gate_names)
+    vdda = float(np.median(traces["v(vdda)"]))
+    threshold = vdda / 2
+
+    if traces["v(done)"][-1] < threshold or traces["v(error)"][-1] > threshold:
+        raise WaveformError("the conversion did not end with done and without error")
+
+    counted = {channel: counted_edges(time, traces[f"v(osc_{channel})"], traces[f"v(run_{channel})"], threshold, periods) for channel in CHANNELS}
+    period = {channel: (edges_[-1] - edges_[0]) / periods for channel, edges_ in counted.items()}
+    expected = capacitors["cs"] / capacitors["cr"]
+    ratio = period["sense"] / period["ref"]
+
+    counts = {}
+    for letter, channel in (("r", "ref"), ("s", "sense")):
+        bits = [traces[f"v(xhost.c{letter}{bit})"][-1] > threshold for bit in range(COUNT_BITS)]
+        counts[channel] = sum(int(bit) << place for place, bit in enumerate(bits))
+    if not counts["ref"] or not counts["sense"]:
+        raise WaveformError(f"a latched count is zero: {counts}")
+
+    figures = {
+        "period_ref_us": period["ref"] * 1e6,
+        "period_sense_us": period["sense"] * 1e6,
+        "cr_pf": capacitors["cr"] * 1e12,
+        "ratio_error_pct": abs(ratio / expected - 1) * 100,
+        "count_ref": counts["ref"],
+        "count_sense": counts["sense"],
+        "count_error_pct": abs(counts["sense"] / counts["ref"] / expected - 1) * 100,
+    }
+    for channel in CHANNELS:
+        shares = duties(time, traces[f"v(osc_{channel})"], counted[channel], threshold)
+        figures[f"duty_{channel}_pct"] = worst(shares, 50.0)
+
+    found = []
+    for channel in CHANNELS:
+        gates = {gate: traces[f"v(xdut.xcore.x_{channel}.{gate})"] for gate in ("chg_p", "chg_n", "dis_p", "dis_n")}
+        found += gaps(path_events(time, gates, vdda))
+    if len(found) < 4 * periods:
+        raise WaveformError(f"only {len(found)} path changes found")
+    figures["gap_min_ns"] = min(found) * 1e9
+    return figures
+
+
+def window_period(time, osc, threshold, start, end):
+    """Mean period of the rising edges between two times."""
+    rising = crossings(time, osc, threshold, rising=True)
+    inside = rising[(rising > start) & (rising < end)]
+    if len(inside) < 3:
+        raise WaveformError(f"only {len(inside)} rising edges between {start:.4g} s and {end:.4g} s")
+    return (inside[-1] - inside[0]) / (len(inside) - 1)
+
+
+def running_ratio(time, traces, suffix, threshold):
+    """T_sense / T_ref of one IP run by a fixed enable sequence, from its settled periods."""
+    ref_on, ref_off = edges_of(time, traces[f"v(run_ref{suffix})"], threshold)
+    sense_on, sense_off = edges_of(time, traces[f"v(run_sense{suffix})"], threshold)
+    period_ref = window_period(time, traces[f"v(osc_ref{suffix})"], threshold, ref_on + SETTLE_REF, ref_off)
+    period_sense = window_period(time, traces[f"v(osc_sense{suffix})"], threshold, sense_on + SETTLE_SENSE, sense_off)
+    return period_sense / period_ref
+
+
+SETTLE_REF = 12e-6
+SETTLE_SENSE = 4e-6
+
+
+def mismatch(folder):
+    capacitors = read_values(folder / "capacitors.txt")
+    names = ["v(vdda)", "v(osc_ref)", "v(osc_sense)", "v(run_ref)", "v(run_sense)"]
+    time, traces = read_raw(folder / "mismatch.raw", names)
+    threshold = float(np.median(traces["v(vdda)"])) / 2
+    ratio = running_ratio(time, traces, "", threshold)
+    return {"ratio_deviation_pct": (ratio / (capacitors["cs"] / capacitors["cr"]) - 1) * 100}
+
+
+def supply(folder):
+    names = [f"v({signal}_{end})" for end in ("low", "high") for signal in ("vdda", "osc_ref", "osc_sense", "run_ref", "run_sense")]
+    time, traces = read_raw(folder / "supply.raw", names)
+    ratios = {}
+    for end in ("low", "high"):
+        threshold = float(np.median(traces[f"v(vdda_{end})"])) / 2
+        ratios[end] = running_ratio(time, traces, f"_{end}", threshold)
+    return {"ratio_low": ratios["low"], "ratio_high": ratios["high"],
+            "ratio_change_pct": abs(ratios["high"] / ratios["low"] - 1) * 100}
+
+
+def settled_from(times, values, tolerance):
+    """First index from which every value lies within tolerance of the last ones' mean."""
+    settled = np.mean(values[-2:])
+    outside = np.flatnonzero(np.abs(values / settled - 1) > tolerance)
+    return 0 if not len(outside) else outside[-1] + 1
+
+
+def startup(folder):
+    names = ["v(wake)", "v(osc_ref)", "v(vdda)", "v(xdut.bias_probe_p)", "v(xdut.bias_probe_m)"]
+    time, traces = read_raw(folder / "startup.raw", names)
+    threshold = float(traces["v(vdda)"][-1]) / 2
+    wakes = crossings(time, traces["v(wake)"], 0.5, rising=True)
+    sleeps = crossings(time, traces["v(wake)"], 0.5, rising=False)
+    if len(wakes) != 2 or len(sleeps) != 1:
+        raise WaveformError("the deck should wake the IP twice")
+    rising = crossings(time, traces["v(osc_ref)"], threshold, rising=True)
+    probe = traces["v(xdut.bias_probe_p)"] - traces["v(xdut.bias_probe_m)"]
+    figures = {}
+    for number, (start, end) in enumerate(((wakes[0], sleeps[0]), (wakes[1], time[-1])), 1):
+        inside = rising[(rising > start) & (rising < end)]
+        if len(inside) < 4:
+            raise WaveformError(f"wake {number}: only {len(inside)} rising edges")
+        periods = np.diff(inside)
+        first_good = settled_from(inside[1:], periods, 0.01)
+        if first_good > len(periods) - 3:
+            raise WaveformError(f"wake {number}: the period has not settled by the end of the window")
+        figures[f"time_us_wake{number}"] = (inside[first_good + 1] - start) * 1e6
+        window = (time > start) & (time < end)
+        current, moments = probe[window], time[window]
+        settled = np.mean(current[moments > end - 3e-6])
+        outside = np.flatnonzero(np.abs(current / settled - 1) > 0.01)
+        figures[f"bias_us_wake{number}"] = (moments[outside[-1] + 1] - start) * 1e6 if len(outside) else 0.0
+    figures["time_us"] = max(figures["time_us_wake1"], figures["time_us_wake2"])
+    figures["bias_us"] = max(figures["bias_us_wake1"], figures["bias_us_wake2"])
+    return figures
+
+
+def average(time, values, start, end):
+    window = (time >= start) & (time <= end)
+    if window.sum() < 10:
+        raise WaveformError(f"too few points between {start:.4g} s and {end:.4g} s")
+    return np.trapezoid(values[window], time[window]) / (time[window][-1] - time[window][0])
+
+
+def current(folder):
+    names = ["v(vdda)", "i(vdda)", "v(run_ref)", "v(done)", "v(error)", "v(osc_ref)"]
+    time, traces = read_raw(folder / "current.raw", names)
+    threshold = float(np.median(traces["v(vdda)"])) / 2
+    supply_current = -traces["i(vdda)"]
+    ref_on, ref_off = edges_of(time, traces["v(run_ref)"], threshold)
+    rising = crossings(time, traces["v(osc_ref)"], threshold, rising=True)
+    rising = rising[(rising > ref_on + SETTLE_REF) & (rising < ref_off)]
+    if len(rising) < 3:
+        raise WaveformError("too few reference periods for the active current")
+    done = crossings(time, traces["v(done)"], threshold, rising=True)
+    quiet_from = time[-1] - 10e-6
+    if not len(done) or done[0] > quiet_from - 20e-6 or traces["v(error)"][-1] > threshold:
+        raise WaveformError("the conversion did not end cleanly 20 us before the power-down window")
+    return {"active_ua": average(time, supply_current, rising[0], rising[-1]) * 1e6,
+            "powerdown_na": average(time, supply_current, quiet_from, time[-1]) * 1e9}
+
+
+BENCHES = {"convert": convert, "mismatch": mismatch, "supply": supply, "startup": startup, "current": current}
+
+
+def main(arguments):
+    if len(arguments) != 1 or arguments[0] not in BENCHES:
+        sys.exit(f"usage: python3 -m tapir.post {{{'|'.join(BENCHES)}}}")
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        figures = BENCHES[arguments[0]](folder)
+    except WaveformError as error:
+        sys.exit(f"{arguments[0]}: {error}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])
