@@ -25,7 +25,7 @@ xin_sense osc_sense_in osc_sense vddd 0 sg13g2_buf_1
 
 .control
 set num_threads=1
-save v(vdda) v(en) v(osc_ref) v(xdut.bias_probe_p) v(xdut.bias_probe_m)
+save v(vdda) v(wake) v(en) v(osc_ref) v(xdut.xbias.x)
 tran 5n 75u
 write startup.raw
 .endc

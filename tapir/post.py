@@ -198,7 +198,7 @@ def supply(folder):
             "ratio_change_pct": abs(ratios["high"] / ratios["low"] - 1) * 100}
 
 
-def settled_from(times, values, tolerance):
+def settled_from(values, tolerance):
     """First index from which every value lies within tolerance of the last ones' mean."""
     settled = np.mean(values[-2:])
     outside = np.flatnonzero(np.abs(values / settled - 1) > tolerance)
@@ -206,7 +206,7 @@ def settled_from(times, values, tolerance):
 
 
 def startup(folder):
-    names = ["v(wake)", "v(osc_ref)", "v(vdda)", "v(xdut.bias_probe_p)", "v(xdut.bias_probe_m)"]
+    names = ["v(wake)", "v(osc_ref)", "v(vdda)", "v(xdut.xbias.x)"]
     time, traces = read_raw(folder / "startup.raw", names)
     threshold = float(traces["v(vdda)"][-1]) / 2
     wakes = crossings(time, traces["v(wake)"], 0.5, rising=True)
@@ -214,14 +214,15 @@ def startup(folder):
     if len(wakes) != 2 or len(sleeps) != 1:
         raise WaveformError("the deck should wake the IP twice")
     rising = crossings(time, traces["v(osc_ref)"], threshold, rising=True)
-    probe = traces["v(xdut.bias_probe_p)"] - traces["v(xdut.bias_probe_m)"]
+    # the reference current, as its drop across the rppd resistor
+    probe = traces["v(xdut.xbias.x)"]
     figures = {}
     for number, (start, end) in enumerate(((wakes[0], sleeps[0]), (wakes[1], time[-1])), 1):
         inside = rising[(rising > start) & (rising < end)]
         if len(inside) < 4:
             raise WaveformError(f"wake {number}: only {len(inside)} rising edges")
         periods = np.diff(inside)
-        first_good = settled_from(inside[1:], periods, 0.01)
+        first_good = settled_from(periods, 0.01)
         if first_good > len(periods) - 3:
             raise WaveformError(f"wake {number}: the period has not settled by the end of the window")
         figures[f"time_us_wake{number}"] = (inside[first_good + 1] - start) * 1e6
