@@ -71,5 +71,17 @@ check: all setup
 	status=0; $(MAKE) --no-print-directory signoff || status=1; \
 	echo; echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
+# Sequencer image for d_cosim
+rtl: build/rtl/tapir_sequencer.vvp
+
+# ngspice's libvvp runs only images of its own Icarus release (13), and Debian's iverilog 12
+# in /usr/bin can come first on PATH, so the version is checked first.
+build/rtl/tapir_sequencer.vvp: rtl/tapir_sequencer.sv
+	$(call need,iverilog,install Icarus Verilog)
+	version="$$(iverilog -V 2>&1 || true)"; [[ "$${version}" == *"version 13."* ]] || \
+	  { echo "iverilog on PATH is not Icarus Verilog 13: $${version%%$$'\n'*}"; exit 1; }
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ $<
+
 clean:
 	rm -rf build

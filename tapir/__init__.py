@@ -1,0 +1,1 @@
+"""Measurement code for the tapir capacitance-to-frequency converter."""
