@@ -12,11 +12,9 @@ vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 
 * fixed enable sequence through kit buffers
-vref ref_on 0 pwl(0 0 {t_ref} 0 {t_ref+1n} 1 {t_sense} 1 {t_sense+1n} 0)
-vsense sense_on 0 pwl(0 0 {t_sense} 0 {t_sense+1n} 1)
-ben en_logic 0 v = v(vddd) * (v(ref_on) + v(sense_on))
-bref ref_logic 0 v = v(vddd) * v(ref_on)
-bsense sense_logic 0 v = v(vddd) * v(sense_on)
+ven en_logic 0 pwl(0 0 {t_ref} 0 {t_ref+1n} {vddd})
+vref ref_logic 0 pwl(0 0 {t_ref} 0 {t_ref+1n} {vddd} {t_sense} {vddd} {t_sense+1n} 0)
+vsense sense_logic 0 pwl(0 0 {t_sense} 0 {t_sense+1n} {vddd})
 xen en en_logic vddd 0 sg13g2_buf_1
 xrun_ref run_ref ref_logic vddd 0 sg13g2_buf_1
 xrun_sense run_sense sense_logic vddd 0 sg13g2_buf_1

@@ -12,10 +12,11 @@ vdda vdda 0 pwl(0 {vdda_start} {t_wake} {vdda_start} {t_wake+t_rise} {vdd})
 vddd vddd 0 pwl(0 {vddd_start} {t_wake} {vddd_start} {t_wake+t_rise} {vddd})
 
 * en and run_ref from the logic supply through kit buffers, as the sequencer drives them
-vwake wake 0 pwl(0 0 {t_wake} 0 {t_wake+1n} 1 {t_sleep} 1 {t_sleep+1n} 0 {t_rewake} 0 {t_rewake+1n} 1)
-bwake wake_logic 0 v = v(vddd) * v(wake)
-xen en wake_logic vddd 0 sg13g2_buf_1
-xrun_ref run_ref wake_logic vddd 0 sg13g2_buf_1
+* With the logic supply ramping, the buffer input rises with it.
+.param t_logic={max(logic_ramp*t_rise, 1n)}
+vwake wake 0 pwl(0 0 {t_wake} 0 {t_wake+t_logic} {vddd} {t_sleep} {vddd} {t_sleep+1n} 0 {t_rewake} 0 {t_rewake+1n} {vddd})
+xen en wake vddd 0 sg13g2_buf_1
+xrun_ref run_ref wake vddd 0 sg13g2_buf_1
 xrun_sense run_sense 0 vddd 0 sg13g2_buf_1
 
 xdut vdda 0 en run_ref run_sense sense osc_ref osc_sense tapir_top

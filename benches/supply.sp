@@ -9,13 +9,11 @@ tapir supply: the ratio at 1.08 V and at 1.32 V
 vlow vdda_low 0 {0.9*vdd}
 vhigh vdda_high 0 {1.1*vdd}
 
-vref ref_on 0 pwl(0 0 {t_ref} 0 {t_ref+1n} 1 {t_sense} 1 {t_sense+1n} 0)
-vsense sense_on 0 pwl(0 0 {t_sense} 0 {t_sense+1n} 1)
-
-blow_ref ref_low 0 v = v(vdda_low) * v(ref_on)
-blow_sense sense_low 0 v = v(vdda_low) * v(sense_on)
-xen_low en_low ref_low_en vdda_low 0 sg13g2_buf_1
-blow_en ref_low_en 0 v = v(vdda_low) * (v(ref_on) + v(sense_on))
+* fixed enable sequence through kit buffers on each IP's own supply
+ven_low en_low_in 0 pwl(0 0 {t_ref} 0 {t_ref+1n} {0.9*vdd})
+vref_low ref_low 0 pwl(0 0 {t_ref} 0 {t_ref+1n} {0.9*vdd} {t_sense} {0.9*vdd} {t_sense+1n} 0)
+vsense_low sense_low 0 pwl(0 0 {t_sense} 0 {t_sense+1n} {0.9*vdd})
+xen_low en_low en_low_in vdda_low 0 sg13g2_buf_1
 xrun_ref_low run_ref_low ref_low vdda_low 0 sg13g2_buf_1
 xrun_sense_low run_sense_low sense_low vdda_low 0 sg13g2_buf_1
 xlow vdda_low 0 en_low run_ref_low run_sense_low sense_low_pin osc_ref_low osc_sense_low tapir_top
@@ -23,10 +21,10 @@ xsensor_low sense_low_pin 0 tapir_sensor c={cs}
 xin_ref_low osc_ref_low_in osc_ref_low vdda_low 0 sg13g2_buf_1
 xin_sense_low osc_sense_low_in osc_sense_low vdda_low 0 sg13g2_buf_1
 
-bhigh_ref ref_high 0 v = v(vdda_high) * v(ref_on)
-bhigh_sense sense_high 0 v = v(vdda_high) * v(sense_on)
-xen_high en_high ref_high_en vdda_high 0 sg13g2_buf_1
-bhigh_en ref_high_en 0 v = v(vdda_high) * (v(ref_on) + v(sense_on))
+ven_high en_high_in 0 pwl(0 0 {t_ref} 0 {t_ref+1n} {1.1*vdd})
+vref_high ref_high 0 pwl(0 0 {t_ref} 0 {t_ref+1n} {1.1*vdd} {t_sense} {1.1*vdd} {t_sense+1n} 0)
+vsense_high sense_high 0 pwl(0 0 {t_sense} 0 {t_sense+1n} {1.1*vdd})
+xen_high en_high en_high_in vdda_high 0 sg13g2_buf_1
 xrun_ref_high run_ref_high ref_high vdda_high 0 sg13g2_buf_1
 xrun_sense_high run_sense_high sense_high vdda_high 0 sg13g2_buf_1
 xhigh vdda_high 0 en_high run_ref_high run_sense_high sense_high_pin osc_ref_high osc_sense_high tapir_top

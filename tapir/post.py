@@ -140,6 +140,8 @@ def convert(folder):
         "ratio_error_pct": abs(ratio / expected - 1) * 100,
         "count_ref": counts["ref"],
         "count_sense": counts["sense"],
+        "count_ratio": counts["sense"] / counts["ref"],
+        "cs_over_cr": expected,
         "count_error_pct": abs(counts["sense"] / counts["ref"] / expected - 1) * 100,
     }
     for channel in CHANNELS:
@@ -205,17 +207,35 @@ def settled_from(values, tolerance):
     return 0 if not len(outside) else outside[-1] + 1
 
 
+# Each oscillator edge kicks the bias loop by about 1.5%, and it recovers within a microsecond.
+# The reference current is averaged over BIAS_AVERAGE, and its settling is judged outside
+# KICK_RECOVERY after each edge. The largest kick after settling is printed on its own.
+BIAS_AVERAGE = 0.5e-6
+KICK_RECOVERY = 1e-6
+
+
+def sliding_mean(time, values, start, end, width, step=0.05e-6):
+    """Mean of a trace over [t, t + width] for t from start to end, on a regular grid."""
+    integral = np.concatenate(([0.0], np.cumsum(np.diff(time) * (values[1:] + values[:-1]) / 2)))
+    moments = np.arange(start, end, step)
+    means = (np.interp(moments + width, time, integral) - np.interp(moments, time, integral)) / width
+    return moments, means
+
+
 def startup(folder):
     names = ["v(wake)", "v(osc_ref)", "v(vdda)", "v(xdut.xbias.x)"]
     time, traces = read_raw(folder / "startup.raw", names)
     threshold = float(traces["v(vdda)"][-1]) / 2
-    wakes = crossings(time, traces["v(wake)"], 0.5, rising=True)
-    sleeps = crossings(time, traces["v(wake)"], 0.5, rising=False)
+    # time is counted from the start of the en edge, which ramps with the logic supply in one case
+    level = traces["v(wake)"].max()
+    wakes = crossings(time, traces["v(wake)"], 0.02 * level, rising=True)
+    sleeps = crossings(time, traces["v(wake)"], 0.5 * level, rising=False)
     if len(wakes) != 2 or len(sleeps) != 1:
         raise WaveformError("the deck should wake the IP twice")
     rising = crossings(time, traces["v(osc_ref)"], threshold, rising=True)
     # the reference current, as its drop across the rppd resistor
     probe = traces["v(xdut.xbias.x)"]
+    switching = np.sort(np.concatenate([rising, crossings(time, traces["v(osc_ref)"], threshold, rising=False)]))
     figures = {}
     for number, (start, end) in enumerate(((wakes[0], sleeps[0]), (wakes[1], time[-1])), 1):
         inside = rising[(rising > start) & (rising < end)]
@@ -226,13 +246,22 @@ def startup(folder):
         if first_good > len(periods) - 3:
             raise WaveformError(f"wake {number}: the period has not settled by the end of the window")
         figures[f"time_us_wake{number}"] = (inside[first_good + 1] - start) * 1e6
-        window = (time > start) & (time < end)
-        current, moments = probe[window], time[window]
-        settled = np.mean(current[moments > end - 3e-6])
-        outside = np.flatnonzero(np.abs(current / settled - 1) > 0.01)
+        moments, current = sliding_mean(time, probe, start, end - BIAS_AVERAGE, BIAS_AVERAGE)
+        kicked = np.zeros(len(moments), dtype=bool)
+        for edge in switching[(switching > start) & (switching < end)]:
+            kicked |= (moments > edge - BIAS_AVERAGE) & (moments < edge + KICK_RECOVERY)
+        quiet = ~kicked & (moments > end - 6e-6)
+        if quiet.sum() < 10:
+            raise WaveformError(f"wake {number}: no quiet stretch to take the settled bias current from")
+        settled = np.mean(current[quiet])
+        deviation = np.abs(current / settled - 1)
+        outside = np.flatnonzero((deviation > 0.01) & ~kicked)
         figures[f"bias_us_wake{number}"] = (moments[outside[-1] + 1] - start) * 1e6 if len(outside) else 0.0
+        after = moments > moments[outside[-1] + 1] if len(outside) else moments > start
+        figures[f"bias_kick_pct_wake{number}"] = 100 * deviation[kicked & after].max() if (kicked & after).any() else 0.0
     figures["time_us"] = max(figures["time_us_wake1"], figures["time_us_wake2"])
     figures["bias_us"] = max(figures["bias_us_wake1"], figures["bias_us_wake2"])
+    figures["bias_kick_pct"] = max(figures["bias_kick_pct_wake1"], figures["bias_kick_pct_wake2"])
     return figures
 
 

@@ -1,0 +1,224 @@
+tapir jitter: period jitter of the reference channel, an estimate from .noise
+.param vdd=1.2
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include ../spice/tapir_top.spice
+
+* Three supplies, so the oscillator and the bias can be switched off while the Schmitt
+* triggers are solved. With the self-biased bias powered the operating point needs gmin
+* stepping, and the triggers then land on either branch whatever the nodesets say.
+vdda vdda 0 {vdd}
+vdda_osc vdda_osc 0 {vdd}
+vdda_bias vdda_bias 0 {vdd}
+
+* reference channel running, for the period and the ramp slopes
+ven en 0 pwl(0 0 0.5u 0 0.51u {vdd})
+vrun run 0 pwl(0 0 8u 0 8.01u {vdd})
+xdut vdda_osc 0 en run 0 sense osc_ref osc_sense tapir_top
+
+* timing current: own bias, both mirrors, outputs held mid-window
+xbias vdda_bias 0 vdda_bias vbp vbpc vbn vbnc tapir_bias
+xmirror vdda_bias 0 vbp vbpc vbn vbnc src snk tapir_mirror
+xmirror_idle vdda_bias 0 vbp vbpc vbn vbnc src_idle snk_idle tapir_mirror
+vhold hold 0 dc 0.6 ac 1
+vsrc hold src 0
+vsnk snk hold 0
+vsrc_idle src_idle 0 0.6
+vsnk_idle snk_idle 0 0.6
+
+* Current-controlled sources are noiseless, so v(src_noise) reads the source's current noise
+* at 1 V/A with the output held exactly at its DC level.
+hsrc src_noise 0 vsrc 1
+hsnk snk_noise 0 vsnk 1
+
+* Schmitt triggers, one held below VH and one above VL
+* Each output carries the split-path input inverter and cw_phase. The input sits inside the
+* hysteresis window, so the nodesets pick the branch the ramp arrives on.
+vin_high in_high 0 dc 0 ac 1
+xschmitt_high vdda 0 in_high out_high tapir_schmitt
+xload_high_p load_high out_high vdda vdda sg13_lv_pmos w=0.3u l=0.2u
+xload_high_n load_high out_high 0 0 sg13_lv_nmos w=0.2u l=0.2u
+cphase_high out_high 0 2f
+vin_low in_low 0 dc {vdd} ac 1
+xschmitt_low vdda 0 in_low out_low tapir_schmitt
+xload_low_p load_low out_low vdda vdda sg13_lv_pmos w=0.3u l=0.2u
+xload_low_n load_low out_low 0 0 sg13_lv_nmos w=0.2u l=0.2u
+cphase_low out_low 0 2f
+.nodeset v(out_high)={vdd} v(out_low)=0
+
+* bias resistor alone, against a plain resistor of the same value
+irppd 0 rppd_node dc 2u ac 1
+xrppd rppd_node 0 0 rppd w=0.5e-6 l=33.6e-6 b=9
+iplain 0 plain_node dc 2u ac 1
+rplain plain_node 0 100k
+
+.control
+set num_threads=1
+
+op
+let supply = v(vdda)
+let half = supply/2
+set supply = $&supply
+set half = $&half
+
+* static thresholds
+alter vdda_osc dc = 0
+alter vdda_bias dc = 0
+dc vin_high 0 $supply 2m
+meas dc vh_static when v(out_high)=$half fall=1
+set vh = $&vh_static
+dc vin_low $supply 0 -2m
+meas dc vl_static when v(out_low)=$half rise=1
+set vl = $&vl_static
+
+* oscillator: period, swing and slopes between the thresholds, from the third period on
+set offset = 5m
+alter vdda_osc dc = $supply
+tran 10n 40u
+meas tran edge_first when v(osc_ref)=$half rise=2
+meas tran edge_last when v(osc_ref)=$half rise=4
+let period = (edge_last - edge_first)/2
+meas tran node_max max v(xdut.cref) from=edge_first to=edge_last
+meas tran node_min min v(xdut.cref) from=edge_first to=edge_last
+let rise_start = $vl + $offset
+let rise_end = $vh - $offset
+meas tran rise_start_time when v(xdut.cref)=rise_start rise=3
+meas tran rise_end_time when v(xdut.cref)=rise_end rise=3
+meas tran fall_start_time when v(xdut.cref)=rise_end fall=3
+meas tran fall_end_time when v(xdut.cref)=rise_start fall=3
+let slope_rise = (rise_end - rise_start)/(rise_end_time - rise_start_time)
+let slope_fall = (rise_end - rise_start)/(fall_end_time - fall_start_time)
+let time_charge = (node_max - node_min)/slope_rise
+let time_discharge = (node_max - node_min)/slope_fall
+set period = $&period
+set slope_rise = $&slope_rise
+set slope_fall = $&slope_fall
+set time_charge = $&time_charge
+set time_discharge = $&time_discharge
+let frequency = 1/period
+set frequency = $&frequency
+
+* timing current noise at the oscillation frequency, outputs at mid-window
+let vmid = ($vh + $vl)/2
+alter vdda_osc dc = 0
+alter vdda_bias dc = $supply
+alter vhold dc = vmid
+alter vsrc_idle dc = vmid
+alter vsnk_idle dc = vmid
+op
+let isrc = -i(vsrc)
+let isnk = -i(vsnk)
+set isrc = $&isrc
+set isnk = $&isnk
+noise v(src_noise) vhold lin 1 $frequency $frequency
+let density = onoise_spectrum
+set src_density = $&density
+noise v(snk_noise) vhold lin 1 $frequency $frequency
+let density = onoise_spectrum
+set snk_density = $&density
+
+* Schmitt input noise a few mV short of each trip, 1 kHz to 1 GHz
+* Below 1 kHz the threshold drift is common to neighbouring periods. 1 GHz lies well above
+* the trigger's own bandwidth of some tens of MHz, so the figure errs on the high side.
+alter vdda_bias dc = 0
+let bias_high = $vh - $offset
+let bias_low = $vl + $offset
+alter vin_high dc = bias_high
+alter vin_low dc = bias_low
+op
+let branch_high = v(out_high)
+let branch_low = v(out_low)
+set branch_high = $&branch_high
+set branch_low = $&branch_low
+noise v(out_high) vin_high dec 20 1k 1g
+let noise_high = inoise_total
+set noise_high = $&noise_high
+noise v(out_low) vin_low dec 20 1k 1g
+let noise_low = inoise_total
+set noise_low = $&noise_low
+
+* rppd thermal noise against the plain resistor
+op
+let rppd_value = v(rppd_node)/2u
+alter rplain = rppd_value
+noise v(rppd_node) irppd lin 1 $frequency $frequency
+let density = onoise_spectrum
+set rppd_density = $&density
+noise v(plain_node) iplain lin 1 $frequency $frequency
+let density = onoise_spectrum
+set plain_density = $&density
+
+* figures
+let vh = $vh
+let vl = $vl
+let isrc_ua = $isrc*1e6
+let isnk_ua = $isnk*1e6
+let period_us = $period*1e6
+let frequency_khz = $frequency/1e3
+let slope_rise_v_us = $slope_rise*1e-6
+let slope_fall_v_us = $slope_fall*1e-6
+let src_psd = $src_density^2
+let snk_psd = $snk_density^2
+let schmitt_high_uv = $noise_high*1e6
+let schmitt_low_uv = $noise_low*1e6
+let rppd_ratio = $rppd_density/$plain_density
+
+let var_charge = src_psd*$time_charge/(2*$isrc^2)
+let var_discharge = snk_psd*$time_discharge/(2*$isnk^2)
+let var_high = ($noise_high/$slope_rise)^2
+let var_low = ($noise_low/$slope_fall)^2
+let sigma_period = sqrt(var_charge + var_discharge + var_high + var_low)
+let charge_ns = sqrt(var_charge)*1e9
+let discharge_ns = sqrt(var_discharge)*1e9
+let threshold_high_ns = sqrt(var_high)*1e9
+let threshold_low_ns = sqrt(var_low)*1e9
+let period_rms_ns = sigma_period*1e9
+let period_rms_pct = 100*sigma_period/$period
+
+let checks = 1
+if $branch_high < $half
+  echo error: Schmitt held below VH is on the wrong branch
+  let checks = 0
+end
+if $branch_low > $half
+  echo error: Schmitt held above VL is on the wrong branch
+  let checks = 0
+end
+if isrc_ua < 1
+  echo error: no timing current from the bias
+  let checks = 0
+end
+if isnk_ua < 1
+  echo error: no timing current from the bias
+  let checks = 0
+end
+if period_us < 1
+  echo error: the reference channel did not oscillate
+  let checks = 0
+end
+
+if checks > 0
+  echo vh = $&vh
+  echo vl = $&vl
+  echo isrc_ua = $&isrc_ua
+  echo isnk_ua = $&isnk_ua
+  echo period_us = $&period_us
+  echo noise_frequency_khz = $&frequency_khz
+  echo slope_rise_v_per_us = $&slope_rise_v_us
+  echo slope_fall_v_per_us = $&slope_fall_v_us
+  echo src_si_a2_per_hz = $&src_psd
+  echo snk_si_a2_per_hz = $&snk_psd
+  echo schmitt_high_noise_uv = $&schmitt_high_uv
+  echo schmitt_low_noise_uv = $&schmitt_low_uv
+  echo rppd_noise_ratio = $&rppd_ratio
+  echo charge_ramp_ns = $&charge_ns
+  echo discharge_ramp_ns = $&discharge_ns
+  echo threshold_high_ns = $&threshold_high_ns
+  echo threshold_low_ns = $&threshold_low_ns
+  echo period_rms_ns = $&period_rms_ns
+  echo note: period jitter is an estimate from .noise and not from a periodic noise analysis
+  echo period_rms_pct = $&period_rms_pct
+end
+.endc
+.end

@@ -1,0 +1,84 @@
+"""Bench figures from synthetic waveforms with known answers."""
+
+import numpy as np
+import pytest
+
+from tapir.post import duties, gaps, path_events, settled_from, sliding_mean
+from tapir.waveform import WaveformError
+
+VDDA = 1.2
+EDGE = 0.2e-9
+
+
+def gate(time, on_intervals, active_high):
+    """A gate that is at its on rail inside each interval, with straight edges of EDGE."""
+    on = np.zeros_like(time)
+    for start, end in on_intervals:
+        on = np.maximum(on, np.clip((time - start) / EDGE, 0, 1) * np.clip((end - time) / EDGE, 0, 1))
+    return VDDA * on if active_high else VDDA * (1 - on)
+
+
+def path_gates(time, charge, discharge):
+    return {
+        "chg_p": gate(time, charge, False), "chg_n": gate(time, charge, True),
+        "dis_p": gate(time, discharge, False), "dis_n": gate(time, discharge, True),
+    }
+
+
+def smallest_gap(charge, discharge):
+    time = np.linspace(0, 4e-6, 400001)
+    return min(gaps(path_events(time, path_gates(time, charge, discharge), VDDA)))
+
+
+def test_gap_recovered_on_both_edges():
+    charge = [(0.5e-6, 1.0e-6), (2.005e-6, 3.0e-6)]
+    discharge = [(1.003e-6, 2.0e-6)]
+    assert smallest_gap(charge, discharge) == pytest.approx(3e-9, abs=0.15e-9)
+
+
+def test_smallest_gap_in_either_order():
+    first = smallest_gap([(0.5e-6, 1.0e-6), (2.005e-6, 3.0e-6)], [(1.003e-6, 2.0e-6)])
+    second = smallest_gap([(0.5e-6, 1.0e-6), (2.003e-6, 3.0e-6)], [(1.005e-6, 2.0e-6)])
+    assert first == pytest.approx(3e-9, abs=0.15e-9)
+    assert second == pytest.approx(3e-9, abs=0.15e-9)
+
+
+def test_overlap_is_negative():
+    charge = [(0.5e-6, 1.002e-6)]
+    discharge = [(1.0e-6, 2.0e-6)]
+    assert smallest_gap(charge, discharge) == pytest.approx(-2e-9, abs=0.15e-9)
+
+
+def test_one_half_alone_still_conducts():
+    time = np.linspace(0, 4e-6, 400001)
+    signals = path_gates(time, [(0.5e-6, 1.0e-6)], [(1.003e-6, 2.0e-6)])
+    # the charge NMOS stays on 4 ns longer than its PMOS: the gap turns into an overlap of 1 ns
+    signals["chg_n"] = gate(time, [(0.5e-6, 1.004e-6)], True)
+    assert min(gaps(path_events(time, signals, VDDA))) == pytest.approx(-1e-9, abs=0.15e-9)
+
+
+def test_duty_of_known_wave():
+    period, high = 5e-6, 0.47 * 5e-6
+    time = np.linspace(0, 6 * period, 600001)
+    wave = np.where((time % period) < high, VDDA, 0.0)
+    rising = np.arange(1, 6) * period
+    shares = duties(time, wave, rising, VDDA / 2)
+    assert shares == pytest.approx(np.full(4, 47.0), abs=0.05)
+
+
+def test_duty_rejects_a_missing_falling_edge():
+    time = np.linspace(0, 20e-6, 20001)
+    wave = np.where(time < 12e-6, np.where((time % 5e-6) < 2.5e-6, VDDA, 0.0), VDDA)
+    with pytest.raises(WaveformError):
+        duties(time, wave, np.array([5e-6, 10e-6, 15e-6]), VDDA / 2)
+
+
+def test_settled_from_finds_the_first_good_period():
+    assert settled_from(np.array([7.0, 5.2, 5.04, 5.0, 5.01, 5.0, 5.0]), 0.01) == 2
+    assert settled_from(np.array([5.0, 5.0, 5.2, 5.0, 5.0]), 0.01) == 3
+
+
+def test_sliding_mean_of_a_ramp():
+    time = np.linspace(0, 10e-6, 10001)
+    moments, means = sliding_mean(time, time * 1e6, 1e-6, 8e-6, 1e-6)
+    assert means == pytest.approx(moments * 1e6 + 0.5, abs=1e-6)
