@@ -1,7 +1,9 @@
 * tapir channel bench: operating point of one channel on 13 pF
 .param vdd=1.2
 .lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
+.include ../netlist/tapir_bias.spice
 .include ../spice/tapir_channel.spice
 
 * Supplies, one a channel so each current is seen alone
@@ -9,27 +11,14 @@ v_main vdda 0 {vdd}
 v_ref vdda_ref 0 {vdd}
 v_extra vdda_extra 0 {vdd}
 
-* Bias stand-in, replaced by tapir_bias once it exists. Each channel gets its own,
-* because a shared high-impedance bias line couples one channel's edges into the other.
-.subckt bias_standin vdda vssa vbp vbpc vbn vbnc
-i_bp vbp vssa 2u
-i_bpc vbpc vssa 2u
-i_bn vdda vbn 2u
-i_bnc vdda vbnc 2u
-x_bp vbp vbp vdda vdda sg13_lv_pmos w=8u l=8u ng=1 m=1
-x_bpc vbpc vbpc vdda vdda sg13_lv_pmos w=1u l=4u ng=1 m=1
-x_bn vbn vbn vssa vssa sg13_lv_nmos w=3u l=8u ng=1 m=1
-x_bnc vbnc vbnc vssa vssa sg13_lv_nmos w=0.5u l=4u ng=1 m=1
-c_bp vbp vdda 100f
-c_bpc vbpc vdda 100f
-c_bn vbn vssa 100f
-c_bnc vbnc vssa 100f
-.ends
-x_bias vdda 0 vbp vbpc vbn vbnc bias_standin
-x_bias_extra vdda 0 vbp_extra vbpc_extra vbn_extra vbnc_extra bias_standin
+* Bias, one for each channel, because a shared high-impedance bias line couples
+* one channel's edges into the other
+v_en en 0 pwl(0 0 0.5u 0 0.501u {vdd})
+x_bias vdda 0 en vbp vbpc vbn vbnc tapir_bias
+x_bias_extra vdda 0 en vbp_extra vbpc_extra vbn_extra vbnc_extra tapir_bias
 
 * Run, from logic at the supply level
-v_run run 0 dc 0 pwl(0 0 1u 0 1.001u {vdd})
+v_run run 0 dc 0 pwl(0 0 6u 0 6.001u {vdd})
 
 * Channel under test on 13 pF, and a copy on 14 pF for Cp
 x_ref vdda_ref 0 vbp vbpc vbn vbnc run node out tapir_channel
@@ -41,11 +30,11 @@ x_ce2 node_extra 0 cap_cmim w=65.8u l=65.8u
 x_ce3 node_extra 0 cap_cmim w=25.8u l=25.8u
 
 * Capacitor copies on ideal 1 uA ramps, to read each load at its corner
-i_copy 0 copy dc 0 pwl(0 0 1u 0 1.001u 1u)
+i_copy 0 copy dc 0 pwl(0 0 6u 0 6.001u 1u)
 r_copy copy 0 1T
 x_cc1 copy 0 cap_cmim w=65.8u l=65.8u
 x_cc2 copy 0 cap_cmim w=65.8u l=65.8u
-i_copy_extra 0 copy_extra dc 0 pwl(0 0 1u 0 1.001u 1u)
+i_copy_extra 0 copy_extra dc 0 pwl(0 0 6u 0 6.001u 1u)
 r_copy_extra copy_extra 0 1T
 x_cx1 copy_extra 0 cap_cmim w=65.8u l=65.8u
 x_cx2 copy_extra 0 cap_cmim w=65.8u l=65.8u
@@ -69,8 +58,8 @@ meas dc vl_sweep find v(sweep) when v(phase_test)=0.5 rise=1
 set vl_text = $&vl_sweep
 
 * Oscillation
-tran 2n 30u
-meas tran vdd_v find v(vdda) at=0.5u
+tran 2n 45u
+meas tran vdd_v find v(vdda) at=0.2u
 let vh_v = $vh_text
 let vl_v = $vl_text
 let level_mid = vdd_v/2
@@ -86,6 +75,8 @@ meas tran cross_high when v(node)=$&vh_v rise=3
 meas tran charge_n_off when v(x_ref.chg_n)=0.3 fall=3
 meas tran charge_p_off when v(x_ref.chg_p)=$&level_off rise=3
 meas tran cross_low when v(node)=$&vl_v fall=3
+meas tran phase_fall when v(x_ref.phase)=$&level_mid fall=3
+meas tran phase_rise when v(x_ref.phase)=$&level_mid rise=3
 meas tran discharge_n_off when v(x_ref.dis_n)=0.3 fall=3
 meas tran discharge_p_off when v(x_ref.dis_p)=$&level_off rise=3
 
@@ -114,7 +105,9 @@ if (charge_n_off > cross_high) and (discharge_n_off > cross_low)
   let td_rise_ns = 1e9*(max(charge_n_off, charge_p_off) - cross_high)
   let td_fall_ns = 1e9*(max(discharge_n_off, discharge_p_off) - cross_low)
   let td_ns = max(td_rise_ns, td_fall_ns)
-  print vh_v vl_v td_rise_ns td_fall_ns td_ns
+  let schmitt_rise_ns = 1e9*(phase_fall - cross_high)
+  let schmitt_fall_ns = 1e9*(phase_rise - cross_low)
+  print vh_v vl_v td_rise_ns td_fall_ns td_ns schmitt_rise_ns schmitt_fall_ns
 else
   echo "error: no threshold crossing"
 end
