@@ -222,6 +222,45 @@ def sliding_mean(time, values, start, end, width, step=0.05e-6):
     return moments, means
 
 
+# Under this drop across the reference resistor (about 0.3 uA) the bias counts as not started.
+BIAS_ALIVE_V = 0.05
+
+
+def wake_time(rising, start, end):
+    """Time from en to the end of the first period within 1%, after which every period stays within 1%.
+
+    A wake that never settles within its window is given the window's length, a bound that it
+    took at least that long.
+    """
+    inside = rising[(rising > start) & (rising < end)]
+    if len(inside) < 4:
+        return end - start
+    periods = np.diff(inside)
+    first_good = settled_from(periods, 0.01)
+    if first_good > len(periods) - 3:
+        return end - start
+    return inside[first_good + 1] - start
+
+
+def bias_settling(time, probe, switching, start, end):
+    """Time from en to the reference current within 1% of its settled value, and the largest kick after."""
+    moments, current = sliding_mean(time, probe, start, end - BIAS_AVERAGE, BIAS_AVERAGE)
+    kicked = np.zeros(len(moments), dtype=bool)
+    for edge in switching[(switching > start) & (switching < end)]:
+        kicked |= (moments > edge - BIAS_AVERAGE) & (moments < edge + KICK_RECOVERY)
+    quiet = ~kicked & (moments > end - 6e-6)
+    if quiet.sum() < 10:
+        raise WaveformError("no quiet stretch to take the settled bias current from")
+    settled = np.mean(current[quiet])
+    if settled < BIAS_ALIVE_V:
+        return end - start, 0.0
+    deviation = np.abs(current / settled - 1)
+    outside = np.flatnonzero((deviation > 0.01) & ~kicked)
+    settled_at = moments[outside[-1] + 1] if len(outside) else start
+    after = kicked & (moments > settled_at)
+    return settled_at - start, 100 * deviation[after].max() if after.any() else 0.0
+
+
 def startup(folder):
     names = ["v(wake)", "v(osc_ref)", "v(vdda)", "v(xdut.xbias.x)"]
     time, traces = read_raw(folder / "startup.raw", names)
@@ -233,35 +272,18 @@ def startup(folder):
     if len(wakes) != 2 or len(sleeps) != 1:
         raise WaveformError("the deck should wake the IP twice")
     rising = crossings(time, traces["v(osc_ref)"], threshold, rising=True)
+    switching = np.sort(np.concatenate([rising, crossings(time, traces["v(osc_ref)"], threshold, rising=False)]))
     # the reference current, as its drop across the rppd resistor
     probe = traces["v(xdut.xbias.x)"]
-    switching = np.sort(np.concatenate([rising, crossings(time, traces["v(osc_ref)"], threshold, rising=False)]))
+
     figures = {}
     for number, (start, end) in enumerate(((wakes[0], sleeps[0]), (wakes[1], time[-1])), 1):
-        inside = rising[(rising > start) & (rising < end)]
-        if len(inside) < 4:
-            raise WaveformError(f"wake {number}: only {len(inside)} rising edges")
-        periods = np.diff(inside)
-        first_good = settled_from(periods, 0.01)
-        if first_good > len(periods) - 3:
-            raise WaveformError(f"wake {number}: the period has not settled by the end of the window")
-        figures[f"time_us_wake{number}"] = (inside[first_good + 1] - start) * 1e6
-        moments, current = sliding_mean(time, probe, start, end - BIAS_AVERAGE, BIAS_AVERAGE)
-        kicked = np.zeros(len(moments), dtype=bool)
-        for edge in switching[(switching > start) & (switching < end)]:
-            kicked |= (moments > edge - BIAS_AVERAGE) & (moments < edge + KICK_RECOVERY)
-        quiet = ~kicked & (moments > end - 6e-6)
-        if quiet.sum() < 10:
-            raise WaveformError(f"wake {number}: no quiet stretch to take the settled bias current from")
-        settled = np.mean(current[quiet])
-        deviation = np.abs(current / settled - 1)
-        outside = np.flatnonzero((deviation > 0.01) & ~kicked)
-        figures[f"bias_us_wake{number}"] = (moments[outside[-1] + 1] - start) * 1e6 if len(outside) else 0.0
-        after = moments > moments[outside[-1] + 1] if len(outside) else moments > start
-        figures[f"bias_kick_pct_wake{number}"] = 100 * deviation[kicked & after].max() if (kicked & after).any() else 0.0
-    figures["time_us"] = max(figures["time_us_wake1"], figures["time_us_wake2"])
-    figures["bias_us"] = max(figures["bias_us_wake1"], figures["bias_us_wake2"])
-    figures["bias_kick_pct"] = max(figures["bias_kick_pct_wake1"], figures["bias_kick_pct_wake2"])
+        figures[f"time_us_wake{number}"] = wake_time(rising, start, end) * 1e6
+        settling, kick = bias_settling(time, probe, switching, start, end)
+        figures[f"bias_us_wake{number}"] = settling * 1e6
+        figures[f"bias_kick_pct_wake{number}"] = kick
+    for name in ("time_us", "bias_us", "bias_kick_pct"):
+        figures[name] = max(figures[f"{name}_wake1"], figures[f"{name}_wake2"])
     return figures
 
 

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from tapir.post import duties, gaps, path_events, settled_from, sliding_mean
+from tapir.post import bias_settling, duties, gaps, path_events, settled_from, sliding_mean, wake_time
 from tapir.waveform import WaveformError
 
 VDDA = 1.2
@@ -82,3 +82,26 @@ def test_sliding_mean_of_a_ramp():
     time = np.linspace(0, 10e-6, 10001)
     moments, means = sliding_mean(time, time * 1e6, 1e-6, 8e-6, 1e-6)
     assert means == pytest.approx(moments * 1e6 + 0.5, abs=1e-6)
+
+
+def test_wake_time_of_a_settling_oscillator():
+    rising = 1e-6 + np.cumsum([6e-6, 5.3e-6, 5.06e-6, 5.0e-6, 5.01e-6, 5.0e-6, 5.0e-6])
+    assert wake_time(rising, 1e-6, 40e-6) == pytest.approx(rising[3] - 1e-6)
+
+
+def test_wake_time_without_an_oscillator_is_the_whole_window():
+    assert wake_time(np.array([]), 1e-6, 37e-6) == pytest.approx(36e-6)
+
+
+def test_dead_bias_takes_the_whole_window():
+    time = np.linspace(0, 40e-6, 40001)
+    settling, kick = bias_settling(time, np.full_like(time, 1e-3), np.array([]), 1e-6, 37e-6)
+    assert settling == pytest.approx(36e-6) and kick == 0.0
+
+
+def test_bias_settling_of_an_exponential():
+    time = np.linspace(0, 40e-6, 40001)
+    probe = 0.35 * (1 - np.exp(-np.clip(time - 1e-6, 0, None) / 1e-6))
+    settling, _ = bias_settling(time, probe, np.array([]), 1e-6, 37e-6)
+    # within 1% after ln(100) time constants, less the averaging window
+    assert settling == pytest.approx(np.log(100) * 1e-6 - 0.25e-6, abs=0.15e-6)
