@@ -21,8 +21,11 @@ xrun_sense run_sense sense_logic vddd 0 sg13g2_buf_1
 
 xdut vdda 0 en run_ref run_sense sense osc_ref osc_sense tapir_top
 xsensor sense 0 tapir_sensor c={cs}
+* oscillator outputs into the logic's input buffers, each with a flip-flop input after it
 xin_ref osc_ref_in osc_ref vddd 0 sg13g2_buf_1
+cload_ref osc_ref_in 0 3f
 xin_sense osc_sense_in osc_sense vddd 0 sg13g2_buf_1
+cload_sense osc_sense_in 0 3f
 
 .control
 set num_threads=1

@@ -18,8 +18,11 @@ xrun_ref_low run_ref_low ref_low vdda_low 0 sg13g2_buf_1
 xrun_sense_low run_sense_low sense_low vdda_low 0 sg13g2_buf_1
 xlow vdda_low 0 en_low run_ref_low run_sense_low sense_low_pin osc_ref_low osc_sense_low tapir_top
 xsensor_low sense_low_pin 0 tapir_sensor c={cs}
+* oscillator outputs into the logic's input buffers, each with a flip-flop input after it
 xin_ref_low osc_ref_low_in osc_ref_low vdda_low 0 sg13g2_buf_1
+cload_ref_low osc_ref_low_in 0 3f
 xin_sense_low osc_sense_low_in osc_sense_low vdda_low 0 sg13g2_buf_1
+cload_sense_low osc_sense_low_in 0 3f
 
 ven_high en_high_in 0 pwl(0 0 {t_ref} 0 {t_ref+1n} {1.1*vdd})
 vref_high ref_high 0 pwl(0 0 {t_ref} 0 {t_ref+1n} {1.1*vdd} {t_sense} {1.1*vdd} {t_sense+1n} 0)
@@ -30,7 +33,9 @@ xrun_sense_high run_sense_high sense_high vdda_high 0 sg13g2_buf_1
 xhigh vdda_high 0 en_high run_ref_high run_sense_high sense_high_pin osc_ref_high osc_sense_high tapir_top
 xsensor_high sense_high_pin 0 tapir_sensor c={cs}
 xin_ref_high osc_ref_high_in osc_ref_high vdda_high 0 sg13g2_buf_1
+cload_ref_high osc_ref_high_in 0 3f
 xin_sense_high osc_sense_high_in osc_sense_high vdda_high 0 sg13g2_buf_1
+cload_sense_high osc_sense_high_in 0 3f
 
 .control
 set num_threads=1

@@ -8,6 +8,10 @@
 xbuf_osc_ref osc_ref_buf osc_ref vddd vssd sg13g2_buf_1
 xbuf_osc_sense osc_sense_buf osc_sense vddd vssd sg13g2_buf_1
 
+* synchroniser inputs and their wires, which the bridges do not load
+cw_osc_ref_buf osc_ref_buf vssd 3f
+cw_osc_sense_buf osc_sense_buf vssd 3f
+
 * Into the logic
 * The clock, reset and start come straight from bench sources. A transistor clock buffer
 * toggling at 16 MHz would cost more CPU time than the whole host.

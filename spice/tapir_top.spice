@@ -17,6 +17,13 @@ cw_vbpc vbpc vssa 25f
 cw_vbn vbn vssa 25f
 cw_vbnc vbnc vssa 25f
 
+* logic lines between the IP's pins and the blocks, about 120 um each
+cw_en en vssa 10f
+cw_run_ref run_ref vssa 10f
+cw_run_sense run_sense vssa 10f
+cw_osc_ref osc_ref vssa 10f
+cw_osc_sense osc_sense vssa 10f
+
 * routes from the core to Cr and to the sense pin
 * Both are about 400 um and kept alike, because any difference adds straight to the ratio error.
 cw_cref cref vssa 40f
