@@ -5,6 +5,9 @@ tapir jitter: period jitter of the reference channel, an estimate from .noise
 .lib cornerCAP.lib cap_typ
 .include ../spice/tapir_top.spice
 
+* KLU breaks .noise
+.option sparse
+
 * Three supplies, so the oscillator and the bias can be switched off while the Schmitt
 * triggers are solved. With the self-biased bias powered the operating point needs gmin
 * stepping, and the triggers then land on either branch whatever the nodesets say.
