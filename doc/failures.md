@@ -31,3 +31,64 @@ the switch stayed off. The switch moved into the diode link, which carries no DC
 
 **Singular matrix at the rppd body.** The rppd body on the global sub! node was left floating inside
 the subcircuit. The body is tied to vssa.
+
+## Channel timing path
+
+**Schmitt trigger delay of 100 to 200 ns on the first sizing.** At each trip the output branch of the
+six-transistor Schmitt trigger carries only the current of the opposite stack, which sits near its
+threshold, and the node ramps at only 0.15 mV/ns, so regeneration starts from nanoamperes. Small,
+short feedback devices, short output-side inputs and long threshold-setting inputs brought t_d to
+28 to 64 ns. That is still above the plan's 6 ns (ff_hot) and 12 ns (ss_cold), but the ratio rows
+are met with it (see the README).
+
+**Gap of 1.5 to 1.9 ns on the first cut.** The split-path delay inverters were lengthened from 1 um
+to 1.6 um, which gives 3.4 to 4.3 ns at the three corners.
+
+**Switch drop of 23 mV at fast-and-cold with 1 um / 0.6 um devices.** The transmission gate widths
+were doubled. At ss_cold the gate still drops 40 mV (charge) and 106 mV (discharge) with the node at
+mid-window, but only 7 to 10 mV at the window edges, where the mirror headroom is set.
+
+**Negative Cp when two channels shared one stand-in bias in the channel bench.** One channel's edges
+coupled into the other's high-impedance bias lines. Each channel in that bench has its own bias.
+
+## Sequencer and its host
+
+**vvp image refused by ngspice.** An image built by the Icarus 12 in /usr/bin can't be run by the
+libvvp of Icarus 13 that ngspice loads. The rtl rule checks the iverilog version first.
+
+**Host too slow.** A transistor-level clock buffer in the host cost about 100 CPU seconds a
+conversion. clk, rst_n and start now enter the logic through the bridge directly, and only en,
+run_ref, run_sense and the oscillator inputs pass through kit cells.
+
+**Sequencer held in reset.** With the bench clock's first edge at 0 s, the co-simulated sequencer
+never left reset. The clock now starts 10 ns into the run.
+
+**Start lost after reset.** The convert bench raised start 0.7 us after reset, inside the 32-cycle
+off time that follows reset, so the start was ignored as designed. The bench now starts at 3 us.
+
+**done raised after a reset.** The first draft raised done when the off time after a reset ended.
+A separate flag now records that a conversion finished.
+
+## Benches
+
+**Timestep too small.** In every full sweep a few runs in a hundred (mismatch samples, convert,
+start-up, supply, current) stopped with "timestep too small", always while a Schmitt trigger was
+tripping. ngspice names the first node that fails to converge, which was the internal node of
+whichever kit buffer comes first in the deck, so the name was no guide. Tighter tolerances, KLU,
+itl4=100, trtol=1, gear of second order, wire loads on the buffers' outputs and behavioural
+sources replaced by PWL sources each moved the failures to other runs without removing them. In
+30-sample batches the failure rate was 2 to 6 in 30 with trapezoidal or second-order gear
+integration, 1 in 30 with vntol=1e-5, and 0 in 30 with backward Euler (gear of first order) and
+vntol=1e-4, which is what the configuration now uses. The slow, nanoampere-driven trip of the
+six-transistor Schmitt trigger is the likely reason the solver struggles there.
+
+**Bias settling never reached.** Each oscillator edge kicks the bias loop by about 1.5%, which
+recovers within a microsecond, so a plain 1% test on the reference current never passed.
+Decoupling of 2 pF and 20 pF on the bias lines did not remove the kick and slowed the start-up to
+24 us. The start-up bench now averages the reference current over 0.5 us, judges its settling
+outside 1 us after each edge, and prints the largest kick after settling as bias_kick_pct.
+
+**Jitter bench on the wrong Schmitt branch.** With the self-biased reference powered, the operating
+point needed gmin stepping and lost the nodesets on the Schmitt outputs. The jitter bench switches
+the oscillator and the bias supplies off while the triggers are solved, and checks the branch before
+printing. A one-point .noise makes no integrated plot, so the spectrum is read from the current plot.
