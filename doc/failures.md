@@ -38,8 +38,15 @@ the subcircuit. The body is tied to vssa.
 six-transistor Schmitt trigger carries only the current of the opposite stack, which sits near its
 threshold, and the node ramps at only 0.15 mV/ns, so regeneration starts from nanoamperes. Small,
 short feedback devices, short output-side inputs and long threshold-setting inputs brought t_d to
-28 to 64 ns. That is still above the plan's 6 ns (ff_hot) and 12 ns (ss_cold), but the ratio rows
-are met with it (see the README).
+28 to 64 ns. That is still above the plan's 6 ns (ff_hot) and 12 ns (ss_cold). The ratio error rows
+are met with it all the same, and the later resizing for matching (below) made the delay longer.
+
+**Ratio sigma of 2.65% against the 1% limit.** The first Schmitt sizing had minimum-size feedback
+devices (MN3 0.16 um2, MP3 0.24 um2) and small output-side inputs, and a Monte Carlo of the cell
+alone gave 1.37% of the window a channel. MN3 alone set 4.7 mV of VH. The feedback devices were
+enlarged with their W/L retuned to hold VH and VL, and input area was moved from MN1 and MP1 to
+MN2 and MP2 (12.9 um2 of input gate in all, from 10). The cell then gives 0.37% a channel, and the
+delay grew from 28 to 64 ns to 50 to 107 ns over the corners.
 
 **Gap of 1.5 to 1.9 ns on the first cut.** The split-path delay inverters were lengthened from 1 um
 to 1.6 um, which gives 3.4 to 4.3 ns at the three corners.

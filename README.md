@@ -1,0 +1,239 @@
+# tapir
+
+tapir is a capacitance-to-frequency converter for a wearable health patch that reads a MEMS
+capacitive pressure sensor. Two matched relaxation oscillators, one on the sensor Cs and one on an
+on-chip 13 pF cap_cmim reference Cr, run one after the other from one self-biased cascode current
+reference. A SystemVerilog sequencer counts a 16 MHz clock over n periods of each, so the count ratio
+follows Cs/Cr while the absolute current, the Schmitt thresholds and the clock drop out. The IP is
+built on IHP SG13G2 with sg13_lv devices, for a 1.08 to 1.32 V supply over -20 to 85 C.
+
+```
+            en                        run_ref  run_sense
+            |                            |        |
+   +--------v--------+  vbp vbpc  +------v--------v--------------------------+
+   |   tapir_bias    |----------->|                tapir_core                |
+   | self-biased     |  vbn vbnc  |  x_ref:   mirror, switches, Schmitt      |--> osc_ref
+   | cascode ref,    |----------->|           trigger, split-path control    |
+   | start-up from   |            |  x_sense: the same                       |--> osc_sense
+   | the en edge     |            +------+----------------------------+------+
+   +-----------------+                   | cref                       | sense
+                                   Cr: 2 x cap_cmim            sense pin -- 100 ohm -- Cs
+                                   (13.0 pF at typical)                 (sensor, bench model)
+
+   tapir_sequencer (SystemVerilog): clk 16 MHz, start, n[7:0], osc_ref, osc_sense
+        -> en, run_ref, run_sense, busy, done, error, count_ref, count_sense
+```
+
+Each channel charges its timing node from a cascode PMOS source and discharges it into a cascode
+NMOS sink through CMOS transmission gates. A six-transistor Schmitt trigger flips at VH and VL, and
+the split-path controller turns the two paths' four gates on and off separately: on each edge the
+path that is on opens at once, and the other closes after a gap of a few nanoseconds, so the charge
+and discharge currents never flow together. The period is
+
+    T = (C + Cp) dV (1/Ip + 1/In) + 4 t_d + 2 t_gap,   dV = VH - VL
+
+so T_sense / T_ref equals Cs/Cr up to the node capacitance Cp and the loop delays, which act alike
+in both channels. An idle channel holds its node at vssa through a reset NMOS, so the Schmitt trigger
+draws nothing in power-down.
+
+## Results
+
+All figures are from the schematic (transistor level, with estimated wire loads), from the full
+sign-off run `signoff run signoff/tapir.toml` of this revision in a clean clone (the CI run of
+2026-12-25). The worst value over the corners and points that each row names is given.
+
+| Row | Limit | Figure | Where |
+|---|---|---|---|
+| ratio error against Cs/Cr (ratio_error) | at most 1% | 0.265% | ss_cold, 12 pF |
+| mismatch sigma of the ratio, 30 seeds (ratio_sigma) | at most 1% | 0.836% | tt, 13 pF |
+| duty cycle, reference (duty_ref) | 47 to 53% | 50.25 to 50.40% | every corner |
+| duty cycle, sense (duty_sense) | 47 to 53% | 50.18 to 50.45% | every corner |
+| start-up to the first good period (startup) | at most 20 us | 11.05 us | ss_cold, ramped supply |
+| ratio change over 1.08 to 1.32 V (supply_ratio) | at most 0.2% | 0.040% | tt, 14 pF |
+| supply current, one oscillator (active_current) | at most 25 uA | 10.8 uA | tt |
+| power-down current (powerdown_current) | at most 200 nA | 83.7 nA | ff_hot |
+| period jitter, estimate from .noise (stretch) | at most 0.05% | 0.257%, missed | ss_cold |
+| count ratio error, typical (function_typical) | at most 1% | 0.203% | tt, 14 pF |
+| count ratio error, every corner (function) | at most 1% | 0.280% | ss_cold, 12 pF |
+| bias settling (bias_startup) | at most 10 us | 3.05 us | ss_cold, ramped supply |
+| start-up with the logic supply ramping too | at most 20 us | 11.05 us | ss_cold |
+| bias settling with the logic supply ramping too | at most 10 us | 3.05 us | ss_cold |
+| bias loop gain at its operating point | at most 0.9 | 0.35 | ff_hot |
+| start-up path current once settled | at most 1 nA | 0.0008 nA | ff_hot |
+| smallest gap between the two paths, split-path bench | at least 2 ns | 3.43 ns | ff_hot |
+| largest gap between the two paths, split-path bench | at most 10 ns | 4.30 ns | ss_cold |
+| smallest gap between the two paths, whole IP (convert_gap) | at least 2 ns | 3.44 ns | ff_hot |
+
+The reference oscillator runs at 193 kHz at tt (Cr 13.0 pF), 190 kHz at ss_cold (Cr 14.3 pF) and
+195 kHz at ff_hot (Cr 11.7 pF). At n = 8 the counts are about 1130 to 1570, so the quantisation of
+the ratio is under 0.16%. The model agreement, the sequencer's bench over the model and its flow
+rows are not built yet and stand in signoff/pending.
+
+One conversion at n = 8 takes 263 CPU seconds at tt and one mismatch sample 94 CPU seconds (single
+runs of the decks that the CI run wrote, on this machine), against the plan's budgets of 120 and 60
+seconds. Backward Euler integration, which the sign-off configuration uses to get through every
+Schmitt trip (see doc/failures.md), needs about 2.6 times the time points of the trapezoidal rule.
+A whole sign-off run took 144 CPU minutes, 23 minutes on 8 cores.
+
+## Design
+
+| Block | Form | Contents |
+|---|---|---|
+| tapir_bias | xschem | threshold-referenced self-biased cascode reference: a small sense NMOS sets about 0.35 V across a 176 kohm rppd resistor, 2 uA a branch; capacitor-coupled start-up from the en edge; power-down clamps |
+| tapir_mirror | xschem | one channel's cascode PMOS source and NMOS sink, unit devices of 141 um2 shared with the bias |
+| tapir_switch | xschem | charge and discharge transmission gates, node reset NMOS |
+| tapir_schmitt | xschem | six-transistor CMOS Schmitt trigger |
+| tapir_splitpath | xschem | split-path controller (delay line, NAND3 and NOR3 gates), output buffer, idle state |
+| tapir_channel | SPICE | mirror, switch, Schmitt trigger and controller, with estimated wire loads (cw_*) |
+| tapir_core | SPICE | both channels on shared bias lines |
+| tapir_top | SPICE | bias, core, Cr as two 65.8 x 65.8 um cap_cmim in parallel, logic and sense routes |
+| tapir_sequencer | SystemVerilog | conversion sequencer |
+
+The reference current follows the threshold voltage, as the Schmitt window does, so the frequency
+moves little over the corners (190 to 195 kHz with Cr at its corner value). The start-up
+capacitor is driven from en through two inverters, so the clamps let go before the kick arrives. The
+start node is discharged only by a device that the running bias turns on, so the kick lasts until the
+loop carries current. That covers an en edge that arrives while vdda is still ramping. In power-down
+every gate is at a rail and a PMOS switch opens the diode link of the reference.
+
+Only one channel runs at a time. The idle channel's controller holds all four path gates off and its
+reset NMOS holds the node at vssa, which also keeps its Schmitt trigger from conducting.
+
+The Schmitt trigger's devices are sized for window matching (0.37% of dV a channel in a 30-seed
+Monte Carlo of the cell alone at tt), with the feedback devices large because their gates are not on the
+timing node. Its delay from the threshold crossing to the output is 50 to 107 ns over the corners
+(both figures from scratch runs of the cell with its split-path load, which are not in the
+repository), far above the 6 to 12 ns that the plan budgets, because the six-transistor cell
+regenerates from nanoamperes at a ramp of 0.15 mV/ns. The ratio error is nonetheless well inside
+its limit at every corner. The delay is not a fixed time (it grows about as the ramp rate to the
+power -1/3), and the charge that the open path's mirror output dumps onto the node when it closes
+works against it, so the delay term of the period formula overstates the error. Neither effect has
+been measured on its own yet.
+
+## Getting started
+
+The IP needs ngspice 45, xschem, Icarus Verilog 13, GNU make, Python 3.11 or newer, the IHP SG13G2
+PDK under `$PDK_ROOT` (`$PDK_ROOT/ihp-sg13g2`), and **signoff**, the project's sign-off command.
+signoff judges every figure against the specification's limits. Only `SIGNOFF PASS`, its last line,
+is signed off. `SIGNOFF OPEN` means that everything that failed is on the open list in
+signoff/pending. Python packages (numpy, spicelib, pytest) are installed by the commands below.
+
+On a fresh machine these two commands do all the set-up they need:
+
+```
+make convert    # one conversion at tt on the default 13 pF sensor: prints both counts and the ratio
+make check      # the whole test: pytest, then signoff run on each configuration in signoff/
+```
+
+`make convert` prints `count_ref`, `count_sense`, `count_ratio` (count_sense / count_ref) and
+`cs_over_cr`, with the errors against Cs/Cr. `make check` is what CI runs through `.ci/run`. A
+missing tool or file stops make with a message that names it. Other targets: `make netlists`
+rebuilds netlist/ from the schematics, `make rtl` compiles the sequencer for co-simulation, `make
+test` runs pytest alone.
+
+| Folder | Contents |
+|---|---|
+| xschem/ | leaf cells: tapir_bias, tapir_mirror, tapir_switch, tapir_schmitt, tapir_splitpath |
+| netlist/ | their netlists, written by `make netlists` |
+| spice/ | hand-written levels: tapir_channel, tapir_core, tapir_top |
+| rtl/ | tapir_sequencer.sv |
+| benches/ | ngspice testbenches, the sensor model and the sequencer's co-simulation host |
+| tapir/ | Python measurement code used by the benches |
+| tests/ | pytest tests, the sequencer's Icarus testbench, test cases and planted faults |
+| signoff/ | sign-off configuration, the locked limits and the open list |
+| doc/ | design review and design failures |
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| vdda, vssa | supply | analog supply, 1.08 to 1.32 V |
+| en | input | wakes the bias; low is power-down |
+| run_ref, run_sense | input | runs one oscillator; at most one is high |
+| sense | analog | sensor electrode; the sensor's other plate is at vssa |
+| osc_ref, osc_sense | output | oscillator outputs, low while idle |
+
+The inputs are logic levels from the sequencer's supply vddd, a separate net at the same voltage as
+vdda, so no level shifter is needed.
+
+| Sequencer port | Direction | Description |
+|---|---|---|
+| clk | input | 16 MHz clock |
+| rst_n | input | asynchronous reset, released synchronously |
+| start | input | a rising edge starts one conversion while busy is low |
+| n[7:0] | input | periods counted per oscillator, 1 to 255 |
+| osc_ref, osc_sense | input | asynchronous, each through a two-flop synchroniser |
+| en, run_ref, run_sense | output | to the analog IP |
+| busy | output | high from an accepted start, and during the 32-cycle off time after a conversion or a reset |
+| done, error | output | rise when the off time ends and hold until the next start |
+| count_ref[20:0], count_sense[20:0] | output | counts over n periods, in half clock cycles (32 a microsecond) |
+
+A conversion raises en and run_ref together, waits 320 cycles (20 us), counts n reference periods,
+switches to the sense channel, ignores its first rising edge (the charge from 0 V) and counts n sense
+periods. The ratio is count_sense / count_ref. The sequencer raises error with both counts at zero
+when n is 0, when 4096 cycles pass without an oscillator edge, or when a period is shorter than 16
+cycles (an open sensor). en stays low for at least 32 cycles between conversions and after a reset,
+so the start-up coupling capacitor of the bias is empty before the next wake. A host must wait for
+busy to fall before it pulses start.
+
+## Verification
+
+Every bench is a plain ngspice deck in benches/ that includes tapir_top and the sensor model (Cs in
+series with 100 ohm of lead resistance). signoff runs each one at the three corners of the
+specification and supplies the kit's models. Cr's value is read from the simulated instances, so
+every ratio is against the capacitor that ran. The measurement code in tapir/ turns each run's raw
+file into figures.
+
+| Corner | Process | Supply | Temperature | Resistors and capacitors |
+|---|---|---|---|---|
+| tt | tt | 1.2 V | 27 C | typical |
+| ss_cold | ss | 1.08 V | -20 C | wcs |
+| ff_hot | ff | 1.32 V | 85 C | bcs |
+
+| Bench | What runs | Figures |
+|---|---|---|
+| convert | whole IP with the sequencer in d_cosim on Icarus, n = 8, Cs = 12, 13, 14 pF; the sequencer's outputs reach the IP through kit buffers at transistor level | ratio_error_pct from edge times, count_error_pct from the latched counts, duty of each oscillator, smallest gap between the two paths |
+| mismatch | whole IP, fixed enable sequence, 13 pF, 30 fixed seeds | ratio_deviation_pct |
+| startup | whole IP from en, supply settled or ramped in 1 us (logic supply settled or ramping too), and a second wake 2 us after a power-down | time_us, bias_us, bias_kick_pct |
+| supply | two copies of the IP at 1.08 and 1.32 V | ratio_change_pct |
+| current | reference oscillator running, then power-down by the sequencer with the node near VH | active_ua, powerdown_na |
+| jitter | .noise on the timing current and on the Schmitt trigger near each threshold | period_rms_pct (an estimate) |
+| bias | tapir_bias with both mirrors | loop_gain, startup_na, ibias_ua |
+| splitpath | split-path controller driving its switch | gap_min_ns, gap_max_ns |
+
+A few definitions need stating. The ratio error is taken over the same n periods that the sequencer
+counts, the last n + 1 rising edges before run falls. A path gate counts as conducting once it is
+0.3 V from its off rail, and a transmission gate conducts while either half does, so the gap is the
+time from the last of the four gates of one path turning off to the first of the other turning on.
+The start-up time runs from the start of the en edge to the end of the first reference period within
+1% of the settled period, after which every period stays within 1%. Each oscillator edge kicks the
+bias loop by about 1.5% for under a microsecond, so the bias settling time averages the reference
+current (its drop across the rppd resistor) over 0.5 us and leaves out 1 us after each edge. The
+largest kick after settling is printed as bias_kick_pct. The jitter figure is an estimate from
+.noise, because ngspice has no periodic noise analysis and its devices make no noise in a transient.
+
+Outside signoff, pytest runs the measurement code on synthetic waveforms (a square wave of known
+period and duty, a swapped edge, a truncated raw file, worst values in both orders), holds every
+cap_cmim in the netlists to 5625 um2 (the kit's largest MIM device, rule MIM.g), and runs the
+sequencer's Icarus testbench (counts at n = 8 and n = 3, half-cycle resolution, n = 0, stopped and
+fast oscillators, a start while busy, a start in the cycle after done, and a one-cycle reset followed
+by a start).
+
+One planted fault comes with the bias. tests/faults/startup_cap_vdda.patch ties the start-up
+coupling capacitor to vdda instead of the buffered en, and the startup row must then fail.
+
+## Status
+
+This is the first circuit: every analog block at transistor level, the sequencer in RTL, and a
+testbench for every transistor row of the specification. Nothing is drawn yet, so every figure is
+from the schematic (with estimated wire loads). What is not built or not met stands in
+signoff/pending with its reason, and CI prints that list. In short:
+
+- The stretch row for jitter misses (0.13 to 0.26% against 0.05%). It is printed and gates nothing,
+  so signoff does not count it as open, and it is written down here instead.
+  The Schmitt trigger's input-referred noise at its thresholds dominates.
+- The Schmitt trigger's delay is far above the plan's budget (see Design), although every ratio row
+  is met, and one conversion and one mismatch sample take longer than the plan's CPU budgets.
+- Not built yet: the real-number model and the agreement row, the sequencer's self-checking bench
+  over the model, the sequencer's OpenROAD flow, the layout of tapir_core and its analog
+  configuration, three of the four planted faults, and the datasheet.
