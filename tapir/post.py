@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from tapir.waveform import WaveformError, crossings, edges, read_raw, worst
+from tapir.waveform import WaveformError, crossings, read_raw, worst
 
 GATE_MARGIN = 0.3
 CHANNELS = ("ref", "sense")

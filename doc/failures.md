@@ -99,3 +99,9 @@ outside 1 us after each edge, and prints the largest kick after settling as bias
 point needed gmin stepping and lost the nodesets on the Schmitt outputs. The jitter bench switches
 the oscillator and the bias supplies off while the triggers are solved, and checks the branch before
 printing. A one-point .noise makes no integrated plot, so the spectrum is read from the current plot.
+
+**Planted fault not caught.** With the start-up capacitor on vdda the bias never starts, and the
+start-up measurement stopped with an error for want of oscillator edges. signoff counts such a run as
+no value rather than a failure, so the fault was not caught. A wake that never settles now reports
+the length of its window as a bound on the start-up time, and a bias with under 50 mV across its
+resistor reports the same, so the row fails on a figure.
