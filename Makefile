@@ -11,7 +11,7 @@ NETLIST_DIR ?= netlist
 need = $(if $(shell command -v $(1)),,$(error $(1) is not on PATH; $(2)))
 need_file = $(if $(wildcard $(1)),,$(error $(1) is missing; $(2)))
 
-.PHONY: build/netlist all netlists rtl check test signoff convert setup clean tools
+.PHONY: build/netlist all netlists rtl check test signoff convert setup clean tools layout layout-rules layout-match
 
 all: build/netlist rtl
 
@@ -70,6 +70,33 @@ check: all setup
 	$(MAKE) --no-print-directory test
 	status=0; $(MAKE) --no-print-directory signoff || status=1; \
 	echo; echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+# Core layout
+# Magic exits 0 after a Tcl error in its script, so the log is searched for one.
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/tapir_core.gds build/layout/tapir_core.png
+
+build/layout/tapir_core.gds: layout/tapir_core.tcl
+	$(call need,magic,install Magic 8.3)
+	$(call need_file,$(MAGICRC),set PDK_ROOT to the folder that holds ihp-sg13g2)
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/tapir_core.tcl \
+	  < /dev/null > magic.log 2>&1 || { cat magic.log; exit 1; }
+	! grep -n "Error" build/layout/magic.log || { echo "Magic stopped in layout/tapir_core.tcl"; exit 1; }
+	test -s $@ && test -s build/layout/tapir_core.mag || { echo "Magic wrote no layout"; exit 1; }
+
+build/layout/tapir_core.png: build/layout/tapir_core.gds layout/plot.py
+	$(PYTHON) layout/plot.py $< $@
+
+# Substrate tie distance and wide-metal spacing of the drawn core
+layout-rules: build/layout/tapir_core.gds setup
+	$(PYTHON) layout/rules.py --top tapir_core $<
+
+# Channel matching on the extraction that signoff extract writes
+layout-match: setup
+	$(call need_file,build/extracted/tapir_core.spice,run signoff extract on the core's layout first)
+	$(PYTHON) -m layout.matching build/extracted/tapir_core.spice
 
 # Sequencer image for d_cosim
 rtl: build/rtl/tapir_sequencer.vvp

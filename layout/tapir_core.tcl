@@ -50,7 +50,9 @@ proc pin {name layer x y} {
     port make
 }
 
-# Kit device generators, drawn without vias so that the wiring below owns Metal2 and up
+# Kit device generators, drawn without vias so that the wiring below owns Metal2 and up.
+# magic::gencell cannot place an instance without a layout window (-dnull), so each device cell
+# is made with gencell_makecell and placed with getcell.
 proc device {kind args} {
     set parameters [dict merge [sg13g2::${kind}_defaults] $args \
                         {viasrc 0 viadrn 0 viagate 0 guard 0}]
@@ -149,7 +151,8 @@ foreach side {-1 1} {
 hline metal2 [expr {-$xc - 0.15}] [expr {$xc + 0.15}] $y_vbpc 0.36
 hline metal2 [expr {-$xc - 0.15}] [expr {$xc + 0.15}] $y_vbnc 0.36
 
-# Mirror outputs, leaving the block at mirrored places for the switches
+# Mirror outputs, leaving the block at mirrored places for the switches. They are ports only
+# until the switches are drawn.
 set y_src [expr {$yc - 4.0}]
 foreach {side name} {-1 ref_src 1 sense_src} {
     set x [expr {$side * $xc}]
@@ -162,6 +165,14 @@ foreach {side name} {-1 ref_snk 1 sense_snk} {
     via1 $x $yn
     hline metal2 [expr {min($x, $side * 37.0)}] [expr {max($x, $side * 37.0)}] $yn
     pin $name metal2 [expr {$side * 36.85}] $yn
+}
+
+# Substrate ties under the NMOS cascodes, strapped down to the sink rows' top tie
+foreach side {-1 1} {
+    set x [expr {$side * $xc}]
+    tie psd psc [expr {$x - 2.9}] [expr {$x + 2.9}] [expr {$yn - 5.0}]
+    set x_strap [expr {$x + $side * 2.7}]
+    vline metal1 $x_strap [expr {$y1 + 2.75}] [expr {$yn - 5.0}]
 }
 
 # ns tracks at the NMOS cascodes, mirror images as the ps tracks are
@@ -236,10 +247,23 @@ stack 1.5 [expr {$y1 + 1.37}]
 stack 1.5 [expr {$y2 + 1.37}]
 stack 2.5 [lindex $tie_rows 0]
 
+# Timing node pins at mirrored places on the core's edge, between the mirror outputs
+set y_node [expr {($y_src + $yn) / 2}]
+hline metal3 -60.0 -59.0 $y_node
+hline metal3 59.0 60.0 $y_node
+pin cref metal3 -59.85 $y_node
+pin sense metal3 59.85 $y_node
+
+# Outline 120 x 100 um (prBoundary)
+property FIXED_BBOX "-60 0 60 100"
+
 # Output
 select top cell
-puts "tapir_core: [box values]"
-save tapir_core
-writeall force
+puts "tapir_core drawn extent: [box values]"
+foreach cell [list $source_row $source_cascode $sink_cascode $sink_row $sink_dummy tapir_core] {
+    load $cell
+    save $cell
+}
+load tapir_core
 gds write tapir_core
 quit -noprompt
