@@ -1,9 +1,4 @@
-# tapir_core layout: the two channels' mirrors (switches, triggers and controllers not drawn yet)
-#
-# Run from the output folder:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc tapir_core.tcl
-# The centre line of the core is x = 0. The reference channel is on the left, the sense channel on
-# the right, and everything in um.
+# tapir_core layout, built by make layout
 
 units microns
 snap internal
@@ -29,7 +24,7 @@ proc stack {x y} {
     rect metal2 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
 }
 
-# Lines 0.3 um wide, 0.36 um where a via lands on one end
+# Straight lines, 0.3 um wide unless given
 proc hline {layer x1 x2 y {width 0.3}} {
     rect $layer $x1 [expr {$y - $width / 2}] $x2 [expr {$y + $width / 2}]
 }
@@ -84,7 +79,7 @@ load tapir_core
 select top cell
 select clear
 
-# Floor plan
+# Floor plan, in um about the core's centre line (x = 0). The reference channel is on the left.
 set ys 88.0 ;# PMOS source row (XMP1), both channels
 set yc 84.0 ;# PMOS cascodes (XMP2)
 set yn 66.0 ;# NMOS cascodes (XMN2)
@@ -239,13 +234,13 @@ foreach {name x} $bundle {
     vline metal3 $x [expr {$end - 0.15}] $top
     pin $name metal3 $x [expr {$top - 0.15}]
 }
-stack -2.5 $y_ntap
-stack -1.5 [expr {$ys + 4.37}]
-via2 -0.5 $y_vbpc
-via2 0.5 $y_vbnc
-stack 1.5 [expr {$y1 + 1.37}]
-stack 1.5 [expr {$y2 + 1.37}]
-stack 2.5 [lindex $tie_rows 0]
+stack [dict get $bundle vdda] $y_ntap
+stack [dict get $bundle vbp] [expr {$ys + 4.37}]
+via2 [dict get $bundle vbpc] $y_vbpc
+via2 [dict get $bundle vbnc] $y_vbnc
+stack [dict get $bundle vbn] [expr {$y1 + 1.37}]
+stack [dict get $bundle vbn] [expr {$y2 + 1.37}]
+stack [dict get $bundle vssa] [lindex $tie_rows 0]
 
 # Timing node pins at mirrored places on the core's edge, between the mirror outputs
 set y_node [expr {($y_src + $yn) / 2}]

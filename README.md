@@ -129,7 +129,9 @@ make check      # the whole test: pytest, then signoff run on each configuration
 `cs_over_cr`, with the errors against Cs/Cr. `make check` is what CI runs through `.ci/run`. A
 missing tool or file stops make with a message that names it. Other targets: `make netlists`
 rebuilds netlist/ from the schematics, `make rtl` compiles the sequencer for co-simulation, `make
-test` runs pytest alone.
+test` runs pytest alone. `make layout` draws tapir_core in Magic (build/layout), `make layout-rules`
+checks its substrate ties and wide-metal spacing, and `make layout-match` compares the two channels'
+extracted capacitances (see doc/layout.md).
 
 | Folder | Contents |
 |---|---|
@@ -139,9 +141,10 @@ test` runs pytest alone.
 | rtl/ | tapir_sequencer.sv |
 | benches/ | ngspice testbenches, the sensor model and the sequencer's co-simulation host |
 | tapir/ | Python measurement code used by the benches |
+| layout/ | Magic script of tapir_core, layout rule and matching scripts, picture script |
 | tests/ | pytest tests, the sequencer's Icarus testbench, test cases and planted faults |
 | signoff/ | sign-off configuration, the locked limits and the open list |
-| doc/ | design review and design failures |
+| doc/ | design review, design failures and the core's layout |
 
 ## Ports
 
@@ -225,8 +228,8 @@ coupling capacitor to vdda instead of the buffered en, and the startup row must 
 ## Status
 
 This is the first circuit: every analog block at transistor level, the sequencer in RTL, and a
-testbench for every transistor row of the specification. Nothing is drawn yet, so every figure is
-from the schematic (with estimated wire loads). What is not built or not met stands in
+testbench for every transistor row of the specification. Of the layout only the mirrors of
+tapir_core are drawn, so every figure is from the schematic (with estimated wire loads). What is not built or not met stands in
 signoff/pending with its reason, and CI prints that list. In short:
 
 - The stretch row for jitter misses (0.13 to 0.26% against 0.05%). It is printed and gates nothing,
@@ -235,5 +238,5 @@ signoff/pending with its reason, and CI prints that list. In short:
 - The Schmitt trigger's delay is far above the plan's budget (see Design), although every ratio row
   is met, and one conversion and one mismatch sample take longer than the plan's CPU budgets.
 - Not built yet: the real-number model and the agreement row, the sequencer's self-checking bench
-  over the model, the sequencer's OpenROAD flow, the layout of tapir_core and its analog
+  over the model, the sequencer's OpenROAD flow, the rest of tapir_core's layout and its analog
   configuration, three of the four planted faults, and the datasheet.

@@ -105,3 +105,10 @@ start-up measurement stopped with an error for want of oscillator edges. signoff
 no value rather than a failure, so the fault was not caught. A wake that never settles now reports
 the length of its window as a bound on the start-up time, and a bias with under 50 mV across its
 resistor reports the same, so the row fails on a figure.
+
+## tapir_core layout
+
+**Metal2 pads under the minimum area.** The first drawing of the mirrors failed the kit's DRC with
+seven M2.d errors. Each Metal1 to Metal3 via stack had a Metal2 pad of 0.3 x 0.3 um (0.09 um2),
+under the 0.144 um2 that Metal2 needs where nothing else joins it. A stack's Metal2 pad is now
+0.3 x 0.5 um.
