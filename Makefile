@@ -86,7 +86,7 @@ build/layout/tapir_core.gds: layout/tapir_core.tcl
 	! grep -n "Error" build/layout/magic.log || { echo "Magic stopped in layout/tapir_core.tcl"; exit 1; }
 	test -s $@ && test -s build/layout/tapir_core.mag || { echo "Magic wrote no layout"; exit 1; }
 
-build/layout/tapir_core.png: build/layout/tapir_core.gds layout/plot.py
+build/layout/tapir_core.png: build/layout/tapir_core.gds layout/plot.py | setup
 	$(PYTHON) layout/plot.py $< $@
 
 # Substrate tie distance and wide-metal spacing of the drawn core
