@@ -131,7 +131,7 @@ missing tool or file stops make with a message that names it. Other targets: `ma
 rebuilds netlist/ from the schematics, `make rtl` compiles the sequencer for co-simulation, `make
 test` runs pytest alone. `make layout` draws tapir_core in Magic (build/layout), `make layout-rules`
 checks its substrate ties and wide-metal spacing, and `make layout-match` compares the two channels'
-extracted capacitances (see doc/layout.md).
+extracted capacitances (see "tapir_core layout" in doc/).
 
 | Folder | Contents |
 |---|---|
