@@ -30,9 +30,9 @@ C {devices/lab_pin.sym} 820 0 0 0 {name=l_MN2_30_50 lab=vbnc}
 C {devices/lab_pin.sym} 860 30 0 1 {name=l_MN2_70_80 lab=ns}
 C {devices/lab_pin.sym} 860 0 0 1 {name=l_MN2_70_50 lab=vssa}
 T {wide cascode: low VDSAT} 900 -10 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 0 0 0 {name=MN1 l=16.8u w=8.4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 0 0 0 {name=MN1 l=16.8u w=8.4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1280 -30 0 1 {name=l_MN1_70_20 lab=ns}
 C {devices/lab_pin.sym} 1240 0 0 0 {name=l_MN1_30_50 lab=vbn}
 C {devices/lab_pin.sym} 1280 30 0 1 {name=l_MN1_70_80 lab=vssa}
 C {devices/lab_pin.sym} 1280 0 0 1 {name=l_MN1_70_50 lab=vssa}
-T {unit: 141 um2, moderate inversion} 1320 -10 0 0 0.15 0.15 {}
+T {unit: 141 um2, moderate inversion; four 2.1 um fingers for the interleaved rows} 1320 -10 0 0 0.15 0.15 {}
