@@ -312,7 +312,30 @@ def current(folder):
             "powerdown_na": average(time, supply_current, quiet_from, time[-1]) * 1e9}
 
 
-BENCHES = {"convert": convert, "mismatch": mismatch, "supply": supply, "startup": startup, "current": current}
+# the last periods before run falls, well after the bias and the first charge have settled
+CORE_PERIODS = 3
+
+
+def channel_periods(time, traces, threshold, periods):
+    """Mean period of each channel over its last periods before its run falls."""
+    means = {}
+    for channel in CHANNELS:
+        rising = counted_edges(time, traces[f"v(osc_{channel})"], traces[f"v(run_{channel})"], threshold, periods)
+        means[channel] = (rising[-1] - rising[0]) / periods
+    return means
+
+
+def core(folder):
+    names = ["v(vdda)", "v(osc_ref)", "v(osc_sense)", "v(run_ref)", "v(run_sense)"]
+    time, traces = read_raw(folder / "core.raw", names)
+    threshold = float(np.median(traces["v(vdda)"])) / 2
+    periods = channel_periods(time, traces, threshold, CORE_PERIODS)
+    ratio = periods["sense"] / periods["ref"]
+    return {"period_ref_us": periods["ref"] * 1e6, "period_sense_us": periods["sense"] * 1e6,
+            "period_ratio_error_pct": abs(ratio - 1) * 100}
+
+
+BENCHES = {"core": core, "convert": convert, "mismatch": mismatch, "supply": supply, "startup": startup, "current": current}
 
 
 def main(arguments):
