@@ -4,7 +4,7 @@ units microns
 snap internal
 
 proc rect {layer x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
+    box values [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
     paint $layer
 }
 
@@ -55,7 +55,8 @@ proc device {kind args} {
     return [magic::gencell_makecell sg13g2::$kind {*}$parameters]
 }
 
-# Every generated cell is centred on its origin
+# Every generated cell is centred on its origin. The orientations used are plain, mirrored (h),
+# turned a quarter clockwise (90) and turned and mirrored (90h).
 proc place {cell name x y {orientation ""}} {
     load $cell
     select top cell
@@ -63,9 +64,26 @@ proc place {cell name x y {orientation ""}} {
     load tapir_core
     select top cell
     select clear
-    box values [expr {$x + $left}] [expr {$y + $bottom}] [expr {$x + $left}] [expr {$y + $bottom}]
+    switch -- $orientation {
+        ""      { set corner [list $left $bottom] }
+        h       { set corner [list [expr {-$right}] $bottom] }
+        90      { set corner [list $bottom [expr {-$right}]] }
+        90h     { set corner [list [expr {-$top}] [expr {-$right}]] }
+        default { error "place: orientation $orientation not handled" }
+    }
+    lassign $corner dx dy
+    box values [expr {$x + $dx}] [expr {$y + $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
     if {$orientation eq ""} { getcell $cell } else { getcell $cell $orientation }
     identify $name
+}
+
+# Distance of a single-finger device's contact strips from its gate, and the height of its
+# channel centre, both read from the generated cell's drain label
+proc strip_geometry {cell} {
+    load $cell
+    findlabel D
+    lassign [box values] x y
+    return [list [expr {abs($x)}] $y]
 }
 
 # Devices
@@ -74,6 +92,45 @@ set source_cascode [device sg13_lv_pmos w 16 l 2 nf 2]
 set sink_cascode [device sg13_lv_nmos w 8 l 2 nf 2]
 set sink_row [device sg13_lv_nmos w 2.1 l 16.8 nf 4]
 set sink_dummy [device sg13_lv_nmos w 2.1 l 2 nf 1]
+
+# Switch devices, turned so that their gate contacts face the centre line
+set charge_p [device sg13_lv_pmos w 1 l 0.13 nf 2 topc 1 botc 0]
+set charge_n [device sg13_lv_nmos w 0.6 l 0.13 nf 2 topc 1 botc 0]
+set reset_n [device sg13_lv_nmos w 0.3 l 0.2 nf 1 topc 1 botc 0]
+
+# Controller columns: a PMOS over an NMOS on one gate net, at distance u from the centre line.
+# Gate contacts face the routing channel between the rows.
+set columns {
+    xmpout  xmnout  4.5  0.2 1.0 0.5 out_b
+    xmpob   xmnob   5.9  0.2 0.5 0.6 run
+    xmpoa   xmnoa   7.3  0.2 0.5 0.6 in_b
+    xmpin   xmnin   8.7  0.2 0.3 0.2 in
+    xmpph   xmnph   10.1 0.2 0.5 0.3 in_b
+    xmpdl1  xmndl1  12.1 1.6 0.3 0.2 phase
+    xmpdl2  xmndl2  14.9 1.6 0.3 0.2 delay1
+    xmpdl3  xmndl3  17.7 1.6 0.3 0.2 delay2
+    xmpdl4  xmndl4  20.5 1.6 0.3 0.2 delay3
+    xmpca   xmncc   22.5 0.2 0.5 0.6 phase
+    xmpcc   xmncb   23.9 0.2 0.5 0.6 run
+    xmpcb   xmnca   25.3 0.2 0.5 0.6 phase_delayed
+    xmpchn  xmnchn  26.7 0.2 0.6 0.3 chg_p
+    xmpdsp  xmndsp  28.1 0.2 0.6 0.3 dis_n
+    xmpda   xmnda   29.5 0.2 1.2 0.3 phase
+    xmpdb   xmndc   30.9 0.2 1.2 0.3 rst
+    xmpdc   xmndb   32.3 0.2 1.2 0.3 phase_delayed
+    xmprun  xmnrun  33.7 0.2 0.5 0.3 run
+}
+set logic_cells [dict create]
+set strips_of [dict create]
+foreach {pname nname u l wp wn gate} $columns {
+    foreach {kind w head} [list pmos $wp {topc 0 botc 1} nmos $wn {topc 1 botc 0}] {
+        if {![dict exists $logic_cells "$kind $w $l"]} {
+            set cell [device sg13_lv_$kind w $w l $l nf 1 {*}$head]
+            dict set logic_cells "$kind $w $l" $cell
+            dict set strips_of $cell [strip_geometry $cell]
+        }
+    }
+}
 
 load tapir_core
 select top cell
@@ -146,20 +203,14 @@ foreach side {-1 1} {
 hline metal2 [expr {-$xc - 0.15}] [expr {$xc + 0.15}] $y_vbpc 0.36
 hline metal2 [expr {-$xc - 0.15}] [expr {$xc + 0.15}] $y_vbnc 0.36
 
-# Mirror outputs, leaving the block at mirrored places for the switches. They are ports only
-# until the switches are drawn.
+# Mirror outputs, leaving the block at mirrored places towards the switches
 set y_src [expr {$yc - 4.0}]
-foreach {side name} {-1 ref_src 1 sense_src} {
+foreach side {-1 1} {
     set x [expr {$side * $xc}]
     via1 $x $y_src
     hline metal2 [expr {min($x, $side * 37.0)}] [expr {max($x, $side * 37.0)}] $y_src
-    pin $name metal2 [expr {$side * 36.85}] $y_src
-}
-foreach {side name} {-1 ref_snk 1 sense_snk} {
-    set x [expr {$side * $xc}]
     via1 $x $yn
     hline metal2 [expr {min($x, $side * 37.0)}] [expr {max($x, $side * 37.0)}] $yn
-    pin $name metal2 [expr {$side * 36.85}] $yn
 }
 
 # Substrate ties under the NMOS cascodes, strapped down to the sink rows' top tie
@@ -242,6 +293,246 @@ stack [dict get $bundle vbn] [expr {$y1 + 1.37}]
 stack [dict get $bundle vbn] [expr {$y2 + 1.37}]
 stack [dict get $bundle vssa] [lindex $tie_rows 0]
 
+# Switch, controller and Schmitt trigger slot of one channel, drawn in u, the distance from the
+# centre line (x = side * u), so that the sense channel is the exact mirror image of the reference
+proc at {u} { expr {$::side * $u} }
+proc urect {layer u1 y1 u2 y2} { rect $layer [at $u1] $y1 [at $u2] $y2 }
+proc uhline {layer u1 u2 y {width 0.3}} { hline $layer [at $u1] [at $u2] $y $width }
+proc uvline {layer u y1 y2 {width 0.3}} { vline $layer [at $u] $y1 $y2 $width }
+proc uput {cell name u y {turned 0}} {
+    set orientation [lindex {{} h 90 90h} [expr {2 * $turned + ($::side > 0)}]]
+    place $cell ${name}_$::channel [at $u] $y $orientation
+}
+
+# Via1 on a device's contact strip: Metal1 narrowed across the strip to keep clear of the
+# gate contact beside it
+proc pad_via {u y across_y} {
+    if {$across_y} { set du 0.145; set dy 0.13 } else { set du 0.13; set dy 0.145 }
+    urect metal1 [expr {$u - $du}] [expr {$y - $dy}] [expr {$u + $du}] [expr {$y + $dy}]
+    urect via1 [expr {$u - 0.1}] [expr {$y - 0.1}] [expr {$u + 0.1}] [expr {$y + 0.1}]
+    urect metal2 [expr {$u - 0.15}] [expr {$y - 0.15}] [expr {$u + 0.15}] [expr {$y + 0.15}]
+}
+
+
+proc channel {side_sign name} {
+    global columns logic_cells strips_of charge_p charge_n reset_n y_src yn y_node
+    set ::side $side_sign
+    set ::channel $name
+
+    # Controller rows: vssa tie, NMOS row (gate tops at y_nmos), channel, PMOS row (gate
+    # bottoms at y_pmos), vdda tie
+    set y_vssa 30.4
+    set y_nmos 32.0
+    set y_pmos 38.8
+    set y_vdda 41.0
+    set tracks [dict create \
+        out_b 37.9 delay1 37.9 delay2 37.9 delay3 37.9 rst 37.9 \
+        in_b 37.3 phase_delayed 37.3 phase 36.7 run 36.1 in 35.5 \
+        chg_p 34.9 chg_n 34.3 dis_p 33.7 dis_n 33.1]
+
+    # Switch gate lines leave the channel at these u and run up beside the mirror
+    set exits [dict create rst 37.9 dis_n 38.5 dis_p 39.1 chg_n 39.7 chg_p 40.3 in 46.0]
+
+    set points [dict create]
+    set index 0
+    foreach {pname nname u l wp wn gate} $columns {
+        set pcell [dict get $logic_cells "pmos $wp $l"]
+        set ncell [dict get $logic_cells "nmos $wn $l"]
+        lassign [dict get $strips_of $pcell] p_offset p_centre
+        lassign [dict get $strips_of $ncell] n_offset n_centre
+        uput $pcell $pname $u [expr {$y_pmos + $wp / 2 - $p_centre}]
+        uput $ncell $nname $u [expr {$y_nmos - $wn / 2 - $n_centre}]
+        set column($index) [list $u $p_offset $n_offset]
+        incr index
+
+        # Gate: both contacts joined on Metal1, tapped beside the gate towards the centre
+        urect metal1 [expr {$u - 0.13}] [expr {$y_nmos + 0.14}] [expr {$u + 0.13}] [expr {$y_pmos - 0.14}]
+        set u_gate [expr {$u - ($l > 1 ? 0.5 : 0.3)}]
+        set y_track [dict get $tracks $gate]
+        urect metal1 [expr {$u_gate - 0.15}] [expr {$y_track - 0.15}] [expr {$u + 0.13}] [expr {$y_track + 0.15}]
+        stack [at $u_gate] $y_track
+        dict lappend points $gate $u_gate
+    }
+
+    # Contact strips of each column: left is towards the centre line. A rail name straps the
+    # strip to its tie, a signal drops to its track, and "next" joins the strip on Metal1 to the
+    # left strip of the next column (the inner nodes of the series stacks).
+    set strips {
+        0 p right out   0 n right out
+        1 p right out_b 1 n right next
+        2 p right out_b 2 n right out_b
+        3 p right in_b  3 n right in_b
+        4 p right phase 4 n right phase
+        5 p right delay1 5 n right delay1
+        6 p right delay2 6 n right delay2
+        7 p right delay3 7 n right delay3
+        8 p right phase_delayed 8 n right phase_delayed
+        9 p right chg_p 9 p right next 9 n right next
+        10 p right vdda 10 n right next
+        11 p right chg_p 11 n right chg_p
+        12 p right chg_n 12 n right chg_n
+        13 p right dis_p 13 n right dis_p
+        14 p right next 14 n right dis_n 14 n right next
+        15 p right next 15 n right vssa
+        16 p right dis_n 16 n right dis_n
+        17 p right rst 17 n right rst
+    }
+    set joined {}
+    foreach {index row end net} $strips {
+        if {$net eq "next"} { lappend joined "[expr {$index + 1}] $row" }
+    }
+    for {set index 0} {$index < [llength $columns] / 7} {incr index} {
+        foreach row {p n} {
+            if {"$index $row" ni $joined} {
+                lappend strips $index $row left [expr {$row eq "p" ? "vdda" : "vssa"}]
+            }
+        }
+    }
+
+    foreach {index row end net} $strips {
+        lassign $column($index) u p_offset n_offset
+        set offset [expr {$row eq "p" ? $p_offset : $n_offset}]
+        set u_strip [expr {$end eq "left" ? $u - $offset : $u + $offset}]
+        if {$row eq "p"} {
+            set y_via [expr {$y_pmos + 0.19}]
+            set y_inner [expr {$y_pmos + 0.045}]
+        } else {
+            set y_via [expr {$y_nmos - 0.19}]
+            set y_inner [expr {$y_nmos - 0.045}]
+        }
+        switch -- $net {
+            vdda { urect metal1 [expr {$u_strip - 0.13}] $y_inner [expr {$u_strip + 0.13}] [expr {$y_vdda - 0.2}] }
+            vssa { urect metal1 [expr {$u_strip - 0.13}] $y_inner [expr {$u_strip + 0.13}] [expr {$y_vssa + 0.2}] }
+            next {
+                lassign $column([expr {$index + 1}]) u_next p_next n_next
+                set u_end [expr {$u_next - ($row eq "p" ? $p_next : $n_next)}]
+                urect metal1 [expr {$u_strip - 0.13}] [expr {$y_via - 0.145}] [expr {$u_end + 0.13}] [expr {$y_via + 0.145}]
+            }
+            out {
+                pad_via $u_strip $y_via 0
+                uvline metal2 $u_strip 0 $y_via
+            }
+            default {
+                pad_via $u_strip $y_via 0
+                set y_track [dict get $tracks $net]
+                uvline metal2 $u_strip $y_via $y_track
+                via2 [at $u_strip] $y_track
+                dict lappend points $net $u_strip
+            }
+        }
+    }
+
+    # run enters from the bottom edge, beside the output
+    set u_run 3.0
+    uvline metal2 $u_run 0 [dict get $tracks run]
+    via2 [at $u_run] [dict get $tracks run]
+    dict lappend points run $u_run
+
+    # Tracks, each from its first to its last tap or to its exit
+    dict for {net y_track} $tracks {
+        set taps [dict get $points $net]
+        if {[dict exists $exits $net]} {
+            lappend taps [dict get $exits $net]
+            via2 [at [dict get $exits $net]] $y_track
+        }
+        uhline metal3 [expr {[tcl::mathfunc::min {*}$taps] - 0.15}] [expr {[tcl::mathfunc::max {*}$taps] + 0.15}] $y_track
+    }
+
+    # Controller supplies: vdda tie along the top of the PMOS row, vssa tie under the NMOS row
+    urect nwell 3.4 38.2 35.0 41.7
+    utie nsd nsc 4.0 34.2 $y_vdda
+    uhline metal1 0 59.35 $y_vdda 0.4
+    utie psd psc 0 35.0 $y_vssa
+    uhline metal1 0 44.65 $y_vssa 0.4
+
+    # Switch: a column of turned devices, gate contacts towards the centre line at u_gate_contact.
+    # Source and sink strips are joined on Metal2 over the devices at u_strap, and the timing
+    # node strips run out on Metal1 to a spine at u_node, away from the gate lines.
+    set u_gate_contact 40.9
+    set u_strap 41.42
+    set u_node 42.62
+    set u_diffusion [expr {$u_gate_contact + 0.29}]
+    foreach {cell device y gate} [list $charge_n xmnc 76.8 chg_n $charge_p xmpc 74.7 chg_p \
+                                      $charge_p xmpd 72.9 dis_p $charge_n xmnd 70.8 dis_n] {
+        set w [expr {$cell eq $charge_p ? 1.0 : 0.6}]
+        uput $cell $device [expr {$u_gate_contact + 0.125 + $w / 2}] $y 1
+        urect metal1 [expr {$u_gate_contact - 0.08}] [expr {$y - 0.385}] [expr {$u_gate_contact + 0.08}] [expr {$y + 0.385}]
+        foreach dy {-0.51 0.51} { pad_via $u_strap [expr {$y + $dy}] 1 }
+        urect metal1 $u_diffusion [expr {$y - 0.13}] [expr {$u_node + 0.15}] [expr {$y + 0.13}]
+        set gates($gate) $y
+    }
+    set y_reset 69.2
+    uput $reset_n xmnr [expr {$u_gate_contact + 0.275}] $y_reset 1
+    urect metal1 $u_diffusion [expr {$y_reset + 0.16}] [expr {$u_node + 0.15}] [expr {$y_reset + 0.42}]
+    urect metal1 $u_diffusion [expr {$y_reset - 0.42}] 44.15 [expr {$y_reset - 0.16}]
+    set gates(rst) $y_reset
+    uvline metal1 $u_node [expr {$y_reset + 0.16}] 76.93
+
+    # Gate lines from the controller's tracks up beside the mirror, each ending on its gate
+    foreach gate {rst dis_n dis_p chg_n chg_p} {
+        set u_line [dict get $exits $gate]
+        set y $gates($gate)
+        urect metal1 [expr {$u_line - 0.15}] [expr {$y - 0.15}] [expr {$u_gate_contact + 0.08}] [expr {$y + 0.15}]
+        via1 [at $u_line] $y
+        uvline metal2 $u_line [dict get $tracks $gate] $y
+    }
+
+    # Mirror outputs to the strips. snk crosses the gate lines on Metal3.
+    uhline metal2 37.0 [expr {$u_strap + 0.15}] $y_src
+    uvline metal2 $u_strap [expr {74.7 - 0.66}] $y_src
+    uhline metal2 36.9 37.35 $yn
+    via2 [at 37.2] $yn
+    uhline metal3 37.2 $u_strap $yn
+    via2 [at $u_strap] $yn
+    uvline metal2 $u_strap $yn [expr {72.9 + 0.66}]
+
+    # Timing node from the spine to the pin, through the Schmitt trigger slot
+    stack [at $u_node] $y_node
+    uhline metal3 $u_node 60.0 $y_node
+
+    # Switch n-well with its tie beside the spine, and a substrate tie under the reset device
+    urect nwell 40.8 71.93 44.5 75.67
+    urect nsd 43.6 72.4 44.2 75.2
+    urect metal1 43.7 72.45 44.1 75.15
+    urect nsc 43.75 72.5 44.05 75.1
+    via1 [at 43.9] 74.9
+    uvline metal2 43.9 74.9 85.2
+    utie psd psc 41.0 44.3 67.8
+    uvline metal1 44.0 61.1 [expr {$y_reset - 0.16}]
+
+    # Schmitt trigger slot, u = 44.3 to 59.5 and y = 61.1 to 85.2: vssa tie along the bottom,
+    # vdda tie in an n-well along the top, the timing node across the middle on Metal3
+    utie psd psc 44.8 59.0 61.1
+    uhline metal1 43.85 59.35 61.1 0.4
+    urect nwell 43.4 84.4 59.6 86.0
+    utie nsd nsc 44.4 59.0 85.2
+    uhline metal1 43.75 59.35 85.2 0.4
+    via1 [at 43.9] 85.2
+
+    # Supplies: vssa down from the mirror's ties and up to the slot, vdda up the outer edge
+    uvline metal2 37.3 $y_vssa 45.25
+    via1 [at 37.3] $y_vssa
+    uvline metal2 44.5 $y_vssa 61.1
+    via1 [at 44.5] $y_vssa
+    via1 [at 44.5] 61.1
+    uvline metal2 59.2 $y_vdda 85.2
+    via1 [at 59.2] $y_vdda
+    via1 [at 59.2] 85.2
+
+    # Schmitt trigger output into the controller, and the ports at the bottom edge
+    uvline metal2 [dict get $exits in] [dict get $tracks in] 62.2
+    pin phase_$name metal2 [at [dict get $exits in]] 62.0
+    pin run_$name metal2 [at $u_run] 0.15
+    pin osc_$name metal2 [at [expr {4.5 + [lindex $column(0) 1]}]] 0.15
+}
+
+proc utie {diffusion contact u1 u2 y} {
+    set x1 [at $u1]
+    set x2 [at $u2]
+    tie $diffusion $contact [expr {min($x1, $x2)}] [expr {max($x1, $x2)}] $y
+}
+
+
 # Timing node pins at mirrored places on the core's edge, between the mirror outputs
 set y_node [expr {($y_src + $yn) / 2}]
 hline metal3 -60.0 -59.0 $y_node
@@ -249,13 +540,22 @@ hline metal3 59.0 60.0 $y_node
 pin cref metal3 -59.85 $y_node
 pin sense metal3 59.85 $y_node
 
+channel -1 ref
+channel 1 sense
+
+# vdda reaches the controllers' rails down the left line of the bias bundle, clear of the other
+# bias lines
+vline metal3 [dict get $bundle vdda] [expr {41.0 - 0.15}] [expr {$y_ntap - 0.15}]
+stack [dict get $bundle vdda] 41.0
+
 # Outline 120 x 100 um (prBoundary)
 property FIXED_BBOX "-60 0 60 100"
 
 # Output
 select top cell
 puts "tapir_core drawn extent: [box values]"
-foreach cell [list $source_row $source_cascode $sink_cascode $sink_row $sink_dummy tapir_core] {
+foreach cell [list $source_row $source_cascode $sink_cascode $sink_row $sink_dummy \
+                  $charge_p $charge_n $reset_n {*}[dict values $logic_cells] tapir_core] {
     load $cell
     save $cell
 }
