@@ -123,7 +123,10 @@ set columns {
 set logic_cells [dict create]
 set strips_of [dict create]
 foreach {pname nname u l wp wn gate} $columns {
-    foreach {kind w head} [list pmos $wp {topc 0 botc 1} nmos $wn {topc 1 botc 0}] {
+    # The kit's generator puts the gate contact of a 0.2 um wide, 0.2 um long NMOS 0.17 um from
+    # its drain metal (M1.b), so that one is drawn bare and contacted by hand further out
+    set nmos_head [expr {$wn < 0.3 && $l < 0.5 ? {topc 0 botc 0} : {topc 1 botc 0}}]
+    foreach {kind w head} [list pmos $wp {topc 0 botc 1} nmos $wn $nmos_head] {
         if {![dict exists $logic_cells "$kind $w $l"]} {
             set cell [device sg13_lv_$kind w $w l $l nf 1 {*}$head]
             dict set logic_cells "$kind $w $l" $cell
@@ -305,10 +308,10 @@ proc uput {cell name u y {turned 0}} {
 }
 
 # Via1 on a device's contact strip: Metal1 narrowed across the strip to keep clear of the
-# gate contact beside it
-proc pad_via {u y across_y} {
+# gate contact beside it, and lengthened by stretch (up or down) to the minimum area (M1.d)
+proc pad_via {u y across_y {stretch 0}} {
     if {$across_y} { set du 0.145; set dy 0.13 } else { set du 0.13; set dy 0.145 }
-    urect metal1 [expr {$u - $du}] [expr {$y - $dy}] [expr {$u + $du}] [expr {$y + $dy}]
+    urect metal1 [expr {$u - $du}] [expr {$y - $dy + min($stretch, 0)}] [expr {$u + $du}] [expr {$y + $dy + max($stretch, 0)}]
     urect via1 [expr {$u - 0.1}] [expr {$y - 0.1}] [expr {$u + 0.1}] [expr {$y + 0.1}]
     urect metal2 [expr {$u - 0.15}] [expr {$y - 0.15}] [expr {$u + 0.15}] [expr {$y + 0.15}]
 }
@@ -325,13 +328,16 @@ proc channel {side_sign name} {
     set y_nmos 32.0
     set y_pmos 38.8
     set y_vdda 41.0
+    # Metal3 tracks of the routing channel. The input track lies between phase, which follows
+    # it, and run, which is quiet while the channel runs, so no output edge couples into it.
     set tracks [dict create \
         out_b 37.9 delay1 37.9 delay2 37.9 delay3 37.9 rst 37.9 \
-        in_b 37.3 phase_delayed 37.3 phase 36.7 run 36.1 in 35.5 \
+        in_b 37.3 phase_delayed 37.3 phase 36.7 in 36.1 run 35.5 \
         chg_p 34.9 chg_n 34.3 dis_p 33.7 dis_n 33.1]
 
-    # Switch gate lines leave the channel at these u and run up beside the mirror
-    set exits [dict create rst 37.9 dis_n 38.5 dis_p 39.1 chg_n 39.7 chg_p 40.3 in 46.0]
+    # Switch gate lines leave the channel at these u and run up beside the mirror. They are
+    # 1.2 um apart because at 0.6 um each line had 8 fF to its neighbours.
+    set exits [dict create rst 37.9 dis_n 39.1 dis_p 40.3 chg_n 41.5 chg_p 42.7 in 47.5]
 
     set points [dict create]
     set index 0
@@ -346,7 +352,14 @@ proc channel {side_sign name} {
         incr index
 
         # Gate: both contacts joined on Metal1, tapped beside the gate towards the centre
-        urect metal1 [expr {$u - 0.13}] [expr {$y_nmos + 0.14}] [expr {$u + 0.13}] [expr {$y_pmos - 0.14}]
+        set y_gate_bottom [expr {$y_nmos + 0.14}]
+        if {$wn < 0.3 && $l < 0.5} {
+            urect poly [expr {$u - 0.1}] $y_nmos [expr {$u + 0.1}] [expr {$y_nmos + 0.5}]
+            urect poly [expr {$u - 0.15}] [expr {$y_nmos + 0.2}] [expr {$u + 0.15}] [expr {$y_nmos + 0.5}]
+            urect polycont [expr {$u - 0.08}] [expr {$y_nmos + 0.27}] [expr {$u + 0.08}] [expr {$y_nmos + 0.43}]
+            set y_gate_bottom [expr {$y_nmos + 0.27}]
+        }
+        urect metal1 [expr {$u - 0.13}] $y_gate_bottom [expr {$u + 0.13}] [expr {$y_pmos - 0.14}]
         set u_gate [expr {$u - ($l > 1 ? 0.5 : 0.3)}]
         set y_track [dict get $tracks $gate]
         urect metal1 [expr {$u_gate - 0.15}] [expr {$y_track - 0.15}] [expr {$u + 0.13}] [expr {$y_track + 0.15}]
@@ -396,9 +409,11 @@ proc channel {side_sign name} {
         if {$row eq "p"} {
             set y_via [expr {$y_pmos + 0.19}]
             set y_inner [expr {$y_pmos + 0.045}]
+            set stretch 0.12
         } else {
             set y_via [expr {$y_nmos - 0.19}]
             set y_inner [expr {$y_nmos - 0.045}]
+            set stretch -0.12
         }
         switch -- $net {
             vdda { urect metal1 [expr {$u_strip - 0.13}] $y_inner [expr {$u_strip + 0.13}] [expr {$y_vdda - 0.2}] }
@@ -409,11 +424,11 @@ proc channel {side_sign name} {
                 urect metal1 [expr {$u_strip - 0.13}] [expr {$y_via - 0.145}] [expr {$u_end + 0.13}] [expr {$y_via + 0.145}]
             }
             out {
-                pad_via $u_strip $y_via 0
+                pad_via $u_strip $y_via 0 $stretch
                 uvline metal2 $u_strip 0 $y_via
             }
             default {
-                pad_via $u_strip $y_via 0
+                pad_via $u_strip $y_via 0 $stretch
                 set y_track [dict get $tracks $net]
                 uvline metal2 $u_strip $y_via $y_track
                 via2 [at $u_strip] $y_track
@@ -443,15 +458,17 @@ proc channel {side_sign name} {
     utie nsd nsc 4.0 34.2 $y_vdda
     uhline metal1 0 59.35 $y_vdda 0.4
     utie psd psc 0 35.0 $y_vssa
-    uhline metal1 0 44.65 $y_vssa 0.4
+    uhline metal1 0 44.35 $y_vssa 0.4
 
     # Switch: a column of turned devices, gate contacts towards the centre line at u_gate_contact.
     # Source and sink strips are joined on Metal2 over the devices at u_strap, and the timing
     # node strips run out on Metal1 to a spine at u_node, away from the gate lines.
-    set u_gate_contact 40.9
-    set u_strap 41.42
-    set u_node 42.62
+    set u_gate_contact 43.3
+    set u_strap [expr {$u_gate_contact + 0.52}]
+    set u_node [expr {$u_gate_contact + 1.72}]
     set u_diffusion [expr {$u_gate_contact + 0.29}]
+    set u_well_tie [expr {$u_gate_contact + 3.0}]
+    set u_ground [expr {$u_gate_contact + 3.1}]
     foreach {cell device y gate} [list $charge_n xmnc 76.8 chg_n $charge_p xmpc 74.7 chg_p \
                                       $charge_p xmpd 72.9 dis_p $charge_n xmnd 70.8 dis_n] {
         set w [expr {$cell eq $charge_p ? 1.0 : 0.6}]
@@ -464,7 +481,7 @@ proc channel {side_sign name} {
     set y_reset 69.2
     uput $reset_n xmnr [expr {$u_gate_contact + 0.275}] $y_reset 1
     urect metal1 $u_diffusion [expr {$y_reset + 0.16}] [expr {$u_node + 0.15}] [expr {$y_reset + 0.42}]
-    urect metal1 $u_diffusion [expr {$y_reset - 0.42}] 44.15 [expr {$y_reset - 0.16}]
+    urect metal1 $u_diffusion [expr {$y_reset - 0.42}] [expr {$u_ground + 0.15}] [expr {$y_reset - 0.16}]
     set gates(rst) $y_reset
     uvline metal1 $u_node [expr {$y_reset + 0.16}] 76.93
 
@@ -491,30 +508,30 @@ proc channel {side_sign name} {
     uhline metal3 $u_node 60.0 $y_node
 
     # Switch n-well with its tie beside the spine, and a substrate tie under the reset device
-    urect nwell 40.8 71.93 44.5 75.67
-    urect nsd 43.6 72.4 44.2 75.2
-    urect metal1 43.7 72.45 44.1 75.15
-    urect nsc 43.75 72.5 44.05 75.1
-    via1 [at 43.9] 74.9
-    uvline metal2 43.9 74.9 85.2
-    utie psd psc 41.0 44.3 67.8
-    uvline metal1 44.0 61.1 [expr {$y_reset - 0.16}]
+    urect nwell [expr {$u_gate_contact - 0.1}] 71.93 [expr {$u_well_tie + 0.6}] 75.67
+    urect nsd [expr {$u_well_tie - 0.3}] 72.4 [expr {$u_well_tie + 0.3}] 75.2
+    urect metal1 [expr {$u_well_tie - 0.2}] 72.45 [expr {$u_well_tie + 0.2}] 75.15
+    urect nsc [expr {$u_well_tie - 0.15}] 72.5 [expr {$u_well_tie + 0.15}] 75.1
+    via1 [at $u_well_tie] 74.9
+    uvline metal2 $u_well_tie 74.9 85.2
+    utie psd psc [expr {$u_gate_contact + 0.1}] [expr {$u_ground + 0.3}] 67.8
+    uvline metal1 $u_ground 61.1 [expr {$y_reset - 0.16}]
 
-    # Schmitt trigger slot, u = 44.3 to 59.5 and y = 61.1 to 85.2: vssa tie along the bottom,
+    # Schmitt trigger slot, u = 47 to 59.5 and y = 61.1 to 85.2: vssa tie along the bottom,
     # vdda tie in an n-well along the top, the timing node across the middle on Metal3
-    utie psd psc 44.8 59.0 61.1
-    uhline metal1 43.85 59.35 61.1 0.4
-    urect nwell 43.4 84.4 59.6 86.0
-    utie nsd nsc 44.4 59.0 85.2
-    uhline metal1 43.75 59.35 85.2 0.4
-    via1 [at 43.9] 85.2
+    utie psd psc 47.0 59.0 61.1
+    uhline metal1 44.05 59.35 61.1 0.4
+    urect nwell [expr {$u_well_tie - 0.4}] 84.4 59.6 86.0
+    utie nsd nsc [expr {$u_well_tie + 0.4}] 59.0 85.2
+    uhline metal1 [expr {$u_well_tie - 0.15}] 59.35 85.2 0.4
+    via1 [at $u_well_tie] 85.2
 
     # Supplies: vssa down from the mirror's ties and up to the slot, vdda up the outer edge
     uvline metal2 37.3 $y_vssa 45.25
     via1 [at 37.3] $y_vssa
-    uvline metal2 44.5 $y_vssa 61.1
-    via1 [at 44.5] $y_vssa
-    via1 [at 44.5] 61.1
+    uvline metal2 44.2 $y_vssa 61.1
+    via1 [at 44.2] $y_vssa
+    via1 [at 44.2] 61.1
     uvline metal2 59.2 $y_vdda 85.2
     via1 [at 59.2] $y_vdda
     via1 [at 59.2] 85.2
