@@ -318,7 +318,7 @@ proc pad_via {u y across_y {stretch 0}} {
 
 
 proc channel {side_sign name} {
-    global columns logic_cells strips_of charge_p charge_n reset_n y_src yn y_node
+    global columns logic_cells strips_of charge_p charge_n reset_n y_src yn y_node y_ntap
     set ::side $side_sign
     set ::channel $name
 
@@ -328,6 +328,7 @@ proc channel {side_sign name} {
     set y_nmos 32.0
     set y_pmos 38.8
     set y_vdda 41.0
+    set y_slot 50.0
     # Metal3 tracks of the routing channel. The input track lies between phase, which follows
     # it, and run, which is quiet while the channel runs, so no output edge couples into it.
     set tracks [dict create \
@@ -456,7 +457,7 @@ proc channel {side_sign name} {
     # Controller supplies: vdda tie along the top of the PMOS row, vssa tie under the NMOS row
     urect nwell 3.4 38.2 35.0 41.7
     utie nsd nsc 4.0 34.2 $y_vdda
-    uhline metal1 0 59.35 $y_vdda 0.4
+    uhline metal1 0 35.0 $y_vdda 0.4
     utie psd psc 0 35.0 $y_vssa
     uhline metal1 0 44.35 $y_vssa 0.4
 
@@ -513,32 +514,32 @@ proc channel {side_sign name} {
     urect metal1 [expr {$u_well_tie - 0.2}] 72.45 [expr {$u_well_tie + 0.2}] 75.15
     urect nsc [expr {$u_well_tie - 0.15}] 72.5 [expr {$u_well_tie + 0.15}] 75.1
     via1 [at $u_well_tie] 74.9
-    uvline metal2 $u_well_tie 74.9 85.2
+    uvline metal2 $u_well_tie 74.9 $y_ntap
     utie psd psc [expr {$u_gate_contact + 0.1}] [expr {$u_ground + 0.3}] 67.8
-    uvline metal1 $u_ground 61.1 [expr {$y_reset - 0.16}]
+    uvline metal1 $u_ground $y_slot [expr {$y_reset - 0.16}]
 
-    # Schmitt trigger slot, u = 47 to 59.5 and y = 61.1 to 85.2: vssa tie along the bottom,
-    # vdda tie in an n-well along the top, the timing node across the middle on Metal3
-    utie psd psc 47.0 59.0 61.1
-    uhline metal1 44.05 59.35 61.1 0.4
+    # Schmitt trigger slot, u = 47 to 59.5 and y = 50 to 85.2: vssa tie along the bottom,
+    # vdda tie in an n-well along the top, the timing node across at y_node on Metal3
+    utie psd psc 47.0 59.0 $y_slot
+    uhline metal1 44.05 59.35 $y_slot 0.4
     urect nwell [expr {$u_well_tie - 0.4}] 84.4 59.6 86.0
     utie nsd nsc [expr {$u_well_tie + 0.4}] 59.0 85.2
     uhline metal1 [expr {$u_well_tie - 0.15}] 59.35 85.2 0.4
     via1 [at $u_well_tie] 85.2
 
-    # Supplies: vssa down from the mirror's ties and up to the slot, vdda up the outer edge
+    # Supplies: vssa down from the mirror's ties and up to the slot, vdda out along the
+    # mirror's n-well tie and down to the switch's well and the slot
     uvline metal2 37.3 $y_vssa 45.25
     via1 [at 37.3] $y_vssa
-    uvline metal2 44.2 $y_vssa 61.1
+    uvline metal2 44.2 $y_vssa $y_slot
     via1 [at 44.2] $y_vssa
-    via1 [at 44.2] 61.1
-    uvline metal2 59.2 $y_vdda 85.2
-    via1 [at 59.2] $y_vdda
-    via1 [at 59.2] 85.2
+    via1 [at 44.2] $y_slot
+    uhline metal1 31.0 [expr {$u_well_tie + 0.2}] $y_ntap 0.4
+    via1 [at $u_well_tie] $y_ntap
 
     # Schmitt trigger output into the controller, and the ports at the bottom edge
-    uvline metal2 [dict get $exits in] [dict get $tracks in] 62.2
-    pin phase_$name metal2 [at [dict get $exits in]] 62.0
+    uvline metal2 [dict get $exits in] [dict get $tracks in] [expr {$y_slot + 1.2}]
+    pin phase_$name metal2 [at [dict get $exits in]] [expr {$y_slot + 1.0}]
     pin run_$name metal2 [at $u_run] 0.15
     pin osc_$name metal2 [at [expr {4.5 + [lindex $column(0) 1]}]] 0.15
 }
