@@ -72,7 +72,9 @@ check: all setup
 	echo; echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 # Core layout
-# Magic exits 0 after a Tcl error in its script, so the log is searched for one.
+# Magic exits 0 after a Tcl error in its script, so the log is searched for one. It also goes on
+# placing cells when the box has lost its cell ("not in the same coordinate system"), so that
+# message stops the build too.
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 
 layout: build/layout/tapir_core.gds build/layout/tapir_core.png
@@ -84,6 +86,8 @@ build/layout/tapir_core.gds: layout/tapir_core.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/tapir_core.tcl \
 	  < /dev/null > magic.log 2>&1 || { cat magic.log; exit 1; }
 	! grep -n "Error" build/layout/magic.log || { echo "Magic stopped in layout/tapir_core.tcl"; exit 1; }
+	! grep -n "not in the same coordinate system" build/layout/magic.log || \
+	  { echo "Magic lost the box while placing cells in layout/tapir_core.tcl"; exit 1; }
 	test -s $@ && test -s build/layout/tapir_core.mag || { echo "Magic wrote no layout"; exit 1; }
 
 build/layout/tapir_core.png: build/layout/tapir_core.gds layout/plot.py | setup

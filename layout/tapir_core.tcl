@@ -86,6 +86,10 @@ proc strip_geometry {cell} {
     return [list [expr {abs($x)}] $y]
 }
 
+# The kit's generator puts the gate contact of a 0.2 um wide, 0.2 um long NMOS 0.17 um from
+# its drain metal (M1.b), so such a device is drawn bare and contacted by hand further out
+proc bare_gate {w l} { expr {$w < 0.3 && $l < 0.5} }
+
 # Devices
 set source_row [device sg13_lv_pmos w 8 l 4.4 nf 10]
 set source_cascode [device sg13_lv_pmos w 16 l 2 nf 2]
@@ -99,7 +103,8 @@ set charge_n [device sg13_lv_nmos w 0.6 l 0.13 nf 2 topc 1 botc 0]
 set reset_n [device sg13_lv_nmos w 0.3 l 0.2 nf 1 topc 1 botc 0]
 
 # Controller columns: a PMOS over an NMOS on one gate net, at distance u from the centre line.
-# Gate contacts face the routing channel between the rows.
+# Gate contacts face the routing channel between the rows. Net names are the controller's own
+# (its in is the channel's phase, the Schmitt trigger's output).
 set columns {
     xmpout  xmnout  4.5  0.2 1.0 0.5 out_b
     xmpob   xmnob   5.9  0.2 0.5 0.6 run
@@ -123,9 +128,7 @@ set columns {
 set logic_cells [dict create]
 set strips_of [dict create]
 foreach {pname nname u l wp wn gate} $columns {
-    # The kit's generator puts the gate contact of a 0.2 um wide, 0.2 um long NMOS 0.17 um from
-    # its drain metal (M1.b), so that one is drawn bare and contacted by hand further out
-    set nmos_head [expr {$wn < 0.3 && $l < 0.5 ? {topc 0 botc 0} : {topc 1 botc 0}}]
+    set nmos_head [expr {[bare_gate $wn $l] ? {topc 0 botc 0} : {topc 1 botc 0}}]
     foreach {kind w head} [list pmos $wp {topc 0 botc 1} nmos $wn $nmos_head] {
         if {![dict exists $logic_cells "$kind $w $l"]} {
             set cell [device sg13_lv_$kind w $w l $l nf 1 {*}$head]
@@ -316,6 +319,11 @@ proc pad_via {u y across_y {stretch 0}} {
     urect metal2 [expr {$u - 0.15}] [expr {$y - 0.15}] [expr {$u + 0.15}] [expr {$y + 0.15}]
 }
 
+proc utie {diffusion contact u1 u2 y} {
+    set x1 [at $u1]
+    set x2 [at $u2]
+    tie $diffusion $contact [expr {min($x1, $x2)}] [expr {max($x1, $x2)}] $y
+}
 
 proc channel {side_sign name} {
     global columns logic_cells strips_of charge_p charge_n reset_n y_src yn y_node y_ntap
@@ -354,7 +362,7 @@ proc channel {side_sign name} {
 
         # Gate: both contacts joined on Metal1, tapped beside the gate towards the centre
         set y_gate_bottom [expr {$y_nmos + 0.14}]
-        if {$wn < 0.3 && $l < 0.5} {
+        if {[bare_gate $wn $l]} {
             urect poly [expr {$u - 0.1}] $y_nmos [expr {$u + 0.1}] [expr {$y_nmos + 0.5}]
             urect poly [expr {$u - 0.15}] [expr {$y_nmos + 0.2}] [expr {$u + 0.15}] [expr {$y_nmos + 0.5}]
             urect polycont [expr {$u - 0.08}] [expr {$y_nmos + 0.27}] [expr {$u + 0.08}] [expr {$y_nmos + 0.43}]
@@ -543,13 +551,6 @@ proc channel {side_sign name} {
     pin run_$name metal2 [at $u_run] 0.15
     pin osc_$name metal2 [at [expr {4.5 + [lindex $column(0) 1]}]] 0.15
 }
-
-proc utie {diffusion contact u1 u2 y} {
-    set x1 [at $u1]
-    set x2 [at $u2]
-    tie $diffusion $contact [expr {min($x1, $x2)}] [expr {max($x1, $x2)}] $y
-}
-
 
 # Timing node pins at mirrored places on the core's edge, between the mirror outputs
 set y_node [expr {($y_src + $yn) / 2}]
