@@ -112,3 +112,22 @@ resistor reports the same, so the row fails on a figure.
 seven M2.d errors. Each Metal1 to Metal3 via stack had a Metal2 pad of 0.3 x 0.3 um (0.09 um2),
 under the 0.144 um2 that Metal2 needs where nothing else joins it. A stack's Metal2 pad is now
 0.3 x 0.5 um.
+
+**M1.b inside the kit's 0.2 x 0.2 um NMOS.** The generator draws the gate contact of an NMOS 0.2 um
+wide and 0.2 um long 0.17 um (corner to corner) from its drain metal, under the 0.18 um of M1.b, so
+the controller's input inverter failed the kit's DRC. That device is now drawn without a gate contact,
+and its gate runs out to a contact drawn by hand whose Metal1 is 0.29 um clear of the drain metal.
+
+**Metal1 pads under the minimum area.** A via on a single-finger contact strip had a Metal1 pad of
+0.26 x 0.29 um (0.075 um2), under the 0.09 um2 of M1.d, in 30 places. The pads are now lengthened
+by 0.12 um away from the gate contact.
+
+**Controller devices placed outside the outline.** Reading a cell's label with findlabel after loading
+the top cell back left Magic's box in the wrong cell, and every later placement went astray with only
+"The box is not in the same coordinate system as the window" in the log. The labels are now read
+before the top cell is loaded, and `make layout` stops on that message.
+
+**8 fF between neighbouring switch gate lines.** With the five gate lines 0.6 um apart, chg_n had
+8.5 fF to chg_p and 7.9 fF to dis_p out of 17 fF, so each edge of one path kicked the other path's
+gate. The lines are now 1.2 um apart (10 to 13 fF each, 4.0 fF between chg_n and dis_p), and the
+controller's input track, which had 2.7 fF to chg_p, lies between phase and run.

@@ -3,15 +3,29 @@
 The core is drawn by layout/tapir_core.tcl, a short Magic script that places the kit's device
 generators (sg13_lv_pmos and sg13_lv_nmos) and draws the wires between them. `make layout` writes
 build/layout/tapir_core.mag with its device cells, tapir_core.gds and a picture, tapir_core.png.
-So far the mirrors of both channels are drawn. The switches, Schmitt triggers and split-path
-controllers go in the space left on the two sides, as mirror images about the centre line.
+Both channels are drawn apart from their Schmitt triggers: the mirrors in the middle, and each
+channel's switch and split-path controller on its own side, as exact mirror images about the centre
+line. A slot beside each switch is kept free for the Schmitt trigger, which is drawn later.
 
 ## Floor plan
 
 The outline is 120 x 100 um (prBoundary), with the centre line at x = 0, the reference channel on the
 left and the sense channel on the right. The mirrors take the top of the middle, from x = -37.5 to
-37.5 um and y = 45 to 100 um. That leaves a strip 22.5 um wide down each side and a band 75 x 45 um
-below the mirrors.
+37.5 um and y = 45 to 100 um. Each channel's controller lies in the band below them, and its switch
+and Schmitt trigger slot in the strip down its side. Places below are given for the reference
+channel. The sense channel's are the same with x negated, and the script draws both from one
+procedure, so every wire of one channel has its mirror image in the other (the only exception is the
+vdda drop at x = -2.5).
+
+| Block | x (um) | y (um) | Contents |
+|---|---|---|---|
+| mirrors | -37.5 to 37.5 | 45 to 100 | both channels, in the rows below |
+| controller | -35.0 to -3.4 | 30.1 to 41.7 | 18 columns, each a PMOS over an NMOS on one gate net, with a routing channel between the rows |
+| switch gate lines | -37.9 to -42.7 | 33 to 77 | rst, dis_n, dis_p, chg_n and chg_p on Metal2, 1.2 um apart |
+| switch | -43.2 to -46.9 | 67.5 to 77.5 | XMNC, XMPC, XMPD, XMND and XMNR from top to bottom, turned so that their gates run across |
+| Schmitt trigger slot | -47.0 to -59.5 | 50.0 to 85.2 | free, with its rails and the timing node across it |
+
+The mirrors are drawn in five rows.
 
 | Row | y (um) | Devices | Arrangement |
 |---|---|---|---|
@@ -39,43 +53,103 @@ The bias lines enter at the top as a bundle of six Metal3 lines, 0.3 um wide on 
 vdda, vbp, vbpc, vbnc, vbn and vssa from left to right. vbpc and vbnc branch to the cascode gates on
 Metal2 lines that run across the whole mirror, so both channels' gates see the same branch.
 
-A substrate tie runs above, between and below the sink rows and under each NMOS cascode. The PMOS
-devices share one n-well, tied along its top edge by an N+ strip that is also the vdda rail.
+The controller's columns follow the signal: output buffer, output gate, input and phase inverters,
+the four delay inverters (L = 1.6 um), the NAND3 and its inverter, the NOR3's inverter and the NOR3,
+and the run inverter for rst. Gate contacts face the channel between the rows, where the PMOS and
+NMOS contacts of a column are joined on Metal1 and tapped onto one of nine Metal3 tracks
+(y = 33.1 to 37.9 um, 0.6 um apart). Drains reach the tracks on Metal2, and the inner nodes of the
+series stacks join neighbouring columns on Metal1. The input track lies between phase, which follows
+it, and run, which is quiet while the channel runs. The five switch gate lines leave the outer end of
+the channel and run up beside the mirror, and the input line runs up to the slot.
+
+The switch devices are turned so that their gate contacts face the centre line and the gate lines.
+Their source and sink strips are joined on Metal2 over the devices and taken to src (y = 80 um) and
+snk (y = 66 um), and snk crosses the gate lines on Metal3. The timing-node strips run outwards on
+Metal1 to a spine at x = -45.0 um, and from there on Metal3 at y = 73 um across the slot to the pin.
+So the timing node meets the gate lines only inside the switch devices, where it has 0.34 fF to all
+five together.
+
+A substrate tie runs above, between and below the sink rows, under each NMOS cascode, under the
+controller's NMOS row (y = 30.4 um, right across the core), under the switch's reset device and along
+the bottom of each slot. The PMOS devices of the mirrors share one n-well, tied along its top edge by
+an N+ strip that is also the vdda rail. The controller's PMOS row, the switch's two PMOS and the top of
+each slot each have an n-well of their own with its tie. vdda reaches the controllers' rail
+(y = 41 um) down the vdda line of the bias bundle, which is extended on Metal3 to y = 41 um, so the
+bias lines vbnc and vbn run between vdda and vssa. The switches and slots take vdda from the
+mirrors' n-well tie, carried outwards on Metal1 at y = 93.45 um. vssa comes down from the sink rows'
+ties on Metal2 at x = -37.3 um and goes on to the slot on Metal2 at x = -44.2 um.
 
 | Pin | Layer | Place (um) |
 |---|---|---|
 | vdda, vbp, vbpc, vbnc, vbn, vssa | Metal3 | top edge, x = -2.5 to 2.5 |
 | cref, sense | Metal3 | left and right edges, y = 73 |
-| ref_src, sense_src | Metal2 | x = -36.85 and 36.85, y = 80 |
-| ref_snk, sense_snk | Metal2 | x = -36.85 and 36.85, y = 66 |
+| run_ref, run_sense | Metal2 | bottom edge, x = -3.0 and 3.0 |
+| osc_ref, osc_sense | Metal2 | bottom edge, x = -4.79 and 4.79 |
+| phase_ref, phase_sense | Metal2 | x = -47.5 and 47.5, y = 51.0, in the Schmitt trigger slots |
 
-The mirror outputs are ports only until the switches are drawn. The timing-node pins are stubs that
-the switches will reach.
+phase_ref and phase_sense are the controllers' inputs. They are ports only until the Schmitt
+triggers are drawn, so that the core can be compared without them.
+
+## Schmitt trigger slot
+
+Each slot is 12.5 x 35.2 um (x = -47.0 to -59.5 um, y = 50.0 to 85.2 um on the reference side),
+enough for six devices with gates of up to 3 x 4 um and two small inverters. What it holds now:
+
+| Net | Where it lands |
+|---|---|
+| input (timing node) | Metal3 line at y = 73 um across the whole slot, from the switch's spine to the pin |
+| output (phase) | end of the Metal2 line at x = -47.5 um, y = 51.2 um (the phase_ref port) |
+| vssa | Metal1 rail over a substrate tie along y = 50.0 um |
+| vdda | Metal1 rail over an N+ tie along y = 85.2 um, in an n-well from y = 84.4 to 86.0 um |
+
+The trigger's NMOS devices must lie within 20 um of a substrate tie (the slot's bottom tie, or the
+switch's tie at y = 67.8 um), which `make layout-rules` checks. Its input gates should tap the
+timing node from the slot's side, so the node stays clear of the gate lines.
 
 ## Checks
 
-These results are from the layout of the mirrors alone, run on 2026-12-25.
+These results are from the layout without the Schmitt triggers, run on 2026-12-25.
 
 | Check | Command | Result |
 |---|---|---|
-| kit DRC | `run_drc.py --path=build/layout/tapir_core.gds --topcell=tapir_core --mp=1 --no_density` (kit's KLayout deck) | 0 errors |
-| kit DRC through signoff | `signoff run CONFIG --only drc -j 1`, scratch configuration | pass, no violation |
-| LVS | `signoff run CONFIG --only lvs -j 1`, scratch configuration | 8 devices and 12 ports match |
+| kit DRC | `run_drc.py --path=build/layout/tapir_core.gds --topcell=tapir_core --run_dir=DIR --mp=1 --no_density` (kit's KLayout deck) | 0 errors |
+| kit DRC through signoff | `signoff run CONFIG --only drc,lvs -j 1`, scratch configuration | pass, no violation |
+| LVS | the same run | 90 devices and 14 ports match |
 | tie distance and wide metal | `make layout-rules` | 0 violations of every rule |
-| channel matching | `python3 -m layout.matching build/extracted/tapir_core.spice --pair ...` | largest difference 0.19 fF |
+| channel matching | `signoff extract CONFIG tapir_core`, then `make layout-match` | largest difference 0.177 fF (ps) |
 
 The scratch configuration was of kind analog, with this GDS as the layout and, as the schematic, a
-netlist of two tapir_mirror instances whose outputs and the two timing-node pins are ports. It is
-not in the repository. `signoff extract` on it wrote the flat netlist that the matching script
-read. The capacitances below are the sums of the extracted wiring capacitors on each net, to every
-other net and to vssa.
+netlist of tapir_core whose channels hold the mirror, switch and split-path controller but no
+Schmitt trigger, with each channel's phase as a port (phase_ref, phase_sense). It is not in the
+repository. `signoff extract` on it wrote the flat netlist that the matching script read. The
+capacitances below are the sums of the extracted wiring capacitors on each net, to every other net
+and to vssa. The timing nodes have no trigger input yet.
 
 | Net | Reference (fF) | Sense (fF) | Sense minus reference (fF) |
 |---|---|---|---|
-| src | 2.452 | 2.448 | -0.004 |
-| snk | 1.653 | 1.654 | +0.001 |
-| ps | 9.611 | 9.417 | -0.194 |
-| ns | 9.253 | 9.365 | +0.112 |
+| timing node | 3.393 | 3.393 | 0.000 |
+| src | 4.124 | 4.120 | -0.004 |
+| snk | 3.919 | 3.920 | +0.001 |
+| ps | 9.656 | 9.479 | -0.177 |
+| ns | 9.305 | 9.418 | +0.113 |
+
+The same extraction gives these wire loads, the same in both channels, against the estimates that
+tapir_channel still carries:
+
+| Net | Extracted (fF) | Estimate in tapir_channel (fF) |
+|---|---|---|
+| timing node, without the trigger | 3.39 | 10 |
+| src, snk | 4.12, 3.92 | 2 each |
+| phase | 11.01 | 2 |
+| chg_p, chg_n | 12.52, 11.09 | 2 each |
+| dis_p, dis_n | 10.32, 10.40 | 2 each |
+| rst | 9.20 | 2 |
+| out | 3.78 | 5 |
+
+The gate lines and phase are five to six times their estimates, and 70 to 90% of each (rst aside) is
+coupling to the neighbouring lines and tracks. The only neighbours from different paths are chg_n
+and dis_p (4.0 fF). phase couples most to run, which is quiet while the channel runs, and to the
+controller's own phase, which follows it. The split-path bench has not been run with these loads.
 
 ## Rule and matching scripts
 
@@ -99,12 +173,11 @@ with a tie at one end fails here.
 layout/matching.py sums every capacitor on each net of the flat extracted netlist and compares the
 pairs cref and sense, then src, snk, ps and ns of x_ref and x_sense. It exits 1 on a pair more than
 2 fF apart and 2 on a missing file, net or capacitor. `make layout-match` runs it on
-build/extracted/tapir_core.spice once the core has its own sign-off configuration.
+build/extracted/tapir_core.spice, the netlist that `signoff extract` writes. Other pairs can be
+given with `--pair LABEL:REF:SENSE` (the wire loads above were read that way).
 
 ## Still to draw
 
-- The switches, Schmitt triggers and split-path controllers, a channel on each side, with the timing
-  node kept short and away from the controllers' gate lines.
+- The Schmitt triggers, in their slots, after which the phase ports go.
 - The core's configuration of kind analog (signoff/core.toml) and its layout key in
   signoff/tapir.toml, after which the estimated wire loads leave tapir_channel.
-- The substrate ties around the logic, and the matching check on the whole core.
