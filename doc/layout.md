@@ -13,9 +13,9 @@ The outline is 120 x 100 um (prBoundary), with the centre line at x = 0, the ref
 left and the sense channel on the right. The mirrors take the top of the middle, from x = -37.5 to
 37.5 um and y = 45 to 100 um. Each channel's controller lies in the band below them, and its switch
 and Schmitt trigger slot in the strip down its side. Places below are given for the reference
-channel. The sense channel's are the same with x negated, and the script draws both from one
-procedure, so every wire of one channel has its mirror image in the other (the only exception is the
-vdda drop at x = -2.5).
+channel. The sense channel's are the same with x negated. The script draws both switches,
+controllers and slots from one procedure, so each of their wires has its mirror image in the other
+channel (the vdda drop at x = -2.5 aside).
 
 | Block | x (um) | y (um) | Contents |
 |---|---|---|---|
@@ -70,7 +70,7 @@ So the timing node meets the gate lines only inside the switch devices, where it
 five together.
 
 A substrate tie runs above, between and below the sink rows, under each NMOS cascode, under the
-controller's NMOS row (y = 30.4 um, right across the core), under the switch's reset device and along
+controller's NMOS row (y = 30.4 um, from x = -35 to 35 um), under the switch's reset device and along
 the bottom of each slot. The PMOS devices of the mirrors share one n-well, tied along its top edge by
 an N+ strip that is also the vdda rail. The controller's PMOS row, the switch's two PMOS and the top of
 each slot each have an n-well of their own with its tie. vdda reaches the controllers' rail
