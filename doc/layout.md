@@ -93,7 +93,7 @@ triggers are drawn, so that the core can be compared without them.
 ## Schmitt trigger slot
 
 Each slot is 12.5 x 35.2 um (x = -47.0 to -59.5 um, y = 50.0 to 85.2 um on the reference side),
-enough for six devices with gates of up to 3 x 4 um and two small inverters. What it holds now:
+sized for six devices with gates of up to 3 x 4 um and two small inverters. What it holds now:
 
 | Net | Where it lands |
 |---|---|
