@@ -125,6 +125,26 @@ set columns {
     xmpdc   xmndb   32.3 0.2 1.2 0.3 phase_delayed
     xmprun  xmnrun  33.7 0.2 0.5 0.3 run
 }
+# Schmitt trigger devices, one finger each: instance, W and L in um
+set schmitt_sizes {
+    xmp1 2.8  1.44
+    xmp2 6.85 0.59
+    xmp3 2.96 1.03
+    xmn2 3.95 1.63
+    xmn1 1.3  2.83
+    xmn3 3.1  2.73
+}
+
+# The input gates face the timing node between the rows, the feedback gates face away from it
+set schmitt_cells [dict create]
+foreach {name w l} $schmitt_sizes {
+    set kind [expr {[string index $name 2] eq "p" ? "pmos" : "nmos"}]
+    set contact_below [expr {$name in {xmp1 xmp2 xmn3}}]
+    if {[bare_gate $w $l]} { error "Schmitt trigger: $name is too small for the generator's gate contact" }
+    set cell [device sg13_lv_$kind w $w l $l nf 1 topc [expr {!$contact_below}] botc $contact_below]
+    dict set schmitt_cells $name [list $cell $w $l {*}[strip_geometry $cell]]
+}
+
 set logic_cells [dict create]
 set strips_of [dict create]
 foreach {pname nname u l wp wn gate} $columns {
@@ -323,6 +343,100 @@ proc utie {diffusion contact u1 u2 y} {
     set x1 [at $u1]
     set x2 [at $u2]
     tie $diffusion $contact [expr {min($x1, $x2)}] [expr {max($x1, $x2)}] $y
+}
+
+# Schmitt trigger in its slot: the PMOS row over the timing node and the NMOS row under it, each
+# from the slot's inner edge outwards. Every device is a single finger, and each strip is named
+# inner or outer by its distance from the centre line.
+set y_schmitt_pmos 74.45 ;# bottom of the PMOS diffusions
+set y_schmitt_nmos 71.5  ;# top of the NMOS diffusions
+
+proc schmitt_trigger {u_vdda y_slot u_out} {
+    global schmitt_cells y_node y_schmitt_pmos y_schmitt_nmos
+    set y_pmos $y_schmitt_pmos
+    set y_nmos $y_schmitt_nmos
+    set u_vssa 59.2
+    set gap 0.6
+
+    foreach row {{xmp2 xmp1 xmp3} {xmn3 xmn2 xmn1}} {
+        set u_left 47.6
+        foreach name $row {
+            lassign [dict get $schmitt_cells $name] cell w l offset centre
+            set u [expr {$u_left + $offset + 0.15}]
+            if {[string index $name 2] eq "p"} {
+                set y [expr {$y_pmos + $w / 2 - $centre}]
+            } else {
+                set y [expr {$y_nmos - $w / 2 - $centre}]
+            }
+            uput $cell schmitt_$name $u $y
+            set gate($name) $u
+            set width($name) $w
+            set inner($name) [expr {$u - $offset}]
+            set outer($name) [expr {$u + $offset}]
+            set u_left [expr {$u + $offset + 0.15 + $gap}]
+        }
+        if {$u_left - $gap > $u_vssa - 0.6} { error "Schmitt trigger: the row $row does not fit its slot" }
+    }
+    set u_row_end [expr {$u_left - $gap}]
+
+    # pstack: xmp2 to xmp1 on Metal1, on to xmp3 on Metal2
+    set y_low [expr {$y_pmos + 0.45}]
+    urect metal1 [expr {$outer(xmp2) - 0.13}] [expr {$y_low - 0.145}] [expr {$inner(xmp1) + 0.13}] [expr {$y_low + 0.145}]
+    pad_via $inner(xmp1) $y_low 0
+    pad_via $inner(xmp3) $y_low 0
+    uhline metal2 $inner(xmp1) $inner(xmp3) $y_low
+
+    # nstack: xmn3 to xmn2 on Metal1, on to xmn1 on Metal2
+    set y_high [expr {$y_nmos - 0.45}]
+    urect metal1 [expr {$outer(xmn3) - 0.13}] [expr {$y_high - 0.145}] [expr {$inner(xmn2) + 0.13}] [expr {$y_high + 0.145}]
+    pad_via $inner(xmn2) $y_high 0
+    pad_via $inner(xmn1) $y_high 0
+    uhline metal2 $inner(xmn2) $inner(xmn1) $y_high
+
+    # Timing node: both rows' input gates on Metal1 bars, joined at u_tap and tapped up to Metal3
+    set u_tap [expr {($gate(xmp1) + $gate(xmp2) + $gate(xmn1) + $gate(xmn2)) / 4}]
+    set ends [list $gate(xmp2) $gate(xmp1) [expr {$u_tap - 0.15}] [expr {$u_tap + 0.15}]]
+    urect metal1 [tcl::mathfunc::min {*}$ends] [expr {$y_pmos - 0.5}] [tcl::mathfunc::max {*}$ends] [expr {$y_pmos - 0.22}]
+    set ends [list $gate(xmn2) $gate(xmn1) [expr {$u_tap - 0.15}] [expr {$u_tap + 0.15}]]
+    urect metal1 [tcl::mathfunc::min {*}$ends] [expr {$y_nmos + 0.22}] [tcl::mathfunc::max {*}$ends] [expr {$y_nmos + 0.5}]
+    uvline metal1 $u_tap [expr {$y_nmos + 0.22}] [expr {$y_pmos - 0.22}]
+    stack [at $u_tap] $y_node
+
+    # Output: the phase line continues up the slot's inner edge to both drains and both
+    # feedback gates
+    set y_p3_gate [expr {$y_pmos + $width(xmp3) + 0.45}]
+    set y_n3_gate [expr {$y_nmos - $width(xmn3) - 0.45}]
+    set y_n2_drain [expr {$y_nmos - 1.05}]
+    uvline metal2 $u_out [expr {$y_slot + 1.05}] [expr {$y_p3_gate + 0.15}]
+    pad_via $inner(xmp2) $y_low 0
+    uhline metal2 $u_out $inner(xmp2) $y_low
+    pad_via $outer(xmn2) $y_n2_drain 0
+    uhline metal2 $u_out $outer(xmn2) $y_n2_drain
+    urect metal1 [expr {$gate(xmp3) - 0.15}] [expr {$y_p3_gate - 0.31}] [expr {$gate(xmp3) + 0.15}] [expr {$y_p3_gate + 0.15}]
+    via1 [at $gate(xmp3)] $y_p3_gate
+    uhline metal2 $u_out $gate(xmp3) $y_p3_gate
+    urect metal1 [expr {$gate(xmn3) - 0.15}] [expr {$y_n3_gate - 0.15}] [expr {$gate(xmn3) + 0.15}] [expr {$y_n3_gate + 0.31}]
+    via1 [at $gate(xmn3)] $y_n3_gate
+    uhline metal2 $u_out $gate(xmn3) $y_n3_gate
+
+    # vdda: xmp1 up to the slot's rail, xmn3 from the switch's vdda line down the inner edge
+    set y_rail 85.2
+    urect metal1 [expr {$outer(xmp1) - 0.13}] [expr {$y_pmos + $width(xmp1) - 0.1}] [expr {$outer(xmp1) + 0.13}] $y_rail
+    urect metal1 $u_vdda [expr {$y_high - 0.145}] [expr {$inner(xmn3) + 0.13}] [expr {$y_high + 0.145}]
+    via1 [at $u_vdda] $y_high
+    uvline metal2 $u_vdda $y_high 74.9
+
+    # vssa: xmn1 down to the slot's rail, xmp3 down the outer edge
+    urect metal1 [expr {$outer(xmn1) - 0.13}] $y_slot [expr {$outer(xmn1) + 0.13}] [expr {$y_nmos - $width(xmn1) + 0.1}]
+    set y_p3_drain [expr {$y_pmos + 1.05}]
+    pad_via $outer(xmp3) $y_p3_drain 0
+    uhline metal2 $outer(xmp3) $u_vssa $y_p3_drain
+    uvline metal2 $u_vssa $y_slot $y_p3_drain
+    via1 [at $u_vssa] $y_slot
+
+    # Substrate tie under the NMOS row, crossed by xmn1's vssa line
+    set tallest [tcl::mathfunc::max $width(xmn1) $width(xmn2) $width(xmn3)]
+    utie psd psc 47.6 $u_row_end [expr {$y_nmos - $tallest - 1.1}]
 }
 
 proc channel {side_sign name} {
@@ -530,7 +644,9 @@ proc channel {side_sign name} {
     # vdda tie in an n-well along the top, the timing node across at y_node on Metal3
     utie psd psc 47.0 59.0 $y_slot
     uhline metal1 44.05 59.35 $y_slot 0.4
-    urect nwell [expr {$u_well_tie - 0.4}] 84.4 59.6 86.0
+    # The trigger's n-well comes down to the switch's, so that the two join along a straight
+    # edge. A step between them left a notch in the buried layer that the kit derives (NBL.b).
+    urect nwell [expr {$u_well_tie - 0.4}] 71.93 59.6 86.0
     utie nsd nsc [expr {$u_well_tie + 0.4}] 59.0 85.2
     uhline metal1 [expr {$u_well_tie - 0.15}] 59.35 85.2 0.4
     via1 [at $u_well_tie] 85.2
@@ -545,9 +661,10 @@ proc channel {side_sign name} {
     uhline metal1 31.0 [expr {$u_well_tie + 0.2}] $y_ntap 0.4
     via1 [at $u_well_tie] $y_ntap
 
+    schmitt_trigger $u_well_tie $y_slot [dict get $exits in]
+
     # Schmitt trigger output into the controller, and the ports at the bottom edge
     uvline metal2 [dict get $exits in] [dict get $tracks in] [expr {$y_slot + 1.2}]
-    pin phase_$name metal2 [at [dict get $exits in]] [expr {$y_slot + 1.0}]
     pin run_$name metal2 [at $u_run] 0.15
     pin osc_$name metal2 [at [expr {4.5 + [lindex $column(0) 1]}]] 0.15
 }
@@ -573,8 +690,9 @@ property FIXED_BBOX "-60 0 60 100"
 # Output
 select top cell
 puts "tapir_core drawn extent: [box values]"
+set schmitt_cell_names [lmap {name properties} $schmitt_cells {lindex $properties 0}]
 foreach cell [list $source_row $source_cascode $sink_cascode $sink_row $sink_dummy \
-                  $charge_p $charge_n $reset_n {*}[dict values $logic_cells] tapir_core] {
+                  $charge_p $charge_n $reset_n {*}[dict values $logic_cells] {*}$schmitt_cell_names tapir_core] {
     load $cell
     save $cell
 }
