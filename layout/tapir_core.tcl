@@ -348,13 +348,10 @@ proc utie {diffusion contact u1 u2 y} {
 # Schmitt trigger in its slot: the PMOS row over the timing node and the NMOS row under it, each
 # from the slot's inner edge outwards. Every device is a single finger, and each strip is named
 # inner or outer by its distance from the centre line.
-set y_schmitt_pmos 74.45 ;# bottom of the PMOS diffusions
-set y_schmitt_nmos 71.5  ;# top of the NMOS diffusions
-
 proc schmitt_trigger {u_vdda y_slot u_out} {
-    global schmitt_cells y_node y_schmitt_pmos y_schmitt_nmos
-    set y_pmos $y_schmitt_pmos
-    set y_nmos $y_schmitt_nmos
+    global schmitt_cells y_node
+    set y_pmos 74.45 ;# bottom of the PMOS diffusions
+    set y_nmos 71.5  ;# top of the NMOS diffusions
     set u_vssa 59.2
     set gap 0.6
 
@@ -378,6 +375,9 @@ proc schmitt_trigger {u_vdda y_slot u_out} {
         if {$u_left - $gap > $u_vssa - 0.6} { error "Schmitt trigger: the row $row does not fit its slot" }
     }
     set u_row_end [expr {$u_left - $gap}]
+
+    # The output via on xmn2 and the vssa via on xmp3 sit 1.05 um into the diffusion
+    if {$width(xmn2) < 1.4 || $width(xmp3) < 1.4} { error "Schmitt trigger: xmn2 and xmp3 need W of 1.4 um or more" }
 
     # pstack: xmp2 to xmp1 on Metal1, on to xmp3 on Metal2
     set y_low [expr {$y_pmos + 0.45}]
@@ -644,8 +644,9 @@ proc channel {side_sign name} {
     # vdda tie in an n-well along the top, the timing node across at y_node on Metal3
     utie psd psc 47.0 59.0 $y_slot
     uhline metal1 44.05 59.35 $y_slot 0.4
-    # The trigger's n-well comes down to the switch's, so that the two join along a straight
-    # edge. A step between them left a notch in the buried layer that the kit derives (NBL.b).
+    # The trigger's n-well reaches down to the bottom of the switch's. Where the two overlapped
+    # at different heights, the buried layer that the kit's deck derives from NWell had a notch
+    # under 1.5 um (NBL.b).
     urect nwell [expr {$u_well_tie - 0.4}] 71.93 59.6 86.0
     utie nsd nsc [expr {$u_well_tie + 0.4}] 59.0 85.2
     uhline metal1 [expr {$u_well_tie - 0.15}] 59.35 85.2 0.4
