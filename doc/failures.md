@@ -131,3 +131,9 @@ before the top cell is loaded, and `make layout` stops on that message.
 8.5 fF to chg_p and 7.9 fF to dis_p out of 17 fF, so each edge of one path kicked the other path's
 gate. The lines are now 1.2 um apart (10 to 13 fF each, 4.0 fF between chg_n and dis_p), and the
 controller's input track, which had 2.7 fF to chg_p, lies between phase and run.
+
+**Notch in the derived buried layer.** The first drawing of the Schmitt triggers failed the kit's
+DRC with four NBL.b errors. The trigger's n-well (from y = 73.85 um) overlapped the switch's n-well
+(from y = 71.93 um) at a different height, and the nBuLay that the kit's deck derives from NWell
+(shrunk by 1.495 um and grown by 0.495 um) had a notch under 1.5 um where the two met. The
+trigger's n-well now reaches down to the bottom of the switch's.
