@@ -38,8 +38,7 @@ The output devices are interleaved across the channels with the source diffusion
 slot, so every shared diffusion is a rail (vdda or vssa) and the end dummies have all four terminals
 on the rail. The sink's end dummies are 2 um long rather than 16.8 um, which would make each row
 104 um long. They still give the outer fingers a neighbour gate and a continued diffusion. Each
-channel's sink has four 2.1 um fingers, while the schematic's XMN1 is w=8.4u ng=2. LVS adds the
-widths and ignores ng, so the two agree, but the schematic's junction estimate is for two fingers.
+channel's sink has four 2.1 um fingers, as the schematic's XMN1 (w=8.4u ng=4) has.
 
 The cascodes have no rail diffusion, so each channel's are drawn apart, with ps (or ns) on the outer
 strips and src (or snk) on the centre strip. The ps and ns connections run on Metal2 tracks, one a
