@@ -191,10 +191,10 @@ same run):
 | x_splitpath/output_stack | 0.233 | 0.233 | 0.000 |
 | out (osc_ref, osc_sense) | 3.775 | 3.775 | 0.000 |
 
-Of the timing node's 8.52 fF, 2.82 fF is to vssa, 2.72 fF to vdda (the node's line and the PMOS
-gate bar run over the slot's n-well), 0.73 fF to phase, 0.60 fF to snk, 0.51 fF to src, 0.47 fF to pstack, 0.34 fF to
-nstack and 0.34 fF to the five switch gate lines together. The estimated wire loads that
-tapir_channel still carries compare with the extraction as follows:
+Of the timing node's 8.52 fF, 2.82 fF is to vssa, 2.72 fF to vdda (the node's line and the PMOS gate
+bar run over the slot's n-well), 0.73 fF to phase, 0.60 fF to snk, 0.51 fF to src, 0.47 fF to
+pstack, 0.34 fF to nstack and 0.34 fF to the five switch gate lines together. The estimated wire
+loads that tapir_channel still carries compare with the extraction as follows:
 
 | Net | Extracted (fF) | Estimate in tapir_channel (fF) |
 |---|---|---|
