@@ -71,12 +71,13 @@ A substrate tie runs above, between and below the sink rows, under each NMOS cas
 controller's NMOS row (y = 30.4 um, from x = -35 to 35 um), under the switch's reset device, under
 the Schmitt trigger's NMOS row and along the bottom of each slot. The PMOS devices of the mirrors
 share one n-well, tied along its top edge by an N+ strip that is also the vdda rail. The
-controller's PMOS row has an n-well of its own with its tie. The switch's two PMOS and the
-trigger's PMOS row share a third in each channel, tied beside the switch's spine and along the top
-of the slot. vdda reaches the controllers' rail (y = 41 um) down the vdda line of the bias bundle,
-which is extended on Metal3 to y = 41 um, so the bias lines vbnc and vbn run between vdda and vssa. The switches and slots take vdda from the
-mirrors' n-well tie, carried outwards on Metal1 at y = 93.45 um. vssa comes down from the sink rows'
-ties on Metal2 at x = -37.3 um and goes on to the slot on Metal2 at x = -44.2 um.
+controller's PMOS row has an n-well of its own with its tie. The switch's two PMOS and the trigger's
+PMOS row share a third in each channel, tied beside the switch's spine and along the top of the
+slot. vdda reaches the controllers' rail (y = 41 um) down the vdda line of the bias bundle, which is
+extended on Metal3 to y = 41 um, so the bias lines vbnc and vbn run between vdda and vssa. The
+switches and slots take vdda from the mirrors' n-well tie, carried outwards on Metal1 at y = 93.45
+um. vssa comes down from the sink rows' ties on Metal2 at x = -37.3 um and goes on to the slot on
+Metal2 at x = -44.2 um.
 
 | Pin | Layer | Place (um) |
 |---|---|---|
