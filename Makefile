@@ -13,7 +13,7 @@ need_file = $(if $(wildcard $(1)),,$(error $(1) is missing; $(2)))
 
 .PHONY: build/netlist all netlists rtl check test signoff convert setup clean tools layout layout-rules layout-match
 
-all: build/netlist rtl
+all: build/netlist rtl layout
 
 tools:
 	$(call need,xschem,install xschem)
@@ -68,7 +68,8 @@ signoff: all setup
 
 check: all setup
 	$(MAKE) --no-print-directory test
-	status=0; $(MAKE) --no-print-directory signoff || status=1; \
+	status=0; $(MAKE) --no-print-directory layout-rules layout-match || status=1; \
+	$(MAKE) --no-print-directory signoff || status=1; \
 	echo; echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 # Core layout
@@ -97,9 +98,10 @@ build/layout/tapir_core.png: build/layout/tapir_core.gds layout/plot.py | setup
 layout-rules: build/layout/tapir_core.gds setup
 	$(PYTHON) layout/rules.py --top tapir_core $<
 
-# Channel matching on the extraction that signoff extract writes
-layout-match: setup
-	$(call need_file,build/extracted/tapir_core.spice,run signoff extract on the core's layout first)
+# Channel matching on the core's extraction
+layout-match: build/layout/tapir_core.gds setup
+	$(call need,signoff,install the signoff command)
+	signoff extract signoff/core.toml tapir_core
 	$(PYTHON) -m layout.matching build/extracted/tapir_core.spice
 
 # Sequencer image for d_cosim
