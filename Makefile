@@ -11,7 +11,7 @@ NETLIST_DIR ?= netlist
 need = $(if $(shell command -v $(1)),,$(error $(1) is not on PATH; $(2)))
 need_file = $(if $(wildcard $(1)),,$(error $(1) is missing; $(2)))
 
-.PHONY: build/netlist all netlists rtl check test signoff convert setup clean tools
+.PHONY: build/netlist all netlists rtl check test signoff convert crossings setup clean tools
 
 all: build/netlist rtl
 
@@ -70,6 +70,19 @@ check: all setup
 	$(MAKE) --no-print-directory test
 	status=0; $(MAKE) --no-print-directory signoff || status=1; \
 	echo; echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+# Crossings, outside CI: each block's shortest bench once at every crossing, on the schematic
+CROSSING_CORNERS := ss_cold_1v32,ff_hot_1v08,ss_bcs_hot_1v08,ff_wcs_cold_1v32
+CROSSING_BENCHES ?= bias splitpath offset startup convert
+
+crossings: all setup
+	$(call need,signoff,install the signoff command)
+	mkdir -p build/crossings
+	status=0; for bench in $(CROSSING_BENCHES); do \
+	  case $$bench in startup) at="--at ramp=0,1u";; convert) at="--at cs=12p,14p";; *) at="";; esac; \
+	  signoff sim crossings/tapir.toml $$bench $$at --schematic --corner $(CROSSING_CORNERS) -j $(JOBS) \
+	    --out build/crossings/$$bench 2>&1 | tee build/crossings/$$bench.log || status=1; \
+	done; exit $$status
 
 # Sequencer image for d_cosim
 rtl: build/rtl/tapir_sequencer.vvp
