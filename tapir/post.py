@@ -210,8 +210,12 @@ def settled_from(values, tolerance):
 # Each oscillator edge kicks the bias loop by about 1.5%, and it recovers within a microsecond.
 # The reference current is averaged over BIAS_AVERAGE, and its settling is judged outside
 # KICK_RECOVERY after each edge. The largest kick after settling is printed on its own.
+# Where the oscillator runs fast (303 kHz at the crossing of ss transistors with bcs passives),
+# both windows shrink in proportion, so that together they take at most KICKED_SHARE of the
+# settled half period and leave a quiet stretch between edges.
 BIAS_AVERAGE = 0.5e-6
 KICK_RECOVERY = 1e-6
+KICKED_SHARE = 0.7
 
 
 def sliding_mean(time, values, start, end, width, step=0.05e-6):
@@ -242,12 +246,23 @@ def wake_time(rising, start, end):
     return inside[first_good + 1] - start
 
 
+def kick_windows(switching, start, end):
+    """Averaging and recovery windows, from the half period of the last edges between two times."""
+    edges = switching[(switching > start) & (switching < end)]
+    if len(edges) < 5:
+        return BIAS_AVERAGE, KICK_RECOVERY
+    half_period = float(np.median(np.diff(edges[-5:])))
+    scale = min(1.0, KICKED_SHARE * half_period / (BIAS_AVERAGE + KICK_RECOVERY))
+    return BIAS_AVERAGE * scale, KICK_RECOVERY * scale
+
+
 def bias_settling(time, probe, switching, start, end):
     """Time from en to the reference current within 1% of its settled value, and the largest kick after."""
-    moments, current = sliding_mean(time, probe, start, end - BIAS_AVERAGE, BIAS_AVERAGE)
+    average, recovery = kick_windows(switching, start, end)
+    moments, current = sliding_mean(time, probe, start, end - average, average)
     kicked = np.zeros(len(moments), dtype=bool)
     for edge in switching[(switching > start) & (switching < end)]:
-        kicked |= (moments > edge - BIAS_AVERAGE) & (moments < edge + KICK_RECOVERY)
+        kicked |= (moments > edge - average) & (moments < edge + recovery)
     quiet = ~kicked & (moments > end - 6e-6)
     if quiet.sum() < 10:
         raise WaveformError("no quiet stretch to take the settled bias current from")
@@ -312,7 +327,146 @@ def current(folder):
             "powerdown_na": average(time, supply_current, quiet_from, time[-1]) * 1e9}
 
 
-BENCHES = {"convert": convert, "mismatch": mismatch, "supply": supply, "startup": startup, "current": current}
+# Offset bench: one channel on the 12 pF sensor and one on Cr, each with its own bias
+OFFSET_LOADS = {
+    "12p": {"node": "v(sense)", "capacitor": "v(xsensor.plate)", "channel": "xdut_cs.xcore.x_sense"},
+    "cr": {"node": "v(xdut_cr.cref)", "capacitor": "v(xdut_cr.cref)", "channel": "xdut_cr.xcore.x_ref"},
+}
+
+# Each edge kicks the bias by about 1.5% for about a microsecond, so every ramp is fitted over the
+# same stretch of time after its turn on both loads. The kick then scales both slopes alike and
+# leaves Cp alone. The stretch is this share of the shorter of the two ramps.
+SLOPE_WINDOW = (0.35, 0.8)
+
+
+def turns(events):
+    """(kind, off, on) of each turn: 'high' where the charge path stops and the discharge path starts."""
+    conducting = {"charge": False, "discharge": False}
+    last_off, found = None, []
+    for moment, path, on in events:
+        other = "discharge" if path == "charge" else "charge"
+        if on and conducting[other]:
+            raise WaveformError(f"both paths conduct at {moment:.6g} s")
+        if on and last_off is not None and last_off[1] == other:
+            found.append(("high" if other == "charge" else "low", last_off[0], moment))
+        conducting[path] = on
+        last_off = (moment, path) if not on else None
+    return found
+
+
+def line_slope(time, values, start, end):
+    """Slope of a straight line fitted to a trace between two times, on a uniform grid."""
+    if not time[0] <= start < end <= time[-1]:
+        raise WaveformError(f"no trace between {start:.6g} s and {end:.6g} s")
+    grid = np.linspace(start, end, 201)
+    return float(np.polyfit(grid - start, np.interp(grid, time, values), 1)[0])
+
+
+def turn_figures(time, node, capacitor, found, slopes, thresholds):
+    """Delay, gap and step of every turn that has a whole ramp on each side.
+
+    slopes[k] is the slope of the ramp from turn k to turn k + 1. The step is taken on the
+    capacitor's own voltage, so the sensor lead's drop, which reverses at each turn, stays out of
+    it. Each ramp is a straight line at its fitted slope through the node's threshold crossing at
+    its end. The step is the new ramp's line at the moment the new path conducts, less the old
+    ramp's line at the moment the old path stopped, counted positive along the new ramp. So a
+    half period, from one threshold crossing to the next, is exactly
+    t_d + t_gap + (window + slope_old t_d - step) / slope_new, with the slopes as magnitudes and
+    the window as the capacitor sees it (dV less twice the lead's drop). The step holds the
+    charge that the reconnected mirror output dumps, the injection of the switching gates, the
+    bias kick and the ramp's bend near each threshold.
+    """
+    vh, vl = thresholds
+    results = []
+    for index in range(1, len(slopes)):
+        kind, off, on = found[index]
+        level, next_level, rising = (vh, vl, True) if kind == "high" else (vl, vh, False)
+        before = crossings(time, node, level, rising=rising)
+        before = before[(before > found[index - 1][2]) & (before < off)]
+        after = crossings(time, node, next_level, rising=not rising)
+        after = after[(after > on) & (after < found[index + 1][1])]
+        if not (len(before) and len(after)):
+            raise WaveformError(f"no threshold crossing around the turn at {off:.6g} s")
+        cross, next_cross = before[-1], after[0]
+        old_line = np.interp(cross, time, capacitor) + slopes[index - 1] * (off - cross)
+        new_line = np.interp(next_cross, time, capacitor) + slopes[index] * (on - next_cross)
+        results.append({"kind": kind, "delay": off - cross, "gap": on - off,
+                        "step": (new_line - old_line) * np.sign(slopes[index])})
+    return results
+
+
+def offset(folder):
+    values = read_values(folder / "offset.txt")
+    for name in ("vh", "vl", "cr", "cs"):
+        if name not in values:
+            raise WaveformError(f"offset.txt gives no {name}")
+    if not 0 < values["vl"] < values["vh"]:
+        raise WaveformError(f"thresholds out of order: VH {values['vh']} V, VL {values['vl']} V")
+    thresholds = values["vh"], values["vl"]
+    capacitance = {"12p": values["cs"], "cr": values["cr"]}
+    names = ["v(vdda)"]
+    for load in OFFSET_LOADS.values():
+        names += [load["node"], load["capacitor"]] + [f"v({load['channel']}.{gate})" for gate in ("chg_p", "chg_n", "dis_p", "dis_n")]
+    time, traces = read_raw(folder / "offset.raw", list(dict.fromkeys(names)))
+    vdda = float(np.median(traces["v(vdda)"]))
+
+    # Turns, and the ramps between them, counted from the turn that ends the first charge
+    found = {}
+    for name, load in OFFSET_LOADS.items():
+        gates = {gate: traces[f"v({load['channel']}.{gate})"] for gate in ("chg_p", "chg_n", "dis_p", "dis_n")}
+        found[name] = turns(path_events(time, gates, vdda))
+        if len(found[name]) < 4 or found[name][0][0] != "high":
+            raise WaveformError(f"{len(found[name])} turns on the {name} load, 4 or more needed from the first high one")
+    ramps = min(len(found[name]) for name in OFFSET_LOADS) - 1
+
+    slopes = {name: [] for name in OFFSET_LOADS}
+    for index in range(ramps):
+        length = min(found[name][index + 1][1] - found[name][index][2] for name in OFFSET_LOADS)
+        for name in OFFSET_LOADS:
+            start = found[name][index][2]
+            slopes[name].append(line_slope(time, traces[OFFSET_LOADS[name]["capacitor"]],
+                                           start + SLOPE_WINDOW[0] * length, start + SLOPE_WINDOW[1] * length))
+
+    figures = {"vh_v": values["vh"], "vl_v": values["vl"], "cs_pf": values["cs"] * 1e12, "cr_pf": values["cr"] * 1e12}
+
+    # Ip, In and Cp from the two loads, which carry the same current
+    parasitic = {}
+    for direction, sign in (("up", 1), ("down", -1)):
+        mean = {name: sign * np.mean([slope for slope in slopes[name] if sign * slope > 0]) for name in OFFSET_LOADS}
+        if abs(mean["12p"] / mean["cr"] - 1) < 1e-3:
+            raise WaveformError(f"the two loads ramp {direction} at the same slope, so Cp cannot be told apart")
+        parasitic[direction] = (mean["cr"] * capacitance["cr"] - mean["12p"] * capacitance["12p"]) / (mean["12p"] - mean["cr"])
+        current = mean["12p"] * (capacitance["12p"] + parasitic[direction])
+        figures[f"i{direction[0]}_ua"] = current * 1e6
+        figures[f"cp_{direction}_ff"] = parasitic[direction] * 1e15
+        for name in OFFSET_LOADS:
+            figures[f"slope_{direction}_{name}_mv_ns"] = mean[name] * 1e-6
+    figures["ip_ua"], figures["in_ua"] = figures.pop("iu_ua"), figures.pop("id_ua")
+
+    for name, load in OFFSET_LOADS.items():
+        measured = turn_figures(time, traces[load["node"]], traces[load["capacitor"]], found[name][:ramps + 1],
+                                slopes[name], thresholds)
+
+        def mean(kind, key):
+            picked = [turn[key] for turn in measured if turn["kind"] == kind]
+            if not picked:
+                raise WaveformError(f"no whole {kind} turn on the {name} load")
+            return float(np.mean(picked))
+
+        figures[f"td_rise_{name}_ns"] = mean("high", "delay") * 1e9
+        figures[f"td_fall_{name}_ns"] = mean("low", "delay") * 1e9
+        figures[f"gap_high_{name}_ns"] = mean("high", "gap") * 1e9
+        figures[f"gap_low_{name}_ns"] = mean("low", "gap") * 1e9
+        # the charge behind each step, with the Cp of the new ramp's direction
+        for kind, direction in (("high", "down"), ("low", "up")):
+            figures[f"step_{kind}_{name}_mv"] = mean(kind, "step") * 1e3
+            figures[f"dump_{kind}_{name}_fc"] = mean(kind, "step") * (capacitance[name] + parasitic[direction]) * 1e15
+    figures["td_rise_ns"] = max(figures["td_rise_12p_ns"], figures["td_rise_cr_ns"])
+    figures["td_fall_ns"] = max(figures["td_fall_12p_ns"], figures["td_fall_cr_ns"])
+    return figures
+
+
+BENCHES = {"convert": convert, "mismatch": mismatch, "supply": supply, "startup": startup, "current": current, "offset": offset}
 
 
 def main(arguments):

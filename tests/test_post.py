@@ -3,7 +3,8 @@
 import numpy as np
 import pytest
 
-from tapir.post import bias_settling, duties, gaps, path_events, settled_from, sliding_mean, wake_time
+from tapir.post import (BIAS_AVERAGE, KICK_RECOVERY, bias_settling, duties, gaps, kick_windows, path_events,
+                        settled_from, sliding_mean, wake_time)
 from tapir.waveform import WaveformError
 
 VDDA = 1.2
@@ -105,3 +106,29 @@ def test_bias_settling_of_an_exponential():
     settling, _ = bias_settling(time, probe, np.array([]), 1e-6, 37e-6)
     # within 1% after ln(100) time constants, less the averaging window
     assert settling == pytest.approx(np.log(100) * 1e-6 - 0.25e-6, abs=0.15e-6)
+
+
+def test_kick_windows_stay_at_five_microseconds():
+    edges = 1e-6 + np.arange(20) * 2.6e-6
+    assert kick_windows(edges, 0.0, 60e-6) == (BIAS_AVERAGE, KICK_RECOVERY)
+
+
+def test_kick_windows_shrink_at_a_short_period():
+    edges = 1e-6 + np.arange(30) * 1.65e-6
+    average, recovery = kick_windows(edges, 0.0, 60e-6)
+    assert average + recovery == pytest.approx(0.7 * 1.65e-6)
+    assert recovery == pytest.approx(2 * average)
+
+
+def test_bias_settling_between_fast_edges():
+    # 303 kHz: an edge every 1.65 us, each kicking the current by 1.5% for about 0.15 us
+    time = np.linspace(0, 40e-6, 80001)
+    probe = 0.35 * (1 - np.exp(-np.clip(time - 1e-6, 0, None) / 1e-6))
+    edges = 1.09e-6 + np.arange(23) * 1.65e-6
+    for edge in edges:
+        probe += 0.35 * 0.015 * np.exp(-(time - edge) / 0.15e-6) * (time >= edge)
+    settling, _ = bias_settling(time, probe, edges, 1e-6, 37e-6)
+    width = 0.7 * 1.65e-6 / 3
+    # the mean over [t, t + width] of the exponential alone falls within 1% here
+    expected = 1e-6 * np.log(100 * (1e-6 / width) * (1 - np.exp(-width / 1e-6)))
+    assert settling == pytest.approx(expected, abs=0.1e-6)

@@ -1,0 +1,69 @@
+tapir offset: loop delay, turn step and ramps of one channel on 12 pF and on Cr
+.include ../spice/tapir_top.spice
+.include sensor.spice
+
+.param vdd=1.2 vddd=1.2
+
+* Two copies of the IP, each on its own bias because a shared bias line would carry one channel's
+* edges into the other. One runs its reference channel on Cr, the other its sense channel on the
+* 12 pF sensor, so both loads see the same current.
+vdda vdda 0 {vdd}
+ven en 0 pwl(0 0 0.1u 0 0.11u {vdd})
+vrun run 0 pwl(0 0 10u 0 10.01u {vdd})
+xdut_cr vdda 0 en run 0 idle_sense osc_cr idle_cr tapir_top
+xdut_cs vdda 0 en 0 run sense idle_cs osc_cs tapir_top
+xsensor sense 0 tapir_sensor c=12p
+
+* Each channel's fourth rising edge ends the run, which leaves two whole turns of each kind after
+* the first charge from 0 V. The turns, not the ramps, take most of the time points.
+a_digital [osc_cr osc_cs] [count_cr0 count_cs0] to_digital
+a_cr1 count_cr1_b count_cr0 null null count_cr1 count_cr1_b toggle
+a_cr2 count_cr2_b count_cr1_b null null count_cr2 count_cr2_b toggle
+a_cr3 count_cr3_b count_cr2_b null null count_cr3 count_cr3_b toggle
+a_cs1 count_cs1_b count_cs0 null null count_cs1 count_cs1_b toggle
+a_cs2 count_cs2_b count_cs1_b null null count_cs2 count_cs2_b toggle
+a_cs3 count_cs3_b count_cs2_b null null count_cs3 count_cs3_b toggle
+a_done [count_cr3 count_cs3] done_digital both
+a_analog [done_digital] [done] to_analog
+.model to_digital adc_bridge(in_low=0.4 in_high=0.7)
+.model toggle d_dff
+.model both d_and
+.model to_analog dac_bridge(out_low=0 out_high=1)
+
+* Schmitt trigger with its real load, swept slowly for VH and VL
+v_sweep sweep 0 0
+x_schmitt vdda 0 sweep phase_test tapir_schmitt
+x_load vdda 0 phase_test vdda load1 load2 load3 load4 load5 load6 tapir_splitpath
+
+.control
+set num_threads=1
+option itl2=500
+save v(vdda) v(sweep) v(phase_test) v(done) v(osc_cr) v(osc_cs)
++ v(xdut_cr.cref) v(xdut_cr.xcore.x_ref.chg_p) v(xdut_cr.xcore.x_ref.chg_n)
++ v(xdut_cr.xcore.x_ref.dis_p) v(xdut_cr.xcore.x_ref.dis_n)
++ v(sense) v(xsensor.plate) v(xdut_cs.xcore.x_sense.chg_p) v(xdut_cs.xcore.x_sense.chg_n)
++ v(xdut_cs.xcore.x_sense.dis_p) v(xdut_cs.xcore.x_sense.dis_n)
+
+* Thresholds from slow sweeps both ways
+dc v_sweep 0.1 1.1 0.5m
+let half = v(vdda)[0]/2
+meas dc vh_sweep find v(sweep) when v(phase_test)=$&half fall=1
+set vh_text = $&vh_sweep
+dc v_sweep 1.1 0.1 -0.5m
+let half = v(vdda)[0]/2
+meas dc vl_sweep find v(sweep) when v(phase_test)=$&half rise=1
+echo "vh = $vh_text" > offset.txt
+echo "vl = $&vl_sweep" >> offset.txt
+
+* The bound is far beyond the slowest crossing's fourth edge, near 32 us.
+stop when v(done) > 0.5
+tran 10n 60u
+write offset.raw
+
+* Loads as simulated
+let cr_value = @c.xdut_cr.xcr1.c1[capacitance] + @c.xdut_cr.xcr2.c1[capacitance]
+let cs_value = @c.xsensor.csensor[capacitance]
+echo "cr = $&cr_value" >> offset.txt
+echo "cs = $&cs_value" >> offset.txt
+.endc
+.end
