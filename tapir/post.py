@@ -430,18 +430,21 @@ def offset(folder):
     figures = {"vh_v": values["vh"], "vl_v": values["vl"], "cs_pf": values["cs"] * 1e12, "cr_pf": values["cr"] * 1e12}
 
     # Ip, In and Cp from the two loads, which carry the same current
-    parasitic = {}
+    # Cp is taken for each direction, because the node's load changes with the Schmitt trigger's
+    # state and with the path that is connected.
+    parasitic, current, ramp = {}, {}, {}
     for direction, sign in (("up", 1), ("down", -1)):
-        mean = {name: sign * np.mean([slope for slope in slopes[name] if sign * slope > 0]) for name in OFFSET_LOADS}
-        if abs(mean["12p"] / mean["cr"] - 1) < 1e-3:
+        ramp[direction] = {name: sign * np.mean([slope for slope in slopes[name] if sign * slope > 0]) for name in OFFSET_LOADS}
+        small, large = ramp[direction]["12p"], ramp[direction]["cr"]
+        if abs(small / large - 1) < 1e-3:
             raise WaveformError(f"the two loads ramp {direction} at the same slope, so Cp cannot be told apart")
-        parasitic[direction] = (mean["cr"] * capacitance["cr"] - mean["12p"] * capacitance["12p"]) / (mean["12p"] - mean["cr"])
-        current = mean["12p"] * (capacitance["12p"] + parasitic[direction])
-        figures[f"i{direction[0]}_ua"] = current * 1e6
-        figures[f"cp_{direction}_ff"] = parasitic[direction] * 1e15
+        parasitic[direction] = (large * capacitance["cr"] - small * capacitance["12p"]) / (small - large)
+        current[direction] = small * (capacitance["12p"] + parasitic[direction])
+    figures.update({"ip_ua": current["up"] * 1e6, "in_ua": current["down"] * 1e6,
+                    "cp_up_ff": parasitic["up"] * 1e15, "cp_down_ff": parasitic["down"] * 1e15})
+    for direction in ("up", "down"):
         for name in OFFSET_LOADS:
-            figures[f"slope_{direction}_{name}_mv_ns"] = mean[name] * 1e-6
-    figures["ip_ua"], figures["in_ua"] = figures.pop("iu_ua"), figures.pop("id_ua")
+            figures[f"slope_{direction}_{name}_mv_ns"] = ramp[direction][name] * 1e-6
 
     for name, load in OFFSET_LOADS.items():
         measured = turn_figures(time, traces[load["node"]], traces[load["capacitor"]], found[name][:ramps + 1],
