@@ -55,7 +55,10 @@ meas dc vl_sweep find v(sweep) when v(phase_test)=$&half rise=1
 echo "vh = $vh_text" > offset.txt
 echo "vl = $&vl_sweep" >> offset.txt
 
-* The bound is far beyond the slowest crossing's fourth edge, near 32 us.
+* ngspice 45 corrupts its heap at the start of a transient that follows a DC sweep in a deck with
+* XSPICE nodes (seen at ss_cold), so the circuit is reset in between.
+reset
+* The bound is far beyond the slowest crossing's fourth edge, near 41 us.
 stop when v(done) > 0.5
 tran 10n 60u
 write offset.raw
