@@ -107,8 +107,8 @@ repository), far above the 6 to 12 ns that the plan budgets, because the six-tra
 regenerates from nanoamperes at a ramp of 0.15 mV/ns. The ratio error is nonetheless well inside
 its limit at every corner. The delay is not a fixed time (it grows about as the ramp rate to the
 power -1/3), and the charge that the open path's mirror output dumps onto the node when it closes
-works against it, so the delay term of the period formula overstates the error. Neither effect has
-been measured on its own yet.
+works against it, so the delay term of the period formula overstates the error. The offset bench
+measures both on a channel running from its own bias (doc/crossings.md has them at the crossings).
 
 ## Getting started
 
@@ -129,7 +129,8 @@ make check      # the whole test: pytest, then signoff run on each configuration
 `cs_over_cr`, with the errors against Cs/Cr. `make check` is what CI runs through `.ci/run`. A
 missing tool or file stops make with a message that names it. Other targets: `make netlists`
 rebuilds netlist/ from the schematics, `make rtl` compiles the sequencer for co-simulation, `make
-test` runs pytest alone.
+test` runs pytest alone, and `make crossings` runs each block's shortest bench at the crossings of
+supply, temperature and passives (doc/crossings.md), outside CI.
 
 | Folder | Contents |
 |---|---|
@@ -200,6 +201,7 @@ file into figures.
 | jitter | .noise on the timing current and on the Schmitt trigger near each threshold | period_rms_pct (an estimate) |
 | bias | tapir_bias with both mirrors | loop_gain, startup_na, ibias_ua |
 | splitpath | split-path controller driving its switch | gap_min_ns, gap_max_ns |
+| offset | two copies of the IP, each on its own bias, one running its reference channel on Cr and one its sense channel on a 12 pF sensor, to each channel's fourth rising edge; the trigger's static thresholds from DC sweeps with its real load | VH, VL, Ip, In, Cp on each ramp, and at each load the delay, gap and step at both turns |
 
 A few definitions need stating. The ratio error is taken over the same n periods that the sequencer
 counts, the last n + 1 rising edges before run falls. A path gate counts as conducting once it is
@@ -208,8 +210,19 @@ time from the last of the four gates of one path turning off to the first of the
 The start-up time runs from the start of the en edge to the end of the first reference period within
 1% of the settled period, after which every period stays within 1%. Each oscillator edge kicks the
 bias loop by about 1.5% for under a microsecond, so the bias settling time averages the reference
-current (its drop across the rppd resistor) over 0.5 us and leaves out 1 us after each edge. The
-largest kick after settling is printed as bias_kick_pct. The jitter figure is an estimate from
+current (its drop across the rppd resistor) over 0.5 us and leaves out 1 us after each edge. Where
+the half period is under 2.14 us, both windows shrink in proportion to 70% of it. The largest kick
+after settling is printed as bias_kick_pct.
+
+The offset bench gives what the real-number model needs. The delay t_d runs from the node crossing
+the static threshold to the path turning off. Each ramp is fitted over the same stretch of time
+after its turn on both loads (35 to 80% of the shorter ramp), and the two slopes at the same
+current give Ip or In and Cp for that direction. The step at a turn is taken on the capacitor's own
+voltage: the new ramp's line, drawn through the node's next threshold crossing, at the moment the
+new path conducts, less the old ramp's line at the moment the old path stopped. It is counted
+positive along the new ramp, so a half period is exactly t_d + t_gap + (window + slope_old t_d -
+step) / slope_new. The step holds the mirror output's dump, the gates' injection, the bias kick and
+the ramp's bend near the threshold, and the charge printed beside it is the step times C + Cp. The jitter figure is an estimate from
 .noise, because ngspice has no periodic noise analysis and its devices make no noise in a transient.
 
 Outside signoff, pytest runs the measurement code on synthetic waveforms (a square wave of known

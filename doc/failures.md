@@ -105,3 +105,26 @@ start-up measurement stopped with an error for want of oscillator edges. signoff
 no value rather than a failure, so the fault was not caught. A wake that never settles now reports
 the length of its window as a bound on the start-up time, and a bias with under 50 mV across its
 resistor reports the same, so the row fails on a figure.
+
+## Offset bench and crossings
+
+**Too slow a first offset deck.** The first draft ran both channels for a fixed 36 us and took 347
+CPU seconds at tt. Nine tenths of the time points lie within 0.3 us of a turn, where the Schmitt
+trigger trips slowly, so the cost follows the number of turns and not the length of the run. An
+XSPICE edge counter now stops the run at each channel's fourth rising edge, which leaves two whole
+turns of each kind, and a run takes about 180 CPU seconds.
+
+**Cp apart by 130 fF between the two directions.** In the first draft both channels started with en,
+while the bias was still settling, so the ramps slowed by about 0.5% over the first three periods.
+The two loads turn at different moments, and Cp, which comes from the small difference of their
+slopes, took up the drift. The bias now settles for 10 us before run rises, and each ramp is fitted
+over the same stretch of time after its turn on both loads, so the kick that each edge gives the
+bias scales both slopes alike. Cp still differs between the charge and discharge ramps (about 180
+and 250 fF at tt), which is why it is printed for each direction.
+
+**ngspice crash at ss_cold.** With the Schmitt trigger's DC sweeps ahead of the transient, ngspice
+45 stopped at the start of the transient with "corrupted size vs. prev_size" or a segmentation
+fault at ss_cold, though not at tt. It ran clean without either the XSPICE counter or the sweeps.
+Sweeps after the transient failed to converge and crashed as well. A reset between the sweeps and
+the transient cures it.
+
