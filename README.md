@@ -73,7 +73,9 @@ One conversion at n = 8 takes 263 CPU seconds at tt and one mismatch sample 94 C
 runs of the decks that the CI run wrote, on this machine), against the plan's budgets of 120 and 60
 seconds. Backward Euler integration, which the sign-off configuration uses to get through every
 Schmitt trip (see doc/failures.md), needs about 2.6 times the time points of the trapezoidal rule.
-A whole sign-off run took 144 CPU minutes, 23 minutes on 8 cores.
+A whole sign-off run took 144 CPU minutes, 23 minutes on 8 cores. The offset bench, added since,
+takes 189, 214 and 198 CPU seconds at tt, ss_cold and ff_hot (`signoff sim` of one corner on the
+schematic, ngspice and its post together, 2026-12-25).
 
 ## Design
 
