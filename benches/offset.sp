@@ -8,6 +8,7 @@ tapir offset: loop delay, turn step and ramps of one channel on 12 pF and on Cr
 * edges into the other. One runs its reference channel on Cr, the other its sense channel on the
 * 12 pF sensor, so both loads see the same current.
 vdda vdda 0 {vdd}
+* run waits 10 us for the bias to settle, because Cp comes from a small difference of two slopes.
 ven en 0 pwl(0 0 0.1u 0 0.11u {vdd})
 vrun run 0 pwl(0 0 10u 0 10.01u {vdd})
 xdut_cr vdda 0 en run 0 idle_sense osc_cr idle_cr tapir_top
