@@ -1,0 +1,88 @@
+# Crossings
+
+The three CI corners move the transistors, the supply, the temperature and the passives together.
+The reference current follows Vth across the rppd resistor and the Schmitt window follows Vth, so
+the frequency follows 1/(R C) of the resistor and the MIM capacitor, whose corners are independent
+of the transistors'. Before the corners count as closed, each block's shortest bench therefore runs
+once at four crossings that the ranges allow, on the schematic and outside CI.
+
+| Crossing | Process | Supply | Temperature | Resistors and capacitors | Reference oscillator |
+|---|---|---|---|---|---|
+| ss_cold_1v32 | ss | 1.32 V | -20 C | wcs | 158 kHz |
+| ff_hot_1v08 | ff | 1.08 V | 85 C | bcs | 236 kHz |
+| ss_bcs_hot_1v08 | ss | 1.08 V | 85 C | bcs | 303 kHz |
+| ff_wcs_cold_1v32 | ff | 1.32 V | -20 C | wcs | 129 kHz |
+
+The frequencies are those of the reference oscillator in the convert bench (Cr of 14.3 pF at wcs
+and 11.7 pF at bcs). The CI corners span only 190 to 195 kHz.
+
+## Running them
+
+```
+make crossings JOBS=2
+```
+
+crossings/tapir.toml includes signoff/tapir.toml and adds the four corners. It lives outside
+signoff/, because CI runs every configuration there. The target runs `signoff sim` with
+`--schematic` at all four crossings for each bench below, each into its own folder under
+build/crossings/, and prints signoff's verdict on each row over the four. `CROSSING_BENCHES`
+picks some of the benches.
+
+| Block | Bench | Points |
+|---|---|---|
+| tapir_bias | bias | one |
+| split-path controller | splitpath | one |
+| channel | offset | one (12 pF and Cr together) |
+| whole IP, start-up | startup | supply settled (ramp 0) and ramped in 1 us (ramp 1u) |
+| whole IP, conversion | convert | Cs of 12 and 14 pF |
+
+## Results
+
+These figures are from the schematic, on 2026-12-25, in two runs of the same revision:
+`make crossings CROSSING_BENCHES=convert JOBS=1` and
+`make crossings CROSSING_BENCHES="bias splitpath offset startup" JOBS=1`. Each cell gives the worst
+figure of that crossing over the bench's points, with the point where it matters.
+
+RESULTS_TABLE
+
+Every row is met at every crossing. The closest are the count error of 0.59% and the ratio error
+of 0.45% at ss_bcs_hot_1v08 and 14 pF, where the oscillator runs fastest and the loop offset is the
+largest share of the period, and the gap of 2.49 ns between the two paths at ff_wcs_cold_1v32
+against its floor of 2 ns. The two delay rows of the offset bench bind at ss_cold alone. They are
+listed here for comparison, and the fall delay of 62.5 ns at ff_hot_1v08 comes within 2% of that
+bound.
+
+## Loop offset at the crossings
+
+The offset bench's figures for the model, at the crossings and, for comparison, at the CI corners
+(`signoff sim signoff/tapir.toml offset --corner CORNER`, schematic, 2026-12-25).
+
+| Figure | tt | ss_cold | ff_hot | ss_cold_1v32 | ff_hot_1v08 | ss_bcs_hot_1v08 | ff_wcs_cold_1v32 |
+|---|---|---|---|---|---|---|---|
+| VH (V) | 0.786 | 0.706 | 0.859 | 0.881 | 0.694 | 0.695 | 0.876 |
+| VL (V) | 0.397 | 0.334 | 0.472 | 0.423 | 0.379 | 0.357 | 0.443 |
+| Cr (pF) | 13 | 14.3 | 11.7 | 14.3 | 11.7 | 11.7 | 14.3 |
+| Ip (uA) | 1.99 | 2.12 | 1.78 | 2.11 | 1.77 | 2.52 | 1.6 |
+| In (uA) | 2.01 | 2.13 | 1.8 | 2.14 | 1.78 | 2.51 | 1.63 |
+| Cp, charge ramp (fF) | 179 | 152 | 203 | 172 | 202 | 195 | 193 |
+| Cp, discharge ramp (fF) | 251 | 217 | 269 | 242 | 248 | 203 | 266 |
+| t_d at VH, 12 pF (ns) | 56.9 | 98.5 | 55.7 | 58.2 | 61.5 | 69.1 | 44.9 |
+| t_d at VL, 12 pF (ns) | 49.5 | 60 | 54.9 | 45.6 | 62.5 | 61.2 | 44.1 |
+| t_d at VH, Cr (ns) | 58.5 | 107 | 55.2 | 62.3 | 60.9 | 68.4 | 47.6 |
+| t_d at VL, Cr (ns) | 50.7 | 63.8 | 54.4 | 48.5 | 61.9 | 60.6 | 46.6 |
+| t_gap after VH (ns) | 3.84 | 4.3 | 3.76 | 3.17 | 4.64 | 5.71 | 2.77 |
+| t_gap after VL (ns) | 3.47 | 3.92 | 3.44 | 2.87 | 4.24 | 5.23 | 2.49 |
+| step after VH, 12 pF (mV) | 12.8 | 11 | 14.6 | 11.9 | 14.5 | 16.9 | 11.1 |
+| step after VL, 12 pF (mV) | 19.5 | 16.2 | 21.7 | 18 | 20.8 | 20 | 18.2 |
+| step after VH, Cr (mV) | 11.7 | 9.11 | 15 | 9.8 | 14.9 | 17.3 | 9.04 |
+| step after VL, Cr (mV) | 18.1 | 13.9 | 22.2 | 15.3 | 21.3 | 20.5 | 15.4 |
+| charge after VH, 12 pF (fC) | 157 | 135 | 179 | 146 | 178 | 206 | 136 |
+| charge after VL, 12 pF (fC) | 238 | 197 | 265 | 219 | 254 | 244 | 221 |
+| charge after VH, Cr (fC) | 156 | 132 | 180 | 143 | 178 | 207 | 132 |
+| charge after VL, Cr (fC) | 239 | 201 | 265 | 222 | 254 | 244 | 224 |
+
+The step is counted positive along the new ramp, so it shortens the ramp that follows (README,
+Verification, has the definitions). The charge behind it agrees between the two loads within 3.5%,
+so it acts as a charge and not as a shift of the threshold. Cp comes from a smaller difference of
+slopes at the bcs crossings and at ff_hot, where Cr (11.7 pF) lies only 0.3 pF from the 12 pF
+sensor, so a given error in the slopes moves it about three times as far there as at tt.
