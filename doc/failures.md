@@ -128,3 +128,12 @@ fault at ss_cold, though not at tt. It ran clean without either the XSPICE count
 Sweeps after the transient failed to converge and crashed as well. A reset between the sweeps and
 the transient cures it.
 
+**Start-up measurement void at 303 kHz.** The startup post left out 0.5 us before and 1 us after
+every oscillator edge when it took the settled bias current, which at 303 kHz (ss transistors, bcs
+passives, 85 C, 1.08 V) leaves no quiet stretch between edges, and it stopped with "no quiet
+stretch". The two windows now shrink in proportion where the measured half period is under 2.14 us,
+to 70% of it. At the CI corners (half period about 2.6 us) they stay at 0.5 and 1 us, and the
+ss_cold figures came out the same as before (11.05 us start-up, 3.05 us bias settling, ramped
+supply). At the crossing the bias settles in 5.3 us, and 5.2 to 5.4 us with the share set anywhere
+from 50 to 90%.
+
