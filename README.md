@@ -103,10 +103,9 @@ reset NMOS holds the node at vssa, which also keeps its Schmitt trigger from con
 
 The Schmitt trigger's devices are sized for window matching (0.37% of dV a channel in a 30-seed
 Monte Carlo of the cell alone at tt), with the feedback devices large because their gates are not on the
-timing node. Its delay from the threshold crossing to the output is 50 to 107 ns over the corners
-(both figures from scratch runs of the cell with its split-path load, which are not in the
-repository), far above the 6 to 12 ns that the plan budgets, because the six-transistor cell
-regenerates from nanoamperes at a ramp of 0.15 mV/ns. The ratio error is nonetheless well inside
+timing node. The delay from the threshold crossing to the path turning off is 49 to 107 ns over
+the CI corners (offset bench, schematic), far above the 6 to 12 ns that the plan budgets, because
+the six-transistor cell regenerates from nanoamperes at a ramp of 0.15 mV/ns. The ratio error is nonetheless well inside
 its limit at every corner. The delay is not a fixed time (it grows about as the ramp rate to the
 power -1/3), and the charge that the open path's mirror output dumps onto the node when it closes
 works against it, so the delay term of the period formula overstates the error. The offset bench
