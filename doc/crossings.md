@@ -33,22 +33,42 @@ picks some of the benches.
 | tapir_bias | bias | one |
 | split-path controller | splitpath | one |
 | channel | offset | one (12 pF and Cr together) |
-| whole IP, start-up | startup | supply settled (ramp 0) and ramped in 1 us (ramp 1u) |
+| whole IP, start-up | startup | supply settled (ramp 0) and ramped in 1 us (ramp 1u), each with the logic supply settled and ramping with it |
 | whole IP, conversion | convert | Cs of 12 and 14 pF |
 
 ## Results
 
-These figures are from the schematic, on 2026-12-25, in two runs of the same revision:
+These figures are from the schematic, on 2026-12-25, in two runs on the same netlists:
 `make crossings CROSSING_BENCHES=convert JOBS=1` and
-`make crossings CROSSING_BENCHES="bias splitpath offset startup" JOBS=1`. Each cell gives the worst
-figure of that crossing over the bench's points, with the point where it matters.
+`make crossings CROSSING_BENCHES="bias splitpath offset startup" JOBS=1`. Together they took about
+two CPU hours, most of it in the sixteen start-up runs and the eight conversions. Each cell gives the worst
+figure of that crossing over the bench's points, with the point where it occurs. The verdicts are
+signoff's, on each row over all four crossings.
 
-RESULTS_TABLE
+| Bench | Row | Limit | ss_cold_1v32 | ff_hot_1v08 | ss_bcs_hot_1v08 | ff_wcs_cold_1v32 | Result |
+|---|---|---|---|---|---|---|---|
+| bias | bias_loop_gain | at most 0.9 | 0.198 | 0.349 | 0.306 | 0.226 | met at all four |
+| bias | bias_startup_current | at most 1 nA | 1.35e-11 | 0.000697 | 7.29e-07 | 8.54e-08 | met at all four |
+| splitpath | splitpath_gap_min | at least 2 ns | 2.88 | 4.23 | 5.23 | 2.49 | met at all four |
+| splitpath | splitpath_gap_max | at most 10 ns | 3.17 | 4.64 | 5.71 | 2.77 | met at all four |
+| offset | offset_td_rise_limit | at most 107.2 ns | 62.3 | 61.5 | 69.1 | 47.6 | met at all four |
+| offset | offset_td_fall_limit | at most 63.8 ns | 48.5 | 62.5 | 61.2 | 46.6 | met at all four |
+| startup | startup | at most 20 us | 12.7 (ramp 1u) | 8.53 (ramp 1u) | 7.31 (ramp 1u) | 15.2 (ramp 1u) | met at all four |
+| startup | bias_startup | at most 10 us | 2.55 (ramp 1u) | 5.55 (ramp 1u) | 5.3 (ramp 1u) | 2.65 (ramp 1u) | met at all four |
+| startup | startup_logic_ramp | at most 20 us | 12.7 (ramp 1u) | 8.51 (ramp 1u) | 7.3 (ramp 1u) | 15.1 (ramp 1u) | met at all four |
+| startup | bias_startup_logic_ramp | at most 10 us | 2.5 (ramp 1u) | 5.55 (ramp 1u) | 5.3 (ramp 1u) | 2.65 (ramp 1u) | met at all four |
+| convert | ratio_error | at most 1 % | 0.0796 (12 pF) | 0.163 (14 pF) | 0.447 (14 pF) | 0.0627 (14 pF) | met at all four |
+| convert | duty_ref | 47 to 53 % | 50.1 (14 pF) | 50.5 (14 pF) | 50.5 (12 pF) | 50.1 (12 pF) | met at all four |
+| convert | duty_sense | 47 to 53 % | 50.2 (12 pF) | 50.5 (12 pF) | 50.4 (12 pF) | 50.2 (12 pF) | met at all four |
+| convert | function_typical | at most 1 % | 0.0511 (12 pF) | 0.167 (14 pF) | 0.588 (14 pF) | 0.124 (14 pF) | met at all four |
+| convert | function | at most 1 % | 0.0511 (12 pF) | 0.167 (14 pF) | 0.588 (14 pF) | 0.124 (14 pF) | met at all four |
+| convert | convert_gap | at least 2 ns | 2.87 (12 pF) | 4.24 (14 pF) | 5.23 (14 pF) | 2.49 (14 pF) | met at all four |
 
 Every row is met at every crossing. The closest are the count error of 0.59% and the ratio error
-of 0.45% at ss_bcs_hot_1v08 and 14 pF, where the oscillator runs fastest and the loop offset is the
-largest share of the period, and the gap of 2.49 ns between the two paths at ff_wcs_cold_1v32
-against its floor of 2 ns. The two delay rows of the offset bench bind at ss_cold alone. They are
+of 0.45% at ss_bcs_hot_1v08 and 14 pF, where the oscillator runs fastest, so the loop offset is the
+largest share of the period, and Cr (11.7 pF) lies farthest from Cs. Next come the gap of 2.49 ns
+between the two paths at ff_wcs_cold_1v32, against its floor of 2 ns, and the start-up of 15.2 us
+there, at 129 kHz, against 20 us. The two delay rows of the offset bench bind at ss_cold alone. They are
 listed here for comparison, and the fall delay of 62.5 ns at ff_hot_1v08 comes within 2% of that
 bound.
 
