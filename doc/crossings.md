@@ -68,7 +68,9 @@ Every row is met at every crossing. The closest are the count error of 0.59% and
 of 0.45% at ss_bcs_hot_1v08 and 14 pF, where the oscillator runs fastest, so the loop offset is the
 largest share of the period, and Cr (11.7 pF) lies farthest from Cs. Next come the gap of 2.49 ns
 between the two paths at ff_wcs_cold_1v32, against its floor of 2 ns, and the start-up of 15.2 us
-there, at 129 kHz, against 20 us. The two delay rows of the offset bench bind at ss_cold alone. They are
+there, at 129 kHz, against 20 us. The bias settles more slowly at the two hot crossings with the
+supply ramped (5.55 us at ff_hot_1v08 and 5.3 us at ss_bcs_hot_1v08, against 3.05 us at the CI
+corners), and each edge kicks it by 2.2 to 2.7% there (bias_kick_pct). The two delay rows of the offset bench bind at ss_cold alone. They are
 listed here for comparison, and the fall delay of 62.5 ns at ff_hot_1v08 comes within 2% of that
 bound.
 
