@@ -11,7 +11,7 @@ NETLIST_DIR ?= netlist
 need = $(if $(shell command -v $(1)),,$(error $(1) is not on PATH; $(2)))
 need_file = $(if $(wildcard $(1)),,$(error $(1) is missing; $(2)))
 
-.PHONY: build/netlist all netlists rtl check test signoff convert setup clean tools layout layout-rules layout-match
+.PHONY: build/netlist all netlists rtl check test signoff convert crossings setup clean tools layout layout-rules layout-match
 
 all: build/netlist rtl layout
 
@@ -103,6 +103,19 @@ layout-match: build/layout/tapir_core.gds setup
 	$(call need,signoff,install the signoff command)
 	signoff extract signoff/core.toml tapir_core
 	$(PYTHON) -m layout.matching build/extracted/tapir_core.spice
+
+# Crossings, outside CI: each block's shortest bench once at every crossing, on the schematic
+CROSSING_CORNERS := ss_cold_1v32,ff_hot_1v08,ss_bcs_hot_1v08,ff_wcs_cold_1v32
+CROSSING_BENCHES ?= bias splitpath offset startup convert
+
+crossings: all setup
+	$(call need,signoff,install the signoff command)
+	mkdir -p build/crossings
+	status=0; for bench in $(CROSSING_BENCHES); do \
+	  case $$bench in startup) at="--at ramp=0,1u";; convert) at="--at cs=12p,14p";; *) at="";; esac; \
+	  signoff sim crossings/tapir.toml $$bench $$at --schematic --corner $(CROSSING_CORNERS) -j $(JOBS) \
+	    --out build/crossings/$$bench 2>&1 | tee build/crossings/$$bench.log || status=1; \
+	done; exit $$status
 
 # Sequencer image for d_cosim
 rtl: build/rtl/tapir_sequencer.vvp

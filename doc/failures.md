@@ -137,3 +137,35 @@ DRC with four NBL.b errors. The trigger's n-well (from y = 73.85 um) overlapped 
 (from y = 71.93 um) at a different height, and the nBuLay that the kit's deck derives from NWell
 (shrunk by 1.495 um and grown by 0.495 um) had a notch under 1.5 um where the two met. The
 trigger's n-well now reaches down to the bottom of the switch's.
+
+## Offset bench and crossings
+
+**Too slow a first offset deck.** The first draft ran both channels for a fixed 36 us and took 347
+CPU seconds at tt. Nine tenths of the time points lie within 0.3 us of a turn, where the Schmitt
+trigger trips slowly, so the cost follows the number of turns and not the length of the run. An
+XSPICE edge counter now stops the run at each channel's fourth rising edge, which leaves two whole
+turns of each kind, and a run takes about 180 CPU seconds.
+
+**Cp apart by 130 fF between the two directions.** In the first draft both channels started with en,
+while the bias was still settling, so the ramps slowed by about 0.5% over the first three periods.
+The two loads turn at different moments, and Cp, which comes from the small difference of their
+slopes, took up the drift. The bias now settles for 10 us before run rises, and each ramp is fitted
+over the same stretch of time after its turn on both loads, so the kick that each edge gives the
+bias scales both slopes alike. Cp still differs between the charge and discharge ramps (about 180
+and 250 fF at tt), which is why it is printed for each direction.
+
+**ngspice crash at ss_cold.** With the Schmitt trigger's DC sweeps ahead of the transient, ngspice
+45 stopped at the start of the transient with "corrupted size vs. prev_size" or a segmentation
+fault at ss_cold, though not at tt. It ran clean without either the XSPICE counter or the sweeps.
+Sweeps after the transient failed to converge and crashed as well. A reset between the sweeps and
+the transient cures it.
+
+**Start-up measurement void at 303 kHz.** The startup post left out 0.5 us before and 1 us after
+every oscillator edge when it took the settled bias current, which at 303 kHz (ss transistors, bcs
+passives, 85 C, 1.08 V) leaves no quiet stretch between edges, and it stopped with "no quiet
+stretch". The two windows now shrink in proportion where the measured half period is under 2.14 us,
+to 70% of it. At the CI corners (half period about 2.6 us) they stay at 0.5 and 1 us, and the
+ss_cold figures came out the same as before (11.05 us start-up, 3.05 us bias settling, ramped
+supply). At the crossing the bias settles in 5.3 us, and 5.2 to 5.4 us with the share set anywhere
+from 50 to 90%.
+
