@@ -22,6 +22,7 @@ xsensor sense 0 tapir_sensor c={cs}
 
 .control
 set num_threads=1
+* Gates by their schematic and their extracted (flat) names: ngspice saves the ones that exist
 save v(vdda) v(osc_ref) v(osc_sense) v(run_ref) v(run_sense) v(en) v(done) v(error)
 + v(xhost.cr0) v(xhost.cr1) v(xhost.cr2) v(xhost.cr3) v(xhost.cr4) v(xhost.cr5) v(xhost.cr6)
 + v(xhost.cr7) v(xhost.cr8) v(xhost.cr9) v(xhost.cr10) v(xhost.cr11) v(xhost.cr12) v(xhost.cr13)
@@ -31,6 +32,8 @@ save v(vdda) v(osc_ref) v(osc_sense) v(run_ref) v(run_sense) v(en) v(done) v(err
 + v(xhost.cs14) v(xhost.cs15) v(xhost.cs16) v(xhost.cs17) v(xhost.cs18) v(xhost.cs19) v(xhost.cs20)
 + v(xdut.xcore.x_ref.chg_p) v(xdut.xcore.x_ref.chg_n) v(xdut.xcore.x_ref.dis_p) v(xdut.xcore.x_ref.dis_n)
 + v(xdut.xcore.x_sense.chg_p) v(xdut.xcore.x_sense.chg_n) v(xdut.xcore.x_sense.dis_p) v(xdut.xcore.x_sense.dis_n)
++ v(xdut.xcore.x_ref_chg_p) v(xdut.xcore.x_ref_chg_n) v(xdut.xcore.x_ref_dis_p) v(xdut.xcore.x_ref_dis_n)
++ v(xdut.xcore.x_sense_chg_p) v(xdut.xcore.x_sense_chg_n) v(xdut.xcore.x_sense_dis_p) v(xdut.xcore.x_sense_dis_n)
 
 * A conversion at ss_cold and 14 pF lasts about 150 us, so the run stops once done rises.
 stop when v(done) > 0.6

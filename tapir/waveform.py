@@ -55,6 +55,13 @@ def _resolve(requested, available):
         candidates.append(f"i({key[:-7]})")
     else:
         candidates.append(f"v({key})")
+    # An extracted cell is flat, so its inner node x1.n is stored as x1_n under the cell's instance
+    for candidate in list(candidates):
+        inner = re.fullmatch(r"(v\()?(.+?)(\))?", candidate)
+        parts = inner[2].split(".")
+        for joined in range(2, len(parts)):
+            name = ".".join(parts[:-joined] + ["_".join(parts[-joined:])])
+            candidates.append(f"{inner[1] or ''}{name}{inner[3] or ''}")
     for candidate in candidates:
         if candidate in lower:
             return lower[candidate]

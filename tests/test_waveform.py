@@ -199,3 +199,28 @@ def test_names_as_ngspice_stores_them(tmp_path):
     _, traces = read_raw(path, ["v(out)", "i(vdda)"])
     assert traces["v(out)"] == pytest.approx(time * 2)
     assert traces["i(vdda)"] == pytest.approx(-time)
+
+
+def test_inner_node_of_an_extracted_cell(tmp_path):
+    time = np.linspace(0, 1e-6, 11)
+    path = tmp_path / "flat.raw"
+    write_ngspice_raw(path, {"time": time, "v(xdut.xcore.x_ref_chg_p)": time * 3, "v(xdut.xcore.x_sense_chg_p)": time})
+    _, traces = read_raw(path, ["v(xdut.xcore.x_ref.chg_p)", "v(xdut.xcore.x_sense.chg_p)"])
+    assert traces["v(xdut.xcore.x_ref.chg_p)"] == pytest.approx(time * 3)
+    assert traces["v(xdut.xcore.x_sense.chg_p)"] == pytest.approx(time)
+
+
+def test_schematic_name_comes_first(tmp_path):
+    time = np.linspace(0, 1e-6, 11)
+    path = tmp_path / "both.raw"
+    write_ngspice_raw(path, {"time": time, "v(x1.x2.n)": time * 2, "v(x1.x2_n)": time})
+    _, traces = read_raw(path, ["v(x1.x2.n)"])
+    assert traces["v(x1.x2.n)"] == pytest.approx(time * 2)
+
+
+def test_other_channel_is_no_match(tmp_path):
+    time = np.linspace(0, 1e-6, 11)
+    path = tmp_path / "other.raw"
+    write_ngspice_raw(path, {"time": time, "v(xdut.xcore.x_sense_chg_p)": time})
+    with pytest.raises(WaveformError):
+        read_raw(path, ["v(xdut.xcore.x_ref.chg_p)"])
