@@ -11,7 +11,7 @@ XMN1 y x vssa vssa sg13_lv_nmos w=1u l=8.75u ng=1 m=1
 XMPC pc vbp vdda vdda sg13_lv_pmos w=32u l=4.4u ng=4 m=1
 XMPCC vbn vbpc pc vdda sg13_lv_pmos w=32u l=2u ng=2 m=1
 XMNCC vbn vbnc nc vssa sg13_lv_nmos w=16u l=2u ng=2 m=1
-XMNC nc vbn vssa vssa sg13_lv_nmos w=8.4u l=16.8u ng=2 m=1
+XMNC nc vbn vssa vssa sg13_lv_nmos w=8.4u l=16.8u ng=4 m=1
 XMPQ vbnc vbp vdda vdda sg13_lv_pmos w=4u l=4.4u ng=1 m=1
 XMNCB vbnc vbnc vssa vssa sg13_lv_nmos w=0.5u l=12u ng=1 m=1
 XMNQ vbpc y x vssa sg13_lv_nmos w=0.3u l=10u ng=1 m=1

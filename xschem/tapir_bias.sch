@@ -69,12 +69,12 @@ C {devices/lab_pin.sym} 400 320 0 0 {name=l_MNCC_30_50 lab=vbnc}
 C {devices/lab_pin.sym} 440 350 0 1 {name=l_MNCC_70_80 lab=nc}
 C {devices/lab_pin.sym} 440 320 0 1 {name=l_MNCC_70_50 lab=vssa}
 T {same as mirror cascode} 480 310 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 320 0 0 {name=MNC l=16.8u w=8.4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 320 0 0 {name=MNC l=16.8u w=8.4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 860 290 0 1 {name=l_MNC_70_20 lab=nc}
 C {devices/lab_pin.sym} 820 320 0 0 {name=l_MNC_30_50 lab=vbn}
 C {devices/lab_pin.sym} 860 350 0 1 {name=l_MNC_70_80 lab=vssa}
 C {devices/lab_pin.sym} 860 320 0 1 {name=l_MNC_70_50 lab=vssa}
-T {unit: same as mirror sink} 900 310 0 0 0.15 0.15 {}
+T {unit: same as mirror sink, in the same 2.1 um fingers} 900 310 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1260 320 0 0 {name=MPQ l=4.4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1280 290 0 1 {name=l_MPQ_70_20 lab=vdda}
 C {devices/lab_pin.sym} 1240 320 0 0 {name=l_MPQ_30_50 lab=vbp}
