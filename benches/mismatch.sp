@@ -6,7 +6,8 @@ tapir mismatch: one sample of the ratio at 13 pF
 .include sensor.spice
 
 .param vdd=1.2 vddd=1.2 cs=13p
-.param t_ref=1u t_sense=28u
+* run_sense rises after the reference's third rising edge
+.param t_ref=1u t_sense=17u
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
@@ -30,11 +31,15 @@ cload_sense osc_sense_in 0 3f
 .control
 set num_threads=1
 save v(vdda) v(osc_ref) v(osc_sense) v(run_ref) v(run_sense)
-tran 5n 52u
+* The ramps are straight lines, which backward Euler integrates exactly, so 20 ns is step enough
+* between trips.
+tran 20n 28.5u
 write mismatch.raw
 let cr_value = @c.xdut.xcr1.c1[capacitance] + @c.xdut.xcr2.c1[capacitance]
 let cs_value = @c.xsensor.csensor[capacitance]
 echo "cr = $&cr_value" > capacitors.txt
 echo "cs = $&cs_value" >> capacitors.txt
+* CPU seconds of the transient, for the bench's budget
+rusage time
 .endc
 .end

@@ -158,26 +158,33 @@ def convert(folder):
     return figures
 
 
-def window_period(time, osc, threshold, start, end):
-    """Mean period of the rising edges between two times."""
+def window_period(time, osc, threshold, start, end, least=2):
+    """Mean period of the rising edges between two times, over least periods or more."""
     rising = crossings(time, osc, threshold, rising=True)
     inside = rising[(rising > start) & (rising < end)]
-    if len(inside) < 3:
+    if len(inside) < least + 1:
         raise WaveformError(f"only {len(inside)} rising edges between {start:.4g} s and {end:.4g} s")
     return (inside[-1] - inside[0]) / (len(inside) - 1)
 
 
-def running_ratio(time, traces, suffix, threshold):
+SETTLE_REF = 12e-6
+SETTLE_SENSE = 4e-6
+
+
+def running_ratio(time, traces, suffix, threshold, settle_ref=SETTLE_REF, least=2):
     """T_sense / T_ref of one IP run by a fixed enable sequence, from its settled periods."""
     ref_on, ref_off = edges_of(time, traces[f"v(run_ref{suffix})"], threshold)
     sense_on, sense_off = edges_of(time, traces[f"v(run_sense{suffix})"], threshold)
-    period_ref = window_period(time, traces[f"v(osc_ref{suffix})"], threshold, ref_on + SETTLE_REF, ref_off)
-    period_sense = window_period(time, traces[f"v(osc_sense{suffix})"], threshold, sense_on + SETTLE_SENSE, sense_off)
+    period_ref = window_period(time, traces[f"v(osc_ref{suffix})"], threshold, ref_on + settle_ref, ref_off, least)
+    period_sense = window_period(time, traces[f"v(osc_sense{suffix})"], threshold, sense_on + SETTLE_SENSE,
+                                 sense_off, least)
     return period_sense / period_ref
 
 
-SETTLE_REF = 12e-6
-SETTLE_SENSE = 4e-6
+# Each Schmitt trip costs the mismatch bench about 1300 time points, so it times one settled period
+# of each channel. At tt the reference period is settled to 0.01% from its second rising edge
+# (about 10 us after en), and successive periods agree to 0.002%.
+MISMATCH_SETTLE_REF = 8e-6
 
 
 def mismatch(folder):
@@ -185,7 +192,7 @@ def mismatch(folder):
     names = ["v(vdda)", "v(osc_ref)", "v(osc_sense)", "v(run_ref)", "v(run_sense)"]
     time, traces = read_raw(folder / "mismatch.raw", names)
     threshold = float(np.median(traces["v(vdda)"])) / 2
-    ratio = running_ratio(time, traces, "", threshold)
+    ratio = running_ratio(time, traces, "", threshold, settle_ref=MISMATCH_SETTLE_REF, least=1)
     return {"ratio_deviation_pct": (ratio / (capacitors["cs"] / capacitors["cr"]) - 1) * 100}
 
 

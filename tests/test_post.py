@@ -3,7 +3,8 @@
 import numpy as np
 import pytest
 
-from tapir.post import bias_settling, duties, gaps, path_events, settled_from, sliding_mean, wake_time
+from tapir.post import (MISMATCH_SETTLE_REF, bias_settling, duties, gaps, path_events, running_ratio, settled_from,
+                        sliding_mean, wake_time)
 from tapir.waveform import WaveformError
 
 VDDA = 1.2
@@ -105,3 +106,45 @@ def test_bias_settling_of_an_exponential():
     settling, _ = bias_settling(time, probe, np.array([]), 1e-6, 37e-6)
     # within 1% after ln(100) time constants, less the averaging window
     assert settling == pytest.approx(np.log(100) * 1e-6 - 0.25e-6, abs=0.15e-6)
+
+
+def square(time, rising, high):
+    """A wave that is high for high seconds from each rising edge."""
+    wave = np.zeros_like(time)
+    for edge in rising:
+        wave[(time >= edge) & (time < edge + high)] = VDDA
+    return wave
+
+
+def mismatch_traces(time, ref_rising, sense_rising):
+    return {
+        "v(run_ref)": np.where((time > 1e-6) & (time < 17e-6), VDDA, 0.0),
+        "v(run_sense)": np.where(time > 17e-6, VDDA, 0.0),
+        "v(osc_ref)": square(time, ref_rising, 2.5e-6),
+        "v(osc_sense)": square(time, sense_rising, 2.75e-6),
+    }
+
+
+def test_mismatch_ratio_leaves_out_the_first_reference_period():
+    time = np.linspace(0, 28.5e-6, 285001)
+    # the first reference period is 0.2 us longer than the settled 5 us, and sense runs at 5.5 us
+    ratio = running_ratio(time, mismatch_traces(time, [5.6e-6, 10.8e-6, 15.8e-6], [21.5e-6, 27.0e-6]), "",
+                          VDDA / 2, settle_ref=MISMATCH_SETTLE_REF, least=1)
+    assert ratio == pytest.approx(1.1, rel=1e-4)
+
+
+def test_mismatch_ratio_needs_a_settled_period_of_each():
+    time = np.linspace(0, 28.5e-6, 285001)
+    with pytest.raises(WaveformError):
+        running_ratio(time, mismatch_traces(time, [5.6e-6, 10.8e-6, 15.8e-6], [21.5e-6]), "", VDDA / 2,
+                      settle_ref=MISMATCH_SETTLE_REF, least=1)
+    with pytest.raises(WaveformError):
+        running_ratio(time, mismatch_traces(time, [5.6e-6, 10.8e-6], [21.5e-6, 27.0e-6]), "", VDDA / 2,
+                      settle_ref=MISMATCH_SETTLE_REF, least=1)
+
+
+def test_supply_ratio_still_takes_two_periods_after_12_us():
+    time = np.linspace(0, 28.5e-6, 285001)
+    traces = mismatch_traces(time, [5.6e-6, 10.8e-6, 15.8e-6], [21.5e-6, 27.0e-6])
+    with pytest.raises(WaveformError):
+        running_ratio(time, traces, "", VDDA / 2)
