@@ -11,7 +11,7 @@ NETLIST_DIR ?= netlist
 need = $(if $(shell command -v $(1)),,$(error $(1) is not on PATH; $(2)))
 need_file = $(if $(wildcard $(1)),,$(error $(1) is missing; $(2)))
 
-.PHONY: build/netlist all netlists rtl check test signoff convert setup clean tools
+.PHONY: build/netlist all netlists rtl check test signoff convert setup clean tools trigger mismatch100
 
 all: build/netlist rtl
 
@@ -70,6 +70,23 @@ check: all setup
 	$(MAKE) --no-print-directory test
 	status=0; $(MAKE) --no-print-directory signoff || status=1; \
 	echo; echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+# Design runs outside CI
+# trigger: Schmitt thresholds and delay of one channel, 30 mismatch seeds at one corner
+# mismatch100: the mismatch row on 100 seeds, with the sigma's 95% upper bound
+CORNER ?= tt
+TRIGGER_FIGURES := vdd_v,vh_v,vl_v,window_mv,td_rise_ns,td_fall_ns,slope_up_mv_ns,slope_down_mv_ns
+
+trigger: setup
+	$(call need,ngspice,install ngspice 45)
+	$(PYTHON) -m tapir.montecarlo benches/trigger.sp --corner $(CORNER) --samples 30 -j $(JOBS) \
+	  --out build/trigger/$(CORNER) --figures $(TRIGGER_FIGURES)
+
+mismatch100: all setup
+	$(call need,signoff,install the signoff command)
+	status=0; signoff sim signoff/tapir.toml mismatch --corner tt --samples 100 -j $(JOBS) \
+	  --out build/mismatch100 || status=1; \
+	$(PYTHON) -m tapir.sigma build/mismatch100 mismatch ratio_deviation_pct; exit $$status
 
 # Sequencer image for d_cosim
 rtl: build/rtl/tapir_sequencer.vvp
