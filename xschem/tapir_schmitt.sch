@@ -4,42 +4,42 @@ K {}
 V {}
 S {}
 E {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP1 l=2.01u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP1 l=1.15u w=3.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdda}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=in}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=pstack}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vdda}
-T {long L: VL matching, limits falling-ramp current} -60 45 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=MP2 l=0.72u w=2.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {W/L 3: trip current for fast regeneration; 4 um2 for VL matching} -60 45 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=MP2 l=0.83u w=4.85u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 -30 0 1 {name=l5 lab=pstack}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l6 lab=in}
 C {devices/lab_pin.sym} 320 30 0 1 {name=l7 lab=out}
 C {devices/lab_pin.sym} 320 0 0 1 {name=l8 lab=vdda}
-T {2 um2: VL matching, Cp limit} 240 45 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MN2 l=2u w=1.61u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {4 um2: VL matching; Cp limit} 240 45 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MN2 l=2.3u w=2.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 -30 0 1 {name=l9 lab=out}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l10 lab=in}
 C {devices/lab_pin.sym} 620 30 0 1 {name=l11 lab=nstack}
 C {devices/lab_pin.sym} 620 0 0 1 {name=l12 lab=vssa}
-T {3.2 um2: VH matching, Cp limit} 540 45 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=MN1 l=4u w=0.92u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {6.4 um2: VH matching; Cp limit} 540 45 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=MN1 l=2.3u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 -30 0 1 {name=l13 lab=nstack}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l14 lab=in}
 C {devices/lab_pin.sym} 920 30 0 1 {name=l15 lab=vssa}
 C {devices/lab_pin.sym} 920 0 0 1 {name=l16 lab=vssa}
-T {long L: VH matching, limits rising-ramp current} 840 45 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MN3 l=2.73u w=1.55u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {W/L 0.7: trip current for fast regeneration; 3.7 um2 for VH matching} 840 45 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MN3 l=2.23u w=3.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -30 0 1 {name=l17 lab=vdda}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l18 lab=out}
 C {devices/lab_pin.sym} 1220 30 0 1 {name=l19 lab=nstack}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=l20 lab=vssa}
-T {4.2 um2: VH matching; W/L sets VH} 1140 45 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 0 0 0 {name=MP3 l=1.03u w=1.48u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {8.5 um2: VH matching; W/L follows MN1 to hold VH} 1140 45 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 0 0 0 {name=MP3 l=0.85u w=3.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -30 0 1 {name=l21 lab=pstack}
 C {devices/lab_pin.sym} 1480 0 0 0 {name=l22 lab=out}
 C {devices/lab_pin.sym} 1520 30 0 1 {name=l23 lab=vssa}
 C {devices/lab_pin.sym} 1520 0 0 1 {name=l24 lab=vdda}
-T {1.5 um2: VL matching; W/L sets VL} 1440 45 0 0 0.15 0.15 {}
+T {3 um2: VL matching; W/L follows MP1 to hold VL} 1440 45 0 0 0.15 0.15 {}
 C {devices/iopin.sym} -300 -300 0 0 {name=p1 lab=vdda}
 C {devices/iopin.sym} -300 -280 0 0 {name=p2 lab=vssa}
 C {devices/ipin.sym} -300 -260 0 0 {name=p3 lab=in}
