@@ -69,9 +69,10 @@ The reference oscillator runs at 193 kHz at tt (Cr 13.0 pF), 190 kHz at ss_cold 
 the ratio is under 0.16%. The model agreement, the sequencer's bench over the model and its flow
 rows are not built yet and stand in signoff/pending.
 
-One conversion at n = 8 takes 263 CPU seconds at tt and one mismatch sample 94 CPU seconds (single
-runs of the decks that the CI run wrote, on this machine), against the plan's budgets of 120 and 60
-seconds. Backward Euler integration, which the sign-off configuration uses to get through every
+One conversion at n = 8 takes 263 CPU seconds at tt (a single run of the deck that the CI run
+wrote, on this machine), against the plan's budget of 120 seconds. One mismatch sample takes 52 CPU
+seconds (median of the 100-sample run in Mismatch of the ratio) against a budget of 60 seconds,
+because it times one settled period of each channel. Backward Euler integration, which the sign-off configuration uses to get through every
 Schmitt trip (see doc/failures.md), needs about 2.6 times the time points of the trapezoidal rule.
 A whole sign-off run took 144 CPU minutes, 23 minutes on 8 cores.
 
@@ -99,11 +100,11 @@ every gate is at a rail and a PMOS switch opens the diode link of the reference.
 Only one channel runs at a time. The idle channel's controller holds all four path gates off and its
 reset NMOS holds the node at vssa, which also keeps its Schmitt trigger from conducting.
 
-The Schmitt trigger's devices are sized for window matching (0.37% of dV a channel in a 30-seed
-Monte Carlo of the cell alone at tt), with the feedback devices large because their gates are not on the
-timing node. Its delay from the threshold crossing to the output is 50 to 107 ns over the corners
-(both figures from scratch runs of the cell with its split-path load, which are not in the
-repository), far above the 6 to 12 ns that the plan budgets, because the six-transistor cell
+The Schmitt trigger's devices are sized for window matching (0.24% of dV a channel at ss_cold in
+the 30-seed Monte Carlo of `make trigger`), and the branch that carries the trip current has a W/L
+high enough to keep the delay at the first circuit's or below. Its delay from the threshold crossing
+to the path turning off is 100 ns at VH and 61 ns at VL at ss_cold (mean of the same 30 seeds), far
+above the 6 to 12 ns that the plan budgets, because the six-transistor cell
 regenerates from nanoamperes at a ramp of 0.15 mV/ns. The ratio error is nonetheless well inside
 its limit at every corner. The delay is not a fixed time (it grows about as the ramp rate to the
 power -1/3), and the charge that the open path's mirror output dumps onto the node when it closes
@@ -129,7 +130,9 @@ make check      # the whole test: pytest, then signoff run on each configuration
 `cs_over_cr`, with the errors against Cs/Cr. `make check` is what CI runs through `.ci/run`. A
 missing tool or file stops make with a message that names it. Other targets: `make netlists`
 rebuilds netlist/ from the schematics, `make rtl` compiles the sequencer for co-simulation, `make
-test` runs pytest alone.
+test` runs pytest alone. Two design runs stay outside CI: `make trigger CORNER=ss_cold` (the Schmitt
+trigger's thresholds and delay on 30 seeds) and `make mismatch100` (the mismatch bench on 100 seeds,
+with the sigma's 95% upper bound).
 
 | Folder | Contents |
 |---|---|
@@ -233,7 +236,7 @@ signoff/pending with its reason, and CI prints that list. In short:
   so signoff does not count it as open, and it is written down here instead.
   The Schmitt trigger's input-referred noise at its thresholds dominates.
 - The Schmitt trigger's delay is far above the plan's budget (see Design), although every ratio row
-  is met, and one conversion and one mismatch sample take longer than the plan's CPU budgets.
+  is met, and one conversion takes longer than the plan's CPU budget.
 - Not built yet: the real-number model and the agreement row, the sequencer's self-checking bench
   over the model, the sequencer's OpenROAD flow, the layout of tapir_core and its analog
   configuration, three of the four planted faults, and the datasheet.

@@ -105,3 +105,35 @@ start-up measurement stopped with an error for want of oscillator edges. signoff
 no value rather than a failure, so the fault was not caught. A wake that never settles now reports
 the length of its window as a bound on the start-up time, and a bias with under 50 mV across its
 resistor reports the same, so the row fails on a figure.
+
+## Ratio sigma and the Schmitt delay
+
+**Buffered feedback moved the window.** With the feedback gates of MN3 and MP3 driven through two
+inverters from the trigger's output, so that they no longer load it, the cell bench gave VH 0.870 V
+and VL 0.359 V at tt (511 mV of window against 390 mV), and a scratch deck gave VH 1.156 V at
+ff_hot. The six-transistor trigger flips where the loop gain through MN3 reaches one, while its
+output has barely moved. Behind a buffer it flips only once the output reaches the buffer's
+threshold, which the input stack must pull it to against the opposite stack, so the thresholds
+follow that stack's strength across the corners. Variants with a small direct feedback pair beside
+the buffered one, or with separate high and low threshold detectors for the two feedback gates,
+shifted the window too and were slower still at ss_cold (205 ns and 268 ns at VH). The
+six-transistor loop was kept.
+
+**The delay spread was not the missing share.** In the cell Monte Carlo at ss_cold the delay varies
+by only 1.9 ns (rise) and 0.7 ns (fall) over 30 seeds, about 0.1% on the ratio. The trip happens
+at a fixed loop-gain condition, so a device's offset moves the threshold rather than the current at
+the trip. The repair went to the window's matching instead (Mismatch of the ratio, The repair).
+
+**Trip current tripled, active current 20 uA.** The first resize doubled the area of MN2, MP2, MN3
+and MP3 and raised W/L of MN1, MN3, MP1 and MP3 threefold at constant area. It met every constraint
+that was run (t_d at ss_cold 98.1 ns rise and 56.8 ns fall against 104.8 and 63.2 ns, window sigma
+0.82 mV, ratio_error 0.20% at ss_cold and 12 pF, 0.02% at ff_hot and 14 pF, start-up 11.2 us), but
+the current bench gave 20.2 uA at tt against 10.8 uA, because MN1 and MP1 conduct through the
+feedback devices for most of each ramp. The sizing in use takes W/L up twofold on that branch and
+threefold on MN2 and MP2, which carry no static current, and the channel draws 10.5 uA instead of
+15.4 uA.
+
+**A DC sweep of a PWL source lost its branch.** In a scratch deck the falling sweep of a source
+written as `dc 0 pwl(...)` returned VL = 0.17 V at ss_cold against 0.334 V with a plain DC source.
+The trigger bench sweeps a plain source (v_force) and holds the node through r_force, which is
+raised to 1 Tohm before the transient.
