@@ -37,23 +37,25 @@ samples at once, and on the circuit in use 47 to 64 s (median 52 s, two of 100 o
 Mismatch was switched off one block at a time with mm_ok=0 on the kit devices, in a scratch copy of
 the netlists, with the same 30 seeds:
 
-| Run (first circuit) | ratio_sigma |
-|---|---|
-| as is | 0.836% |
-| mm_ok=0 on the six Schmitt devices of both channels | 0.384% |
-| mm_ok=0 on the four devices of tapir_mirror, both channels | 0.660% |
+| Run | First circuit | Circuit in use |
+|---|---|---|
+| as is | 0.836% | 0.647% |
+| mm_ok=0 on the six Schmitt devices of both channels | 0.384% | 0.382% |
+| mm_ok=0 on the four devices of tapir_mirror, both channels | 0.660% | 0.491% |
 
 ```
 signoff sim signoff/tapir.toml mismatch --corner tt -j 4
 ```
 
-The runs started at 11:28 (as is), 11:46 (Schmitt devices off, -j 3) and 12:00 UTC (mirror devices
-off, -j 3).
+On the first circuit the runs started at 11:37 (as is), 11:46 (Schmitt devices off, -j 3) and 12:00
+UTC (mirror devices off, -j 3). On the circuit in use the first figure is seeds 1 to 30 of the
+100-sample run below, and the two others started at 13:33 and 13:35 UTC (-j 2).
 
-The Schmitt triggers carry sqrt(0.836^2 - 0.384^2) = 0.74% and the mirrors 0.51%. The two shares
-add to more than the whole (0.74^2 + 0.51^2 = 0.82 against 0.70), because a device with mm_ok=0
-draws no random numbers, so every device after it in the netlist gets another draw. The runs are
-not paired, and each 30-seed sigma is itself uncertain by about 13%.
+On the first circuit the Schmitt triggers carry sqrt(0.836^2 - 0.384^2) = 0.74% and the mirrors
+0.51%, and on the circuit in use 0.52% and 0.42%. The two shares add to more than the whole
+(0.74^2 + 0.51^2 = 0.82 against 0.70 on the first circuit), because a device with mm_ok=0 draws no
+random numbers, so every device after it in the netlist gets another draw. The runs are not
+paired, and each 30-seed sigma is itself uncertain by about 13%.
 
 ### The Schmitt trigger on its own
 
@@ -61,7 +63,9 @@ not paired, and each 30-seed sigma is itself uncertain by about 13%.
 The bench holds one channel, with its own tapir_bias and Cr, so the node ramps at its real slope
 (0.147 mV/ns at ss_cold). The thresholds come from DC sweeps of the same instances in 0.1 mV steps,
 and t_d runs from the node crossing the threshold to the later gate of the path turning off, in the
-third cycle. A threshold is resolved to about 0.05 mV, which is 0.3 ns of delay.
+third cycle. A threshold is resolved to about 0.05 mV, which is 0.3 ns of delay. The first circuit
+ran at ss_cold from 11:59 and at tt from 13:14 UTC (-j 1), the circuit in use at ss_cold from 12:48
+UTC (-j 2).
 
 | First circuit, seeds 1 to 30 | tt mean | tt sigma | ss_cold mean | ss_cold sigma |
 |---|---|---|---|---|
