@@ -11,7 +11,7 @@ NETLIST_DIR ?= netlist
 need = $(if $(shell command -v $(1)),,$(error $(1) is not on PATH; $(2)))
 need_file = $(if $(wildcard $(1)),,$(error $(1) is missing; $(2)))
 
-.PHONY: build/netlist all netlists rtl check test signoff convert crossings setup clean tools layout layout-rules layout-match trigger mismatch100
+.PHONY: build/netlist all netlists rtl check test signoff convert crossings setup clean tools layout layout-rules layout-match layout-picture trigger mismatch100
 
 all: build/netlist rtl layout
 
@@ -94,6 +94,10 @@ build/layout/tapir_core.gds: layout/tapir_core.tcl
 build/layout/tapir_core.png: build/layout/tapir_core.gds layout/plot.py | setup
 	$(PYTHON) layout/plot.py $< $@
 
+# The committed picture of the layout in doc/
+layout-picture: build/layout/tapir_core.png
+	cp $< doc/tapir_core_layout.png
+
 # Substrate tie distance and wide-metal spacing of the drawn core
 layout-rules: build/layout/tapir_core.gds setup
 	$(PYTHON) layout/rules.py --top tapir_core $<
@@ -104,7 +108,7 @@ layout-match: build/layout/tapir_core.gds setup
 	signoff extract signoff/core.toml tapir_core
 	$(PYTHON) -m layout.matching build/extracted/tapir_core.spice
 
-# Crossings, outside CI: each block's shortest bench once at every crossing, on the schematic
+# Crossings, outside CI: each block's shortest bench once at every crossing, on the extracted core
 CROSSING_CORNERS := ss_cold_1v32,ff_hot_1v08,ss_bcs_hot_1v08,ff_wcs_cold_1v32
 CROSSING_BENCHES ?= bias splitpath offset startup convert
 
@@ -113,7 +117,7 @@ crossings: all setup
 	mkdir -p build/crossings
 	status=0; for bench in $(CROSSING_BENCHES); do \
 	  case $$bench in startup) at="--at ramp=0,1u";; convert) at="--at cs=12p,14p";; *) at="";; esac; \
-	  signoff sim crossings/tapir.toml $$bench $$at --schematic --corner $(CROSSING_CORNERS) -j $(JOBS) \
+	  signoff sim crossings/tapir.toml $$bench $$at --corner $(CROSSING_CORNERS) -j $(JOBS) \
 	    --out build/crossings/$$bench 2>&1 | tee build/crossings/$$bench.log || status=1; \
 	done; exit $$status
 

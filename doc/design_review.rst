@@ -5,7 +5,9 @@ The plan was reviewed before any design work by reviewers who had no part in it.
 concrete cases through it (headroom, range, start-up and stability at the worst corner, the
 sequencer's mode changes, the CPU time of the longest run) and reported only faults they could show.
 The plan carries every fix below. A second reading of the plan added cases S1 to S4, which were
-checked against the circuit and logic as built.
+checked against the circuit and logic as built. Cases R8 to R12 came from reading the first
+circuit's netlists, waveforms and sign-off run against the plan for the corners, the layout and the
+model.
 
 .. list-table::
    :header-rows: 1
@@ -61,6 +63,43 @@ checked against the circuit and logic as built.
      - medium
      - Cr is two cap_cmim of 65.8 x 65.8 um in parallel.
      - tests/test_mim_area.py, until a layout that holds Cr passes the kit's DRC
+   * - R8
+     - The ratio error rests on two large offsets that cancel: a loop delay of 50 to 107 ns and a
+       step of 11 to 15 mV at each turn from the mirror output that reconnects. A resize that
+       lengthens the delay adds about 0.08% of ratio error for every 10%.
+     - high
+     - The offset bench measures the delay at the slopes of 12 pF and of Cr, and the step and its
+       charge at each turn, at every corner. The Schmitt resize held the delay at ss_cold below the
+       first circuit's.
+     - offset_td_rise_limit and offset_td_fall_limit (ss_cold, the first circuit's 107.2 and 63.8 ns
+       as bars); the offset bench's printed rows; ratio_error at ss_cold and 12 pF
+   * - R9
+     - ratio_sigma was 0.836% on 30 seeds, and a fresh draw of 30 seeds on the extracted core could
+       exceed 1%.
+     - high
+     - The sigma was split with mm_ok=0 on one block at a time and a cell Monte Carlo of the trigger.
+       The trigger's delay varies by under 2 ns between seeds, so its share is the static window,
+       and the window's four main devices got twice their area.
+     - doc/mismatch.md (split, cell Monte Carlo, 100 seeds: 0.624%, upper bound 0.708%); ratio_sigma
+   * - R10
+     - The simulation budget did not close once the core runs extracted.
+     - medium
+     - One mismatch sample is cut to one settled period of each channel. The CPU time of each bench
+       is taken from every CI run.
+     - the CPU table in the README
+   * - R11
+     - Interleaving every mirror row across the channels breaks LVS and loads the reference nets.
+     - medium
+     - Only the output devices are interleaved, in two-finger slots with the source outermost. The
+       cascodes are drawn a channel at a time as mirror images.
+     - lvs in signoff/core.toml; make layout-match (node, src, snk, ps, ns within 2 fF);
+       channel_match in signoff/core.toml
+   * - R12
+     - At the crossings of passives against transistors the frequency spans 129 to 303 kHz, and the
+       start-up measurement found no quiet stretch at the fast end.
+     - medium
+     - The start-up windows follow the measured period. Every bench was run at the four crossings.
+     - make crossings and doc/crossings.md (every row met)
    * - S1
      - No figure measured the gap between the two paths. An overlap of 2 ns at each edge shifts both
        periods alike and passes every binding row.
