@@ -85,5 +85,6 @@ if abs(dpb) > 1p
   let gain = dfollow/dpb
   echo loop_gain = $&gain
 end
+rusage time
 .endc
 .end

@@ -46,5 +46,6 @@ let cs_value = @c.xsensor.csensor[capacitance]
 echo "cr = $&cr_value" > capacitors.txt
 echo "cs = $&cs_value" >> capacitors.txt
 echo "n = 8" >> capacitors.txt
+rusage time
 .endc
 .end

@@ -44,5 +44,6 @@ set num_threads=1
 save v(vdda) v(osc_ref) v(osc_sense) v(run_ref) v(run_sense)
 tran 5n 50u
 write core.raw
+rusage time
 .endc
 .end

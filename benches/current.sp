@@ -24,5 +24,6 @@ set num_threads=1
 save v(vdda) i(vdda) v(run_ref) v(run_sense) v(done) v(error) v(osc_ref) v(sense)
 tran 20n 170u
 write current.raw
+rusage time
 .endc
 .end

@@ -223,5 +223,6 @@ if checks > 0
   echo note: period jitter is an estimate from .noise and not from a periodic noise analysis
   echo period_rms_pct = $&period_rms_pct
 end
+rusage time
 .endc
 .end

@@ -72,5 +72,6 @@ let cr_value = @c.xdut_cr.xcr1.c1[capacitance] + @c.xdut_cr.xcr2.c1[capacitance]
 let cs_value = @c.xsensor.csensor[capacitance]
 echo "cr = $&cr_value" >> offset.txt
 echo "cs = $&cs_value" >> offset.txt
+rusage time
 .endc
 .end

@@ -53,5 +53,6 @@ if (discharge_n_on > charge_n_off) and (charge_n_on > discharge_n_off)
 else
   echo "error: path gates did not switch"
 end
+rusage time
 .endc
 .end

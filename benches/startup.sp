@@ -32,5 +32,6 @@ set num_threads=1
 save v(vdda) v(wake) v(en) v(osc_ref) v(xdut.xbias.x)
 tran 5n 75u
 write startup.raw
+rusage time
 .endc
 .end

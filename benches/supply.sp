@@ -43,5 +43,6 @@ save v(vdda_low) v(vdda_high) v(osc_ref_low) v(osc_sense_low) v(osc_ref_high) v(
 + v(run_ref_low) v(run_sense_low) v(run_ref_high) v(run_sense_high)
 tran 5n 80u
 write supply.raw
+rusage time
 .endc
 .end

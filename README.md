@@ -87,8 +87,8 @@ schematic, ngspice and its post together, 2026-12-25).
 | tapir_switch | xschem | charge and discharge transmission gates, node reset NMOS |
 | tapir_schmitt | xschem | six-transistor CMOS Schmitt trigger |
 | tapir_splitpath | xschem | split-path controller (delay line, NAND3 and NOR3 gates), output buffer, idle state |
-| tapir_channel | SPICE | mirror, switch, Schmitt trigger and controller, with estimated wire loads (cw_*) |
-| tapir_core | SPICE | both channels on shared bias lines |
+| tapir_channel | SPICE | mirror, switch, Schmitt trigger and controller |
+| tapir_core | SPICE, drawn | both channels on shared bias lines; drawn in Magic (layout/tapir_core.tcl), 120 x 100 um |
 | tapir_top | SPICE | bias, core, Cr as two 65.8 x 65.8 um cap_cmim in parallel, logic and sense routes |
 | tapir_sequencer | SystemVerilog | conversion sequencer |
 
@@ -203,7 +203,7 @@ file into figures.
 | Bench | What runs | Figures |
 |---|---|---|
 | convert | whole IP with the sequencer in d_cosim on Icarus, n = 8, Cs = 12, 13, 14 pF; the sequencer's outputs reach the IP through kit buffers at transistor level | ratio_error_pct from edge times, count_error_pct from the latched counts, duty of each oscillator, smallest gap between the two paths |
-| mismatch | whole IP, fixed enable sequence, 13 pF, 30 fixed seeds | ratio_deviation_pct |
+| mismatch | whole IP, fixed enable sequence, 13 pF, 30 fixed seeds, one settled period of each channel | ratio_deviation_pct |
 | startup | whole IP from en, supply settled or ramped in 1 us (logic supply settled or ramping too), and a second wake 2 us after a power-down | time_us, bias_us, bias_kick_pct |
 | supply | two copies of the IP at 1.08 and 1.32 V | ratio_change_pct |
 | current | reference oscillator running, then power-down by the sequencer with the node near VH | active_ua, powerdown_na |
@@ -211,6 +211,7 @@ file into figures.
 | bias | tapir_bias with both mirrors | loop_gain, startup_na, ibias_ua |
 | splitpath | split-path controller driving its switch | gap_min_ns, gap_max_ns |
 | offset | two copies of the IP, each on its own bias, one running its reference channel on Cr and one its sense channel on a 12 pF sensor, to each channel's fourth rising edge; the trigger's static thresholds from DC sweeps with its real load | VH, VL, Ip, In, Cp on each ramp, and at each load the delay, gap and step at both turns |
+| core (signoff/core.toml) | tapir_core alone, extracted, from tapir_bias, both channels in turn on equal 13 pF loads behind equal routes | period_ratio_error_pct |
 
 A few definitions need stating. The ratio error is taken over the same n periods that the sequencer
 counts, the last n + 1 rising edges before run falls. A path gate counts as conducting once it is
