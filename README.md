@@ -113,6 +113,28 @@ power -1/3), and the charge that the open path's mirror output dumps onto the no
 works against it, so the delay term of the period formula overstates the error. The offset bench
 measures both on a channel running from its own bias (doc/crossings.md has them at the crossings).
 
+## Layout
+
+tapir_core is drawn by layout/tapir_core.tcl, a short Magic script that places the kit's device
+generators and wires them (doc/layout.md). The mirror output devices of both channels sit in the
+middle, interleaved common-centroid (ref, sense, sense, ref) in two-finger slots with shorted end
+dummies, and each channel's cascodes, switch, Schmitt trigger and split-path controller are exact
+mirror images about the centre line. Its ports are labelled on Metal3 and Metal2 at the core's edge.
+
+![tapir_core layout](doc/tapir_core_layout.png)
+
+| Pin | Layer | Place |
+|---|---|---|
+| vdda, vbp, vbpc, vbnc, vbn, vssa | Metal3 | top edge, centre |
+| cref, sense | Metal3 | left and right edges, mirrored |
+| run_ref, run_sense, osc_ref, osc_sense | Metal2 | bottom edge, mirrored about the centre line |
+
+signoff/core.toml signs the core off on its own: the kit's DRC, LVS, extraction (capacitance only)
+and one row, the period ratio of the two channels on equal 13 pF loads behind equal routes.
+`make layout-rules` measures the substrate-tie distance (LU.b) and the wide-metal spacing on the
+GDS, and `make layout-match` compares the extracted capacitance of the timing node, src, snk and the
+mirror's internal nodes ps and ns between the channels, within 2 fF. Both run in `make check`.
+
 ## Getting started
 
 The IP needs ngspice 45, xschem, Icarus Verilog 13, GNU make, Python 3.11 or newer, the IHP SG13G2
@@ -242,8 +264,11 @@ sequencer's Icarus testbench (counts at n = 8 and n = 3, half-cycle resolution, 
 fast oscillators, a start while busy, a start in the cycle after done, and a one-cycle reset followed
 by a start).
 
-One planted fault comes with the bias. tests/faults/startup_cap_vdda.patch ties the start-up
-coupling capacitor to vdda instead of the buffered en, and the startup row must then fail.
+Two planted faults are in. tests/faults/startup_cap_vdda.patch ties the bias's start-up coupling
+capacitor to vdda instead of the buffered en, and the startup row must then fail.
+tests/faults/source_finger_crossed.patch moves one via of the layout's common-centroid PMOS source
+row onto the other channel's track, so the reference source keeps two of its four fingers and the
+sense source gets six, and LVS in signoff/core.toml must then fail.
 
 ## Status
 

@@ -257,9 +257,10 @@ pairs cref and sense, then src, snk, ps and ns of x_ref and x_sense. It exits 1 
 build/extracted/tapir_core.spice, the netlist that `signoff extract` writes. Other pairs can be
 given with `--pair LABEL:REF:SENSE` (the wire loads above were read that way).
 
-## Still to do
+## In sign-off
 
-- The trigger's sizing drawn here in xschem/tapir_schmitt.sch and netlist/tapir_schmitt.spice.
-- The core's configuration of kind analog (signoff/core.toml) and its layout key in
-  signoff/tapir.toml, after which the estimated wire loads leave tapir_channel.
-- An entry for the planted fault in that configuration, caught by lvs.
+The trigger's sizing drawn here is the one in xschem/tapir_schmitt.sch. signoff/core.toml holds the
+core with this GDS as its layout and spice/tapir_core.spice as its schematic, which has no estimated
+wire loads any more. signoff/tapir.toml has the same layout key, so every bench there simulates the
+extracted core (capacitance only). The planted fault above is an entry of signoff/core.toml that
+LVS must catch. `make layout-picture` copies the picture to doc/tapir_core_layout.png.
