@@ -38,45 +38,83 @@ draws nothing in power-down.
 
 ## Results
 
-All figures are from the schematic (transistor level, with estimated wire loads), from the full
-sign-off run `signoff run signoff/tapir.toml` of this revision in a clean clone (the CI run of
-2026-12-25). The worst value over the corners and points that each row names is given.
+The figures below come from the CI run of 2026-12-25 on a clean clone (`CI=true HOME=$(mktemp -d)
+bash .ci/run`, commit 02147aa, circuit equal to this revision). Every bench of signoff/tapir.toml
+simulates tapir_core as extracted from its layout (capacitance only) with tapir_bias, Cr, the kit
+buffers and the routes outside the core from their schematics with estimated wire loads, so each
+figure is marked "extracted core". The split-path bench runs its own cell's schematic. The worst
+value over the corners and points that each row names is given.
 
-| Row | Limit | Figure | Where |
+| Row | Limit | Figure | Where | Netlist |
+|---|---|---|---|---|
+| ratio error against Cs/Cr (ratio_error) | at most 1% | 0.318% | ss_cold, 12 pF | extracted core |
+| mismatch sigma of the ratio, 30 seeds (ratio_sigma) | at most 1% | 0.653% | tt, 13 pF | extracted core |
+| duty cycle, reference (duty_ref) | 47 to 53% | 50.25 to 50.38% | every corner | extracted core |
+| duty cycle, sense (duty_sense) | 47 to 53% | 50.20 to 50.43% | every corner | extracted core |
+| start-up to the first good period (startup) | at most 20 us | 11.08 us | ss_cold, ramped supply | extracted core |
+| ratio change over 1.08 to 1.32 V (supply_ratio) | at most 0.2% | 0.062% | tt, 14 pF | extracted core |
+| supply current, one oscillator (active_current) | at most 25 uA | 15.3 uA | tt | extracted core |
+| power-down current (powerdown_current) | at most 200 nA | 92.8 nA | ff_hot | extracted core |
+| period jitter, estimate from .noise (stretch) | at most 0.05% | 0.169%, missed | ss_cold | extracted core |
+| count ratio error, typical (function_typical) | at most 1% | 0.082% | tt, 14 pF | extracted core |
+| count ratio error, every corner (function) | at most 1% | 0.280% | ss_cold, 12 pF | extracted core |
+| bias settling (bias_startup) | at most 10 us | 3.05 us | ss_cold, ramped supply | extracted core |
+| start-up with the logic supply ramping too | at most 20 us | 11.08 us | ss_cold | extracted core |
+| bias settling with the logic supply ramping too | at most 10 us | 3.05 us | ss_cold | extracted core |
+| bias loop gain at its operating point | at most 0.9 | 0.350 | ff_hot | schematic |
+| start-up path current once settled | at most 1 nA | 0.0008 nA | ff_hot | schematic |
+| smallest gap between the two paths, split-path bench | at least 2 ns | 3.44 ns | ff_hot | schematic |
+| largest gap between the two paths, split-path bench | at most 10 ns | 4.30 ns | ss_cold | schematic |
+| smallest gap between the two paths, whole IP (convert_gap) | at least 2 ns | 4.40 ns | ff_hot | extracted core |
+| loop delay at VH, ss_cold (offset_td_rise_limit) | at most 107.2 ns | 118.5 ns, unmet | Cr slope | extracted core |
+| loop delay at VL, ss_cold (offset_td_fall_limit) | at most 63.8 ns | 67.0 ns, unmet | Cr slope | extracted core |
+| channels' period ratio on equal loads (core.toml, channel_match) | at most 0.1% | 0.0063% | ss_cold | extracted core |
+
+signoff/core.toml ends `SIGNOFF PASS`: the kit's DRC has no violation, LVS matches 102 devices and
+12 ports, the core is 120 x 100 um (12000 um2) with 379 fF of extracted wiring, and the planted
+layout fault is caught by LVS. signoff/tapir.toml ends open on the rows in signoff/pending.
+
+The two loop-delay rows hold the delay at ss_cold at the first circuit's figures, which were taken
+on the schematic with 2 fF estimated loads on every controller line. The drawn core loads the
+trigger's output with 18.1 fF of wire and each path gate with 10 to 12.5 fF, and its delay at
+ss_cold is 11% (rise) and 5% (fall) above those bars. On the schematic the resized trigger is below
+them (100.3 and 61.4 ns, doc/mismatch.md). Both rows stay open until the drawn core is mended.
+
+The offset bench gives the channel's own figures at each corner (extracted core, same run):
+
+| Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| ratio error against Cs/Cr (ratio_error) | at most 1% | 0.265% | ss_cold, 12 pF |
-| mismatch sigma of the ratio, 30 seeds (ratio_sigma) | at most 1% | 0.836% | tt, 13 pF |
-| duty cycle, reference (duty_ref) | 47 to 53% | 50.25 to 50.40% | every corner |
-| duty cycle, sense (duty_sense) | 47 to 53% | 50.18 to 50.45% | every corner |
-| start-up to the first good period (startup) | at most 20 us | 11.05 us | ss_cold, ramped supply |
-| ratio change over 1.08 to 1.32 V (supply_ratio) | at most 0.2% | 0.040% | tt, 14 pF |
-| supply current, one oscillator (active_current) | at most 25 uA | 10.8 uA | tt |
-| power-down current (powerdown_current) | at most 200 nA | 83.7 nA | ff_hot |
-| period jitter, estimate from .noise (stretch) | at most 0.05% | 0.257%, missed | ss_cold |
-| count ratio error, typical (function_typical) | at most 1% | 0.203% | tt, 14 pF |
-| count ratio error, every corner (function) | at most 1% | 0.280% | ss_cold, 12 pF |
-| bias settling (bias_startup) | at most 10 us | 3.05 us | ss_cold, ramped supply |
-| start-up with the logic supply ramping too | at most 20 us | 11.05 us | ss_cold |
-| bias settling with the logic supply ramping too | at most 10 us | 3.05 us | ss_cold |
-| bias loop gain at its operating point | at most 0.9 | 0.35 | ff_hot |
-| start-up path current once settled | at most 1 nA | 0.0008 nA | ff_hot |
-| smallest gap between the two paths, split-path bench | at least 2 ns | 3.43 ns | ff_hot |
-| largest gap between the two paths, split-path bench | at most 10 ns | 4.30 ns | ss_cold |
-| smallest gap between the two paths, whole IP (convert_gap) | at least 2 ns | 3.44 ns | ff_hot |
+| VH / VL | 0.783 / 0.400 V | 0.704 / 0.335 V | 0.850 / 0.478 V |
+| Ip / In at mid-window | 1.987 / 2.012 uA | 2.120 / 2.124 uA | 1.779 / 1.802 uA |
+| Cp on the charge / discharge ramp | 195 / 286 fF | 167 / 248 fF | 223 / 305 fF |
+| t_d at VH, 12 pF / Cr | 55.4 / 56.8 ns | 108.5 / 118.5 ns | 53.6 / 53.2 ns |
+| t_d at VL, 12 pF / Cr | 52.6 / 54.0 ns | 63.2 / 67.0 ns | 58.6 / 58.0 ns |
+| t_gap after VH / VL | 4.81 / 4.59 ns | 5.52 / 5.38 ns | 4.63 / 4.40 ns |
+| step after VH / VL, Cr | 13.4 / 18.9 mV | 10.3 / 14.4 mV | 17.4 / 23.5 mV |
+| charge at the turn after VH / VL, Cr | 178 / 250 fC | 150 / 209 fC | 209 / 281 fC |
 
-The reference oscillator runs at 193 kHz at tt (Cr 13.0 pF), 190 kHz at ss_cold (Cr 14.3 pF) and
-195 kHz at ff_hot (Cr 11.7 pF). At n = 8 the counts are about 1130 to 1570, so the quantisation of
-the ratio is under 0.16%. The model agreement, the sequencer's bench over the model and its flow
-rows are not built yet and stand in signoff/pending.
+Cp, taken from the ramps on two loads at the same current, holds the node's junctions and gates and
+whatever the mirror output adds while it settles after a turn, so it is larger than the wiring and
+gates alone and differs between the two ramps.
 
-One conversion at n = 8 takes 263 CPU seconds at tt (a single run of the deck that the CI run
-wrote, on this machine), against the plan's budget of 120 seconds. One mismatch sample takes 52 CPU
-seconds (median of the 100-sample run in Mismatch of the ratio) against a budget of 60 seconds,
-because it times one settled period of each channel. Backward Euler integration, which the sign-off configuration uses to get through every
-Schmitt trip (see doc/failures.md), needs about 2.6 times the time points of the trapezoidal rule.
-A whole sign-off run took 144 CPU minutes, 23 minutes on 8 cores. The offset bench, added since,
-takes 189, 214 and 198 CPU seconds at tt, ss_cold and ff_hot (`signoff sim` of one corner on the
-schematic, ngspice and its post together, 2026-12-25).
+The reference oscillator runs at about 190 to 195 kHz at the CI corners with Cr at its corner
+value. At n = 8 the counts are about 1130 to 1570, so the quantisation of the ratio is under 0.16%.
+The model agreement, the sequencer's bench over the model and its flow rows are not built yet and
+stand in signoff/pending.
+
+### Mismatch
+
+The sigma was split with mismatch switched off one block at a time (mm_ok=0, the CI's 30 seeds, on
+the schematic, doc/mismatch.md). Before the Schmitt resize the triggers carried about 0.74% and the
+mirrors about 0.51% of 0.836%. The trigger's delay varies by under 2 ns between seeds (cell Monte
+Carlo at the real node slope, `make trigger`), so its share is the static window, and the window's
+four main devices now have twice their area. On the schematic the 30 CI seeds then give 0.647%, and
+100 seeds (`make mismatch100`) give 0.624% with a one-sided 95% upper bound of 0.708%. The CI run
+above, on the extracted core, gives 0.653% on its 30 seeds.
+
+### CPU
+
+CPU_TABLE
 
 ## Design
 
@@ -272,16 +310,18 @@ sense source gets six, and LVS in signoff/core.toml must then fail.
 
 ## Status
 
-This is the first circuit: every analog block at transistor level, the sequencer in RTL, and a
-testbench for every transistor row of the specification. Of the layout only the mirrors of
-tapir_core are drawn, so every figure is from the schematic (with estimated wire loads). What is not built or not met stands in
-signoff/pending with its reason, and CI prints that list. In short:
+Every analog block is at transistor level, tapir_core is drawn and signed off on its own (DRC, LVS,
+channel matching), and every row of signoff/tapir.toml runs on the extracted core. The sequencer is
+RTL. What is not built or not met stands in signoff/pending with its reason, and CI prints that
+list. In short:
 
-- The stretch row for jitter misses (0.13 to 0.26% against 0.05%). It is printed and gates nothing,
-  so signoff does not count it as open, and it is written down here instead.
-  The Schmitt trigger's input-referred noise at its thresholds dominates.
-- The Schmitt trigger's delay is far above the plan's budget (see Design), although every ratio row
-  is met, and one conversion takes longer than the plan's CPU budget.
+- The loop delay at ss_cold on the extracted core is above the first circuit's schematic figures
+  (rows offset_td_rise_limit and offset_td_fall_limit), although every ratio row is met.
+- The stretch row for jitter misses (0.10 to 0.17% against 0.05%). It is printed and gates nothing,
+  so signoff does not count it as open, and it is written down here instead. The Schmitt trigger's
+  input-referred noise at its thresholds dominates. The estimate still integrates the trigger's
+  noise from 1 kHz to 1 GHz at a static bias.
+- One conversion takes longer than the plan's CPU budget of 120 s (see CPU).
 - Not built yet: the real-number model and the agreement row, the sequencer's self-checking bench
-  over the model, the sequencer's OpenROAD flow, the rest of tapir_core's layout and its analog
-  configuration, three of the four planted faults, and the datasheet.
+  over the model, the sequencer's OpenROAD flow, the model's and the sequencer's planted faults, and
+  the datasheet.

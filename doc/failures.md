@@ -208,3 +208,11 @@ threefold on MN2 and MP2, which carry no static current, and the channel draws 1
 written as `dc 0 pwl(...)` returned VL = 0.17 V at ss_cold against 0.334 V with a plain DC source.
 The trigger bench sweeps a plain source (v_force) and holds the node through r_force, which is
 raised to 1 Tohm before the transient.
+
+**Loop delay of the drawn core above the first circuit's.** The first CI run on the extracted core
+(2026-12-25) gave a delay at ss_cold of 118.5 ns at VH and 67.0 ns at VL (offset bench, Cr slope),
+against the first circuit's 107.1 and 63.8 ns, which were taken on the schematic with 2 fF
+estimated loads on the controller's lines. The drawn trigger output carries 18.1 fF of wire and the
+path gates 10 to 12.5 fF each. The resized trigger alone stays under the bars on the schematic
+(100.3 and 61.4 ns). Not mended yet: the two rows stand in signoff/pending. A shorter phase line in
+the trigger's slot and a stronger controller input are the next steps to try.
