@@ -108,7 +108,8 @@ The sigma was split with mismatch switched off one block at a time (mm_ok=0, the
 the schematic, doc/mismatch.md). Before the Schmitt resize the triggers carried about 0.74% and the
 mirrors about 0.51% of 0.836%. The trigger's delay varies by under 2 ns between seeds (cell Monte
 Carlo at the real node slope, `make trigger`), so its share is the static window, and the window's
-four main devices now have twice their area. On the schematic the 30 CI seeds then give 0.647%, and
+four main devices now have twice their area. On the schematic the 30 CI seeds then give 0.647%, of
+which about 0.52% is the triggers' and 0.42% the mirrors' by the same split, and
 100 seeds (`make mismatch100`) give 0.624% with a one-sided 95% upper bound of 0.708%. The CI run
 above, on the extracted core, gives 0.653% on its 30 seeds.
 
