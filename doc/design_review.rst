@@ -99,7 +99,7 @@ model.
        start-up measurement found no quiet stretch at the fast end.
      - medium
      - The start-up windows follow the measured period. Every bench was run at the four crossings.
-     - make crossings and doc/crossings.md (every row met)
+     - make crossings and doc/crossings.md (every row met at every crossing, extracted core)
    * - S1
      - No figure measured the gap between the two paths. An overlap of 2 ns at each edge shifts both
        periods alike and passes every binding row.

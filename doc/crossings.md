@@ -4,7 +4,7 @@ The three CI corners move the transistors, the supply, the temperature and the p
 The reference current follows Vth across the rppd resistor and the Schmitt window follows Vth, so
 the frequency follows 1/(R C) of the resistor and the MIM capacitor, whose corners are independent
 of the transistors'. Before the corners count as closed, each block's shortest bench therefore runs
-once at four crossings that the ranges allow, on the schematic and outside CI.
+once at four crossings that the ranges allow, outside CI.
 
 | Crossing | Process | Supply | Temperature | Resistors and capacitors | Reference oscillator |
 |---|---|---|---|---|---|
@@ -23,8 +23,8 @@ make crossings JOBS=2
 ```
 
 crossings/tapir.toml includes signoff/tapir.toml and adds the four corners. It lives outside
-signoff/, because CI runs every configuration there. The target runs `signoff sim` with
-`--schematic` at all four crossings for each bench below, each into its own folder under
+signoff/, because CI runs every configuration there. The target runs `signoff sim` on the
+extracted core at all four crossings for each bench below, each into its own folder under
 build/crossings/, and prints signoff's verdict on each row over the four. `CROSSING_BENCHES`
 picks some of the benches.
 
@@ -38,46 +38,46 @@ picks some of the benches.
 
 ## Results
 
-These figures are from the schematic, on 2026-12-25, in two runs on the same netlists:
-`make crossings CROSSING_BENCHES=convert JOBS=1` and
-`make crossings CROSSING_BENCHES="bias splitpath offset startup" JOBS=1`. Together they took about
-two CPU hours, most of it in the sixteen start-up runs and the eight conversions. Each cell gives the worst
-figure of that crossing over the bench's points, with the point where it occurs. The verdicts are
-signoff's, on each row over all four crossings.
+These figures are from the circuit in use, with tapir_core extracted from its layout and the rest
+from the schematic, in one run on 2026-12-25 of `make crossings JOBS=3` (14:02 to 14:50 UTC, on a
+machine shared with a CI run). Each cell gives the worst figure of that crossing over the bench's
+points, with the point where it occurs, and the duty cells give the range. Every row is met at all
+four crossings (signoff's verdicts, each row over the four).
 
-| Bench | Row | Limit | ss_cold_1v32 | ff_hot_1v08 | ss_bcs_hot_1v08 | ff_wcs_cold_1v32 | Result |
-|---|---|---|---|---|---|---|---|
-| bias | bias_loop_gain | at most 0.9 | 0.198 | 0.349 | 0.306 | 0.226 | met at all four |
-| bias | bias_startup_current | at most 1 nA | 1.35e-11 | 0.000697 | 7.29e-07 | 8.54e-08 | met at all four |
-| splitpath | splitpath_gap_min | at least 2 ns | 2.88 | 4.23 | 5.23 | 2.49 | met at all four |
-| splitpath | splitpath_gap_max | at most 10 ns | 3.17 | 4.64 | 5.71 | 2.77 | met at all four |
-| offset | offset_td_rise_limit | at most 107.2 ns | 62.3 | 61.5 | 69.1 | 47.6 | met at all four |
-| offset | offset_td_fall_limit | at most 63.8 ns | 48.5 | 62.5 | 61.2 | 46.6 | met at all four |
-| startup | startup | at most 20 us | 12.7 (ramp 1u) | 8.53 (ramp 1u) | 7.31 (ramp 1u) | 15.2 (ramp 1u) | met at all four |
-| startup | bias_startup | at most 10 us | 2.55 (ramp 1u) | 5.55 (ramp 1u) | 5.3 (ramp 1u) | 2.65 (ramp 1u) | met at all four |
-| startup | startup_logic_ramp | at most 20 us | 12.7 (ramp 1u) | 8.51 (ramp 1u) | 7.3 (ramp 1u) | 15.1 (ramp 1u) | met at all four |
-| startup | bias_startup_logic_ramp | at most 10 us | 2.5 (ramp 1u) | 5.55 (ramp 1u) | 5.3 (ramp 1u) | 2.65 (ramp 1u) | met at all four |
-| convert | ratio_error | at most 1 % | 0.0796 (12 pF) | 0.163 (14 pF) | 0.447 (14 pF) | 0.0627 (14 pF) | met at all four |
-| convert | duty_ref | 47 to 53 % | 50.1 (14 pF) | 50.5 (14 pF) | 50.5 (12 pF) | 50.1 (12 pF) | met at all four |
-| convert | duty_sense | 47 to 53 % | 50.2 (12 pF) | 50.5 (12 pF) | 50.4 (12 pF) | 50.2 (12 pF) | met at all four |
-| convert | function_typical | at most 1 % | 0.0511 (12 pF) | 0.167 (14 pF) | 0.588 (14 pF) | 0.124 (14 pF) | met at all four |
-| convert | function | at most 1 % | 0.0511 (12 pF) | 0.167 (14 pF) | 0.588 (14 pF) | 0.124 (14 pF) | met at all four |
-| convert | convert_gap | at least 2 ns | 2.87 (12 pF) | 4.24 (14 pF) | 5.23 (14 pF) | 2.49 (14 pF) | met at all four |
+| Bench | Row | Limit | ss_cold_1v32 | ff_hot_1v08 | ss_bcs_hot_1v08 | ff_wcs_cold_1v32 |
+|---|---|---|---|---|---|---|
+| bias | bias_loop_gain | at most 0.9 | 0.198 | 0.349 | 0.306 | 0.226 |
+| bias | bias_startup_current | at most 1 nA | 1.35e-11 | 0.000697 | 7.29e-07 | 8.54e-08 |
+| splitpath | splitpath_gap_min | at least 2 ns | 2.87 | 4.23 | 5.23 | 2.49 |
+| splitpath | splitpath_gap_max | at most 10 ns | 3.16 | 4.64 | 5.71 | 2.78 |
+| offset | offset_td_rise_limit | at most 107.2 ns | 61.5 | 60.1 | 70.7 | 46.7 |
+| offset | offset_td_fall_limit | at most 63.8 ns | 50.8 | 63 | 62.7 | 48.8 |
+| startup | startup | at most 20 us | 12.7 (ramp 1u) | 8.39 (ramp 1u) | 7.27 (ramp 1u) | 15.1 (ramp 1u) |
+| startup | bias_startup | at most 10 us | 2.55 (ramp 1u) | 3.1 (ramp 1u) | 5.3 (ramp 1u) | 2.65 (ramp 1u) |
+| startup | startup_logic_ramp | at most 20 us | 12.7 (ramp 1u) | 8.37 (logic_ramp 1 ramp 1u) | 7.26 (logic_ramp 1 ramp 1u) | 15 (logic_ramp 1 ramp 1u) |
+| startup | bias_startup_logic_ramp | at most 10 us | 2.55 (ramp 1u) | 3.1 (logic_ramp 1 ramp 1u) | 5.3 (logic_ramp 1 ramp 1u) | 2.65 (logic_ramp 1 ramp 1u) |
+| convert | ratio_error | at most 1 % | 0.078 (12p) | 0.137 (14p) | 0.472 (14p) | 0.0598 (14p) |
+| convert | duty_ref | 47 to 53 % | 50.12 to 50.12 | 50.52 to 50.52 | 50.44 to 50.44 | 50.11 to 50.11 |
+| convert | duty_sense | 47 to 53 % | 50.12 to 50.17 | 50.41 to 50.51 | 50.39 to 50.44 | 50.12 to 50.18 |
+| convert | function | at most 1 % | 0.0985 (14p) | 0.153 (12p) | 0.486 (14p) | 0.0572 (14p) |
+| convert | convert_gap | at least 2 ns | 3.84 (12p) | 5.51 (14p) | 7.12 (12p) | 3.21 (14p) |
 
-Every row is met at every crossing. The closest are the count error of 0.59% and the ratio error
-of 0.45% at ss_bcs_hot_1v08 and 14 pF, where the oscillator runs fastest, so the loop offset is the
-largest share of the period, and Cr (11.7 pF) lies farthest from Cs. Next come the gap of 2.49 ns
-between the two paths at ff_wcs_cold_1v32, against its floor of 2 ns, and the start-up of 15.2 us
-there, at 129 kHz, against 20 us. The bias settles more slowly at the two hot crossings with the
-supply ramped (5.55 us at ff_hot_1v08 and 5.3 us at ss_bcs_hot_1v08, against 3.05 us at the CI
-corners), and each edge kicks it by 2.2 to 2.7% there (bias_kick_pct). The two delay rows of the offset bench bind at ss_cold alone. They are
-listed here for comparison, and the fall delay of 62.5 ns at ff_hot_1v08 comes within 2% of that
-bound.
+The closest are the count error of 0.49% and the ratio error of 0.47% at ss_bcs_hot_1v08 and
+14 pF, where the oscillator runs fastest, so the loop offset is the largest share of the period,
+and Cr (11.7 pF) lies farthest from Cs. Next come the fall delay of 63.0 ns at ff_hot_1v08, 1% under
+the bar that binds at ss_cold alone, the split-path bench's gap of 2.49 ns at ff_wcs_cold_1v32
+against its floor of 2 ns, and the start-up of 15.1 us there, at 129 kHz, against 20 us. The bias
+settles in 5.3 us at ss_bcs_hot_1v08 with the supply ramped, against 3.05 us at the CI corners.
+
+The first run, on the first circuit's schematic with its estimated wire loads and before the Schmitt
+trigger was resized, met every row at every crossing too, with 0.45% of ratio error and 0.59% of
+count error at ss_bcs_hot_1v08 and 14 pF.
 
 ## Loop offset at the crossings
 
-The offset bench's figures for the model, at the crossings and, for comparison, at the CI corners
-(`signoff sim signoff/tapir.toml offset --corner CORNER`, schematic, 2026-12-25).
+The offset bench's figures for the model, at the crossings and, for comparison, at the CI corners,
+from the first run (the first circuit's schematic, `signoff sim signoff/tapir.toml offset --corner
+CORNER`, 2026-12-25). The figures of the circuit in use at the CI corners are in the README.
 
 | Figure | tt | ss_cold | ff_hot | ss_cold_1v32 | ff_hot_1v08 | ss_bcs_hot_1v08 | ff_wcs_cold_1v32 |
 |---|---|---|---|---|---|---|---|
