@@ -39,7 +39,7 @@ picks some of the benches.
 ## Results
 
 These figures are from the circuit in use, with tapir_core extracted from its layout and the rest
-from the schematic, in one run on 2026-12-25 of `make crossings JOBS=3` (14:02 to 14:50 UTC, on a
+from the schematic, in one run on 2026-12-25 of `make crossings JOBS=3` (13:52 to 14:49 UTC, on a
 machine shared with a CI run). Each cell gives the worst figure of that crossing over the bench's
 points, with the point where it occurs, and the duty cells give the range. Every row is met at all
 four crossings (signoff's verdicts, each row over the four).
