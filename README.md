@@ -39,7 +39,8 @@ draws nothing in power-down.
 ## Results
 
 The figures below come from the CI run of 2026-12-25 on a clean clone (`CI=true HOME=$(mktemp -d)
-bash .ci/run`, commit 02147aa, circuit equal to this revision). Every bench of signoff/tapir.toml
+bash .ci/run`, commits 02147aa and 1544e00, which gave the same figures, with the circuit of this
+revision). Every bench of signoff/tapir.toml
 simulates tapir_core as extracted from its layout (capacitance only) with tapir_bias, Cr, the kit
 buffers and the routes outside the core from their schematics with estimated wire loads, so each
 figure is marked "extracted core". The split-path bench runs its own cell's schematic. The worst
@@ -115,7 +116,31 @@ above, on the extracted core, gives 0.653% on its 30 seeds.
 
 ### CPU
 
-CPU_TABLE
+Each deck ends with ngspice's `rusage time`, so every run's log holds its own analysis CPU time.
+These are the sums from the CI run above (commit 1544e00, 2026-12-25, 8 cores). The machine also
+ran `make crossings` on three cores during the first 20 minutes of that run, so the times of the
+benches that ran first (the core's, convert, mismatch) are somewhat high.
+
+| Bench | Runs | CPU, all runs | CPU, one run |
+|---|---|---|---|
+| convert | 9 | 76.0 min | 506 s |
+| mismatch | 30 | 40.3 min | 81 s |
+| startup | 9 | 30.4 min | 203 s |
+| supply | 2 | 25.9 min | 778 s |
+| current | 2 | 14.9 min | 446 s |
+| offset | 3 | 10.6 min | 212 s |
+| startup under the planted fault startup_cap_vdda | 6 | 11.1 min | 111 s |
+| core (signoff/core.toml) | 3 | 6.1 min | 122 s |
+| jitter | 3 | 4.9 min | 98 s |
+| splitpath | 3 | 0.7 min | 14 s |
+| bias | 3 | 0.2 min | 4 s |
+| total ngspice | 73 | 221 min | |
+
+The whole CI run took 38 minutes on 8 cores. It is over the 180 CPU minutes that let a 2-core
+machine finish within CI's 120 minutes. One conversion (506 s against a plan of 120 s) and one
+mismatch sample (81 s against 60 s; 52 s on the schematic) are over their budgets on the extracted
+core. The supply and current decks still time two and three settled periods of each channel, and
+cutting them to one settled period, as the mismatch deck does, is the next saving.
 
 ## Design
 
@@ -322,7 +347,8 @@ list. In short:
   so signoff does not count it as open, and it is written down here instead. The Schmitt trigger's
   input-referred noise at its thresholds dominates. The estimate still integrates the trigger's
   noise from 1 kHz to 1 GHz at a static bias.
-- One conversion takes longer than the plan's CPU budget of 120 s (see CPU).
+- A whole CI run takes 221 CPU minutes of ngspice, over the 180 that a 2-core machine allows, and
+  one conversion and one mismatch sample are over their budgets (see CPU).
 - Not built yet: the real-number model and the agreement row, the sequencer's self-checking bench
   over the model, the sequencer's OpenROAD flow, the model's and the sequencer's planted faults, and
   the datasheet.
