@@ -139,8 +139,8 @@ benches that ran first (the core's, convert, mismatch) are somewhat high.
 The whole CI run took 38 minutes on 8 cores. It is over the 180 CPU minutes that let a 2-core
 machine finish within CI's 120 minutes. One conversion (506 s against a plan of 120 s) and one
 mismatch sample (81 s against 60 s; 52 s on the schematic) are over their budgets on the extracted
-core. The supply and current decks still time two and three settled periods of each channel, and
-cutting them to one settled period, as the mismatch deck does, is the next saving.
+core. The supply deck still runs 80 us at a 5 ns step limit for two copies of the IP, and cutting it to
+one settled period of each channel, as the mismatch deck was cut, is the next saving.
 
 ## Design
 
