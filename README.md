@@ -168,14 +168,16 @@ reset NMOS holds the node at vssa, which also keeps its Schmitt trigger from con
 
 The Schmitt trigger's devices are sized for window matching (0.24% of dV a channel at ss_cold in
 the 30-seed Monte Carlo of `make trigger`), and the branch that carries the trip current has a W/L
-high enough to keep the delay at the first circuit's or below. Its delay from the threshold crossing
-to the path turning off is 100 ns at VH and 61 ns at VL at ss_cold (mean of the same 30 seeds), far
-above the 6 to 12 ns that the plan budgets, because the six-transistor cell
+high enough to keep the delay at the first circuit's or below on the schematic. Its delay from the
+threshold crossing to the path turning off is 100 ns at VH and 61 ns at VL at ss_cold on the
+schematic (mean of the same 30 seeds) and 118.5 and 67.0 ns on the extracted core (offset bench),
+far above the 6 to 12 ns that the plan budgets, because the six-transistor cell
 regenerates from nanoamperes at a ramp of 0.15 mV/ns. The ratio error is nonetheless well inside
 its limit at every corner. The delay is not a fixed time (it grows about as the ramp rate to the
 power -1/3), and the charge that the open path's mirror output dumps onto the node when it closes
 works against it, so the delay term of the period formula overstates the error. The offset bench
-measures both on a channel running from its own bias (doc/crossings.md has them at the crossings).
+measures both on a channel running from its own bias (see Results, and doc/crossings.md for the
+crossings).
 
 ## Layout
 
