@@ -216,3 +216,9 @@ estimated loads on the controller's lines. The drawn trigger output carries 18.1
 path gates 10 to 12.5 fF each. The resized trigger alone stays under the bars on the schematic
 (100.3 and 61.4 ns). Not mended yet: the two rows stand in signoff/pending. A shorter phase line in
 the trigger's slot and a stronger controller input are the next steps to try.
+
+**Inner gates not found on the extracted core.** The first convert run with the core extracted
+(tt, 12 pF, 2026-12-25) gave no figures: its post found no trace of v(xdut.xcore.x_ref.chg_p). The
+extracted core is flat, so the gate is the net x_ref_chg_p inside xcore, and ngspice dropped the
+save of a node that did not exist without a word. The convert and offset decks now save each gate
+by both names, and the raw-file reader takes the flat name where the hierarchical one is missing.
