@@ -209,6 +209,8 @@ written as `dc 0 pwl(...)` returned VL = 0.17 V at ss_cold against 0.334 V with 
 The trigger bench sweeps a plain source (v_force) and holds the node through r_force, which is
 raised to 1 Tohm before the transient.
 
+## Core extracted
+
 **Loop delay of the drawn core above the first circuit's.** The first CI run on the extracted core
 (2026-12-25) gave a delay at ss_cold of 118.5 ns at VH and 67.0 ns at VL (offset bench, Cr slope),
 against the first circuit's 107.1 and 63.8 ns, which were taken on the schematic with 2 fF
