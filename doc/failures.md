@@ -169,14 +169,6 @@ ss_cold figures came out the same as before (11.05 us start-up, 3.05 us bias set
 supply). At the crossing the bias settles in 5.3 us, and 5.2 to 5.4 us with the share set anywhere
 from 50 to 90%.
 
-
-**Sink fingers narrower than the bias's diode.** The first extracted run of the core (convert at tt
-and 12 pF, 2026-12-25) missed the duty rows at 53.1%, and the offset bench gave In 10.6% below Ip
-(1.797 against 1.987 uA). The layout draws the mirror's sink as four 2.1 um fingers a channel, while
-its diode XMNC in tapir_bias was two 4.2 um fingers, and the kit's model shifts the threshold of the
-narrower finger. XMNC is now four 2.1 um fingers too, and In is back at 2.012 uA (offset bench, tt,
-extracted core).
-
 ## Ratio sigma and the Schmitt delay
 
 **Buffered feedback moved the window.** With the feedback gates of MN3 and MP3 driven through two
@@ -210,6 +202,13 @@ The trigger bench sweeps a plain source (v_force) and holds the node through r_f
 raised to 1 Tohm before the transient.
 
 ## Core extracted
+
+**Sink fingers narrower than the bias's diode.** The first extracted run of the core (convert at tt
+and 12 pF, 2026-12-25) missed the duty rows at 53.1%, and the offset bench gave In 10.6% below Ip
+(1.797 against 1.987 uA). The layout draws the mirror's sink as four 2.1 um fingers a channel, while
+its diode XMNC in tapir_bias was two 4.2 um fingers, and the kit's model shifts the threshold of the
+narrower finger. XMNC is now four 2.1 um fingers too, and In is back at 2.012 uA (offset bench, tt,
+extracted core).
 
 **Loop delay of the drawn core above the first circuit's.** The first CI run on the extracted core
 (2026-12-25) gave a delay at ss_cold of 118.5 ns at VH and 67.0 ns at VL (offset bench, Cr slope),
