@@ -104,12 +104,13 @@ set reset_n [device sg13_lv_nmos w 0.3 l 0.2 nf 1 topc 1 botc 0]
 
 # Controller columns: a PMOS over an NMOS on one gate net, at distance u from the centre line.
 # Gate contacts face the routing channel between the rows. Net names are the controller's own
-# (its in is the channel's phase, the Schmitt trigger's output).
+# (its in is the channel's phase, the Schmitt trigger's output). The controller's input inverter
+# (xmpin, xmnin) is not among them: it sits in the Schmitt trigger's slot, so that the trigger
+# drives a few micrometres of wire and the inverter drives the line to the controller.
 set columns {
     xmpout  xmnout  4.5  0.2 1.0 0.5 out_b
     xmpob   xmnob   5.9  0.2 0.5 0.6 run
     xmpoa   xmnoa   7.3  0.2 0.5 0.6 in_b
-    xmpin   xmnin   8.7  0.2 0.3 0.2 in
     xmpph   xmnph   10.1 0.2 0.5 0.3 in_b
     xmpdl1  xmndl1  12.1 1.6 0.3 0.2 phase
     xmpdl2  xmndl2  14.9 1.6 0.3 0.2 delay1
@@ -145,9 +146,12 @@ foreach {name w l} $schmitt_sizes {
     dict set schmitt_cells $name [list $cell $w $l {*}[strip_geometry $cell]]
 }
 
+# The input inverter: PMOS, NMOS, L, Wp, Wn
+set input_inverter {xmpin xmnin 0.2 0.3 0.2}
+
 set logic_cells [dict create]
 set strips_of [dict create]
-foreach {pname nname u l wp wn gate} $columns {
+foreach {pname nname u l wp wn gate} [list {*}$columns {*}[lrange $input_inverter 0 1] 0 {*}[lrange $input_inverter 2 end] in] {
     set nmos_head [expr {[bare_gate $wn $l] ? {topc 0 botc 0} : {topc 1 botc 0}}]
     foreach {kind w head} [list pmos $wp {topc 0 botc 1} nmos $wn $nmos_head] {
         if {![dict exists $logic_cells "$kind $w $l"]} {
@@ -348,7 +352,7 @@ proc utie {diffusion contact u1 u2 y} {
 # Schmitt trigger in its slot: the PMOS row over the timing node and the NMOS row under it, each
 # from the slot's inner edge outwards. Every device is a single finger, and each strip is named
 # inner or outer by its distance from the centre line.
-proc schmitt_trigger {u_vdda y_slot u_out} {
+proc schmitt_trigger {u_vdda y_slot u_out y_out_end y_vdda_end} {
     global schmitt_cells y_node
     set y_pmos 74.45 ;# bottom of the PMOS diffusions
     set y_nmos 71.5  ;# top of the NMOS diffusions
@@ -402,12 +406,12 @@ proc schmitt_trigger {u_vdda y_slot u_out} {
     uvline metal1 $u_tap [expr {$y_nmos + 0.22}] [expr {$y_pmos - 0.22}]
     stack [at $u_tap] $y_node
 
-    # Output: the phase line continues up the slot's inner edge to both drains and both
-    # feedback gates
+    # Output: the phase line runs up the slot's inner edge from the input inverter's gate to both
+    # drains and both feedback gates
     set y_p3_gate [expr {$y_pmos + $width(xmp3) + 0.45}]
     set y_n3_gate [expr {$y_nmos - $width(xmn3) - 0.45}]
     set y_n2_drain [expr {$y_nmos - 1.05}]
-    uvline metal2 $u_out [expr {$y_slot + 1.05}] [expr {$y_p3_gate + 0.15}]
+    uvline metal2 $u_out [expr {$y_out_end - 0.15}] [expr {$y_p3_gate + 0.15}]
     pad_via $inner(xmp2) $y_low 0
     uhline metal2 $u_out $inner(xmp2) $y_low
     pad_via $outer(xmn2) $y_n2_drain 0
@@ -419,12 +423,13 @@ proc schmitt_trigger {u_vdda y_slot u_out} {
     via1 [at $gate(xmn3)] $y_n3_gate
     uhline metal2 $u_out $gate(xmn3) $y_n3_gate
 
-    # vdda: xmp1 up to the slot's rail, xmn3 from the switch's vdda line down the inner edge
+    # vdda: xmp1 up to the slot's rail, xmn3 from the switch's vdda line down the inner edge,
+    # which goes on down to y_vdda_end
     set y_rail 85.2
     urect metal1 [expr {$outer(xmp1) - 0.13}] [expr {$y_pmos + $width(xmp1) - 0.1}] [expr {$outer(xmp1) + 0.13}] $y_rail
     urect metal1 $u_vdda [expr {$y_high - 0.145}] [expr {$inner(xmn3) + 0.13}] [expr {$y_high + 0.145}]
     via1 [at $u_vdda] $y_high
-    uvline metal2 $u_vdda $y_high 74.9
+    uvline metal2 $u_vdda $y_vdda_end 74.9
 
     # vssa: xmn1 down to the slot's rail, xmp3 down the outer edge
     urect metal1 [expr {$outer(xmn1) - 0.13}] $y_slot [expr {$outer(xmn1) + 0.13}] [expr {$y_nmos - $width(xmn1) + 0.1}]
@@ -439,8 +444,62 @@ proc schmitt_trigger {u_vdda y_slot u_out} {
     utie psd psc 47.6 $u_row_end [expr {$y_nmos - $tallest - 1.1}]
 }
 
+# The controller's input inverter in the lower part of the Schmitt trigger's slot, under the NMOS
+# row: NMOS over the slot's vssa tie, PMOS above it in an n-well of its own, whose tie takes
+# vdda over Metal3 from the line that feeds the trigger's xmn3. The gate is tapped towards the
+# centre line onto the trigger's output at u_out, and the drains drop to the slot's bottom and
+# across to u_out, where the line to the controller starts. Returns the heights of the gate tap
+# and of the well tie.
+proc input_inverter {u_out u_vdda y_slot} {
+    global input_inverter logic_cells strips_of
+    lassign $input_inverter pname nname l wp wn
+    set u 49.6
+    set y_nmos 58.4 ;# top of the NMOS diffusion
+    set y_pmos 61.6 ;# bottom of the PMOS diffusion
+    set y_tie [expr {$y_pmos + 2.2}]
+    set y_tap 60.0
+    set pcell [dict get $logic_cells "pmos $wp $l"]
+    set ncell [dict get $logic_cells "nmos $wn $l"]
+    lassign [dict get $strips_of $pcell] p_offset p_centre
+    lassign [dict get $strips_of $ncell] n_offset n_centre
+    uput $pcell $pname $u [expr {$y_pmos + $wp / 2 - $p_centre}]
+    uput $ncell $nname $u [expr {$y_nmos - $wn / 2 - $n_centre}]
+
+    # Gate: contacted by hand above a bare NMOS, joined on Metal1 to the PMOS's contact below it
+    set y_gate_bottom [expr {$y_nmos + 0.14}]
+    if {[bare_gate $wn $l]} {
+        urect poly [expr {$u - 0.1}] $y_nmos [expr {$u + 0.1}] [expr {$y_nmos + 0.5}]
+        urect poly [expr {$u - 0.15}] [expr {$y_nmos + 0.2}] [expr {$u + 0.15}] [expr {$y_nmos + 0.5}]
+        urect polycont [expr {$u - 0.08}] [expr {$y_nmos + 0.27}] [expr {$u + 0.08}] [expr {$y_nmos + 0.43}]
+        set y_gate_bottom [expr {$y_nmos + 0.27}]
+    }
+    urect metal1 [expr {$u - 0.13}] $y_gate_bottom [expr {$u + 0.13}] [expr {$y_pmos - 0.14}]
+    urect metal1 [expr {$u_out - 0.15}] [expr {$y_tap - 0.15}] [expr {$u + 0.13}] [expr {$y_tap + 0.15}]
+    via1 [at $u_out] $y_tap
+
+    # Sources: NMOS down to the slot's vssa tie, PMOS up to its well tie
+    urect metal1 [expr {$u - $n_offset - 0.13}] [expr {$y_slot + 0.2}] [expr {$u - $n_offset + 0.13}] [expr {$y_nmos - 0.045}]
+    urect metal1 [expr {$u - $p_offset - 0.13}] [expr {$y_pmos + 0.045}] [expr {$u - $p_offset + 0.13}] [expr {$y_tie - 0.2}]
+
+    # Drains: down on Metal2 and across to u_out above the vssa tie
+    set y_across [expr {$y_slot + 1.2}]
+    pad_via [expr {$u + $p_offset}] [expr {$y_pmos + 0.19}] 0 0.12
+    uvline metal2 [expr {$u + $p_offset}] $y_across [expr {$y_pmos + 0.19}]
+    pad_via [expr {$u + $n_offset}] [expr {$y_nmos - 0.19}] 0 -0.12
+    uvline metal2 [expr {$u + $n_offset}] $y_across [expr {$y_nmos - 0.19}]
+    uhline metal2 [expr {$u_out - 0.15}] [expr {$u + max($p_offset, $n_offset) + 0.15}] $y_across
+
+    # N-well and its tie, fed from the vdda line at u_vdda over Metal3
+    urect nwell [expr {$u - 1.3}] [expr {$y_pmos - 0.6}] [expr {$u + 1.3}] [expr {$y_tie + 0.7}]
+    utie nsd nsc [expr {$u - 0.9}] [expr {$u + 0.9}] $y_tie
+    stack [at [expr {$u - 0.6}]] $y_tie
+    uhline metal3 [expr {$u_vdda - 0.15}] [expr {$u - 0.45}] $y_tie
+    via2 [at $u_vdda] $y_tie
+    return [list $y_tap $y_tie]
+}
+
 proc channel {side_sign name} {
-    global columns logic_cells strips_of charge_p charge_n reset_n y_src yn y_node y_ntap
+    global columns input_inverter logic_cells strips_of charge_p charge_n reset_n y_src yn y_node y_ntap
     set ::side $side_sign
     set ::channel $name
 
@@ -451,16 +510,17 @@ proc channel {side_sign name} {
     set y_pmos 38.8
     set y_vdda 41.0
     set y_slot 50.0
-    # Metal3 tracks of the routing channel. The input track lies between phase, which follows
-    # it, and run, which is quiet while the channel runs, so no output edge couples into it.
+    # Metal3 tracks of the routing channel. The input track (in_b, from the input inverter in the
+    # Schmitt trigger's slot) lies between phase, which follows it, and run, which is quiet while
+    # the channel runs, so no output edge couples into it.
     set tracks [dict create \
         out_b 37.9 delay1 37.9 delay2 37.9 delay3 37.9 rst 37.9 \
-        in_b 37.3 phase_delayed 37.3 phase 36.7 in 36.1 run 35.5 \
+        phase_delayed 37.3 phase 36.7 in_b 36.1 run 35.5 \
         chg_p 34.9 chg_n 34.3 dis_p 33.7 dis_n 33.1]
 
     # Switch gate lines leave the channel at these u and run up beside the mirror. They are
     # 1.2 um apart because at 0.6 um each line had 8 fF to its neighbours.
-    set exits [dict create rst 37.9 dis_n 39.1 dis_p 40.3 chg_n 41.5 chg_p 42.7 in 47.5]
+    set exits [dict create rst 37.9 dis_n 39.1 dis_p 40.3 chg_n 41.5 chg_p 42.7 in_b 47.5]
 
     set points [dict create]
     set index 0
@@ -497,21 +557,20 @@ proc channel {side_sign name} {
         0 p right out   0 n right out
         1 p right out_b 1 n right next
         2 p right out_b 2 n right out_b
-        3 p right in_b  3 n right in_b
-        4 p right phase 4 n right phase
-        5 p right delay1 5 n right delay1
-        6 p right delay2 6 n right delay2
-        7 p right delay3 7 n right delay3
-        8 p right phase_delayed 8 n right phase_delayed
-        9 p right chg_p 9 p right next 9 n right next
-        10 p right vdda 10 n right next
-        11 p right chg_p 11 n right chg_p
-        12 p right chg_n 12 n right chg_n
-        13 p right dis_p 13 n right dis_p
-        14 p right next 14 n right dis_n 14 n right next
-        15 p right next 15 n right vssa
-        16 p right dis_n 16 n right dis_n
-        17 p right rst 17 n right rst
+        3 p right phase 3 n right phase
+        4 p right delay1 4 n right delay1
+        5 p right delay2 5 n right delay2
+        6 p right delay3 6 n right delay3
+        7 p right phase_delayed 7 n right phase_delayed
+        8 p right chg_p 8 p right next 8 n right next
+        9 p right vdda 9 n right next
+        10 p right chg_p 10 n right chg_p
+        11 p right chg_n 11 n right chg_n
+        12 p right dis_p 12 n right dis_p
+        13 p right next 13 n right dis_n 13 n right next
+        14 p right next 14 n right vssa
+        15 p right dis_n 15 n right dis_n
+        16 p right rst 16 n right rst
     }
     set joined {}
     foreach {index row end net} $strips {
@@ -662,10 +721,12 @@ proc channel {side_sign name} {
     uhline metal1 31.0 [expr {$u_well_tie + 0.2}] $y_ntap 0.4
     via1 [at $u_well_tie] $y_ntap
 
-    schmitt_trigger $u_well_tie $y_slot [dict get $exits in]
+    set u_exit [dict get $exits in_b]
+    lassign [input_inverter $u_exit $u_well_tie $y_slot] y_gate_tap y_inverter_tie
+    schmitt_trigger $u_well_tie $y_slot $u_exit $y_gate_tap $y_inverter_tie
 
-    # Schmitt trigger output into the controller, and the ports at the bottom edge
-    uvline metal2 [dict get $exits in] [dict get $tracks in] [expr {$y_slot + 1.2}]
+    # Input inverter's output into the controller, and the ports at the bottom edge
+    uvline metal2 $u_exit [dict get $tracks in_b] [expr {$y_slot + 1.35}]
     pin run_$name metal2 [at $u_run] 0.15
     pin osc_$name metal2 [at [expr {4.5 + [lindex $column(0) 1]}]] 0.15
 }

@@ -213,10 +213,20 @@ extracted core).
 **Loop delay of the drawn core above the first circuit's.** The first CI run on the extracted core
 (2026-12-25) gave a delay at ss_cold of 118.5 ns at VH and 67.0 ns at VL (offset bench, Cr slope),
 against the first circuit's 107.1 and 63.8 ns, which were taken on the schematic with 2 fF
-estimated loads on the controller's lines. The drawn trigger output carries 18.1 fF of wire and the
-path gates 10 to 12.5 fF each. The resized trigger alone stays under the bars on the schematic
-(100.3 and 61.4 ns). Not mended yet: the two rows stand in signoff/pending. A shorter phase line in
-the trigger's slot and a stronger controller input are the next steps to try.
+estimated loads on the controller's lines. The drawn trigger output carried 18.1 fF of wire: its
+own connections in the slot, a Metal2 line down to the controller and a 39 um Metal3 track
+between two neighbours to the input inverter's column. Timing each stage of that run (offset bench,
+ss_cold, extracted) put 115.5 of the 118.5 ns before the trigger's output crossed mid-rail and
+3 ns in the controller, and 18 fF added to the trigger's output on the schematic gave 123.6 ns,
+while the 1.5 to 3 fF drawn on pstack, nstack and their couplings moved it by under 1 ns. Near its
+trip at ss_cold the trigger's output moves on a fraction of a microampere, so its wire, not the
+controller's, set the delay.
+Attempt 1 (kept): the controller's input inverter moved from the controller's row into the lower
+part of the trigger's slot, beside the trigger's output, with its own n-well and tie; the inverter
+drives the long line. The trigger's output now carries 7.4 fF and the inverter's output 13.4 fF
+(extracted). The offset bench at ss_cold on the extracted core gives 104.9 ns at VH and 62.0 ns at
+VL (run of 2026-12-25, 16:55 UTC), under both bars. No netlist changed: the inverter is the same
+two devices of tapir_splitpath, drawn elsewhere, and DRC and LVS of the core pass.
 
 **Inner gates not found on the extracted core.** The first convert run with the core extracted
 (tt, 12 pF, 2026-12-25) gave no figures: its post found no trace of v(xdut.xcore.x_ref.chg_p). The

@@ -51,14 +51,18 @@ The bias lines enter at the top as a bundle of six Metal3 lines, 0.3 um wide on 
 vdda, vbp, vbpc, vbnc, vbn and vssa from left to right. vbpc and vbnc branch to the cascode gates on
 Metal2 lines that run across the whole mirror, so both channels' gates see the same branch.
 
-The controller's columns follow the signal: output buffer, output gate, input and phase inverters,
+The controller's columns follow the signal: output buffer, output gate, phase inverter,
 the four delay inverters (L = 1.6 um), the NAND3 and its inverter, the NOR3's inverter and the NOR3,
 and the run inverter for rst. Gate contacts face the channel between the rows, where the PMOS and
 NMOS contacts of a column are joined on Metal1 and tapped onto one of nine Metal3 tracks
 (y = 33.1 to 37.9 um, 0.6 um apart). Drains reach the tracks on Metal2, and the inner nodes of the
-series stacks join neighbouring columns on Metal1. The input track lies between phase, which follows
-it, and run, which is quiet while the channel runs. The five switch gate lines leave the outer end of
-the channel and run up beside the mirror, and the input line runs up to the slot.
+series stacks join neighbouring columns on Metal1. The input track (in_b) lies between phase, which
+follows it, and run, which is quiet while the channel runs. The five switch gate lines leave the
+outer end of the channel and run up beside the mirror, and the input line runs up to the slot.
+The controller's input inverter (XMPIN, XMNIN) is not in the row: it sits in the slot beside the
+Schmitt trigger (below), so that the trigger drives only its own few micrometres of wire and the
+inverter drives the line to the controller. Its column's place in the row at x = -8.7 um is left
+empty.
 
 The switch devices are turned so that their gate contacts face the centre line and the gate lines.
 Their source and sink strips are joined on Metal2 over the devices and taken to src (y = 80 um) and
@@ -119,11 +123,18 @@ whole slot in any case, on its way from the switch to the pin.
 | Net | Where it runs |
 |---|---|
 | timing node (in) | Metal1 bars at the input gates, tapped up to the Metal3 line at y = 73 um |
-| out (phase) | the controller's Metal2 input line at x = -47.5 um, continued up the slot's inner edge to both drains and both feedback gates |
+| out (phase) | a Metal2 line at x = -47.5 um from the input inverter's gate tap (y = 60 um) up the slot's inner edge to both drains and both feedback gates |
 | pstack | XMP2 to XMP1 on Metal1, on to XMP3 on Metal2 |
 | nstack | XMN3 to XMN2 on Metal1, on to XMN1 on Metal2 |
-| vdda | XMP1 straight up to the slot's rail at y = 85.2 um, XMN3 from the switch's vdda line at x = -46.3 um, which runs down to y = 71.05 um |
+| vdda | XMP1 straight up to the slot's rail at y = 85.2 um, XMN3 from the switch's vdda line at x = -46.3 um, which runs on down to the input inverter's well tie (y = 63.8 um) |
 | vssa | XMN1 straight down to the slot's rail at y = 50.0 um, XMP3 down a Metal2 line at x = -59.2 um |
+
+The controller's input inverter stands in the slot's lower part, its gate at x = -49.6 um: the
+NMOS (W/L 0.2/0.2, gate contacted by hand above it) with its diffusion top at y = 58.4 um and its
+source down to the slot's vssa rail, the PMOS (0.3/0.2) from y = 61.6 um in an n-well of its own
+with a tie at y = 63.8 um, fed over Metal3 from the vdda line at x = -46.3 um. The gate is tapped on
+Metal1 at y = 60 um onto the trigger's output line, and both drains drop on Metal2 to y = 51.2 um
+and run across to x = -47.5 um, where the input line goes down to the controller's in_b track.
 
 A substrate tie runs under the NMOS row (y = 66.45 um with these sizes), so every NMOS of the
 trigger is within 5 um of a tie. The slot's n-well covers the PMOS row and reaches down to
@@ -214,6 +225,13 @@ most of it on the Metal2 line up the slot's inner edge. Its largest parts are 5.
 3.7 fF to run, which is quiet while the channel runs, and 2.8 fF to the controller's own phase,
 which follows it. Neither the split-path bench nor the trigger's delay has been run with these
 loads.
+
+The tables above are the first drawing's. With the controller's input inverter moved into the slot
+(extraction by `make layout-match`, 2026-12-25, 16:50 UTC), phase carries 7.372 fF (2.74 fF to
+vssa, 2.45 fF to vdda, 0.73 fF each to nstack and the timing node, 0.56 fF to pstack), and the
+inverter's output x_splitpath/in_b, now the long line, 13.392 fF. x_splitpath/phase is 9.638 fF,
+x_splitpath/out_b 2.629 fF, chg_p 12.473 fF, the timing node 8.528 fF and snk 3.916 / 3.917 fF;
+every other net is as listed, and the two channels still match to 0.177 fF (ps).
 
 ## Planted fault
 
