@@ -42,7 +42,9 @@ cload_sense osc_sense_in 0 3f
 .control
 set num_threads=1
 save v(vdda) v(osc_ref) v(osc_sense) v(run_ref) v(run_sense)
-tran 5n 50u
+* The ramps are straight lines, which backward Euler integrates exactly, so 20 ns is step
+* enough between trips.
+tran 20n 50u
 write core.raw
 rusage time
 .endc

@@ -28,6 +28,12 @@ cload_ref osc_ref_in 0 3f
 xin_sense osc_sense_in osc_sense vddd 0 sg13g2_buf_1
 cload_sense osc_sense_in 0 3f
 
+* The transient tolerance is twice that of the other benches (trtol=2 against [spice]'s 1), which
+* makes each Schmitt trip about a third cheaper. On seeds 1 and 2 at tt, on the extracted core,
+* the ratio moved by 0.005% and 0.004% of Cs/Cr (-0.8604 to -0.8655%, -0.7080 to -0.7041%), under
+* 1% of the row's sigma, and a sample took 43 instead of 64 CPU seconds.
+.options trtol=2
+
 .control
 set num_threads=1
 save v(vdda) v(osc_ref) v(osc_sense) v(run_ref) v(run_sense)

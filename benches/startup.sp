@@ -30,7 +30,9 @@ cload_sense osc_sense_in 0 3f
 .control
 set num_threads=1
 save v(vdda) v(wake) v(en) v(osc_ref) v(xdut.xbias.x)
-tran 5n 75u
+* The ramps are straight lines, which backward Euler integrates exactly, so 20 ns is step
+* enough between trips; each trip and the bias's start set their own steps.
+tran 20n 75u
 write startup.raw
 rusage time
 .endc

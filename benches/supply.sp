@@ -3,7 +3,7 @@ tapir supply: the ratio at 1.08 V and at 1.32 V
 .include sensor.spice
 
 .param vdd=1.2 cs=13p
-.param t_ref=1u t_sense=40u
+.param t_ref=1u t_sense=19u
 
 * one IP at each end of the supply range, logic on the same supply
 vlow vdda_low 0 {0.9*vdd}
@@ -41,7 +41,9 @@ cload_sense_high osc_sense_high_in 0 3f
 set num_threads=1
 save v(vdda_low) v(vdda_high) v(osc_ref_low) v(osc_sense_low) v(osc_ref_high) v(osc_sense_high)
 + v(run_ref_low) v(run_sense_low) v(run_ref_high) v(run_sense_high)
-tran 5n 80u
+* One settled period of each channel, as in the mismatch bench: the ramps are straight lines,
+* which backward Euler integrates exactly, so 20 ns is step enough between trips.
+tran 20n 32u
 write supply.raw
 rusage time
 .endc

@@ -181,9 +181,9 @@ def running_ratio(time, traces, suffix, threshold, settle_ref=SETTLE_REF, least=
     return period_sense / period_ref
 
 
-# Each Schmitt trip costs the mismatch bench about 1300 time points, so it times one settled period
-# of each channel. At tt the reference period is settled to 0.01% from its second rising edge
-# (about 10 us after en), and successive periods agree to 0.002%.
+# Each Schmitt trip costs about 1300 time points, so the mismatch and supply benches time one
+# settled period of each channel. At tt the reference period is settled to 0.01% from its second
+# rising edge (about 10 us after en), and successive periods agree to 0.002%.
 MISMATCH_SETTLE_REF = 8e-6
 
 
@@ -202,7 +202,7 @@ def supply(folder):
     ratios = {}
     for end in ("low", "high"):
         threshold = float(np.median(traces[f"v(vdda_{end})"])) / 2
-        ratios[end] = running_ratio(time, traces, f"_{end}", threshold)
+        ratios[end] = running_ratio(time, traces, f"_{end}", threshold, settle_ref=MISMATCH_SETTLE_REF, least=1)
     return {"ratio_low": ratios["low"], "ratio_high": ratios["high"],
             "ratio_change_pct": abs(ratios["high"] / ratios["low"] - 1) * 100}
 

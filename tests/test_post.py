@@ -169,7 +169,7 @@ def test_mismatch_ratio_needs_a_settled_period_of_each():
                       settle_ref=MISMATCH_SETTLE_REF, least=1)
 
 
-def test_supply_ratio_still_takes_two_periods_after_12_us():
+def test_ratio_by_default_takes_two_periods_after_12_us():
     time = np.linspace(0, 28.5e-6, 285001)
     traces = mismatch_traces(time, [5.6e-6, 10.8e-6, 15.8e-6], [21.5e-6, 27.0e-6])
     with pytest.raises(WaveformError):
