@@ -245,7 +245,7 @@ deck times one settled period of each channel, as the mismatch deck does, in 32 
 step limit (about 250 s a run); the start-up and core decks take a 20 ns step limit, since the
 ramps are straight lines that backward Euler integrates exactly; and the mismatch deck runs at
 trtol=2 (43 s a sample, ratio within 0.005% of trtol=1 on two seeds). trtol=7 everywhere was tried
-first: it took a conversion to 132 s and a mismatch sample to 26 s, but one start-up run (ss_cold,
-logic supply ramping) stopped with "timestep too small" and the loop delay at ss_cold moved from
-118.5 to 114.3 ns, so it was not kept.
+first: it took a conversion with the event-driven clock to 132 s and a mismatch sample to 26 s,
+but one start-up run (ss_cold, logic supply ramping) stopped with "timestep too small" and the loop
+delay at ss_cold on the first drawing moved from 118.5 to 114.3 ns, so it was not kept.
 
