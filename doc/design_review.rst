@@ -70,7 +70,9 @@ model.
      - high
      - The offset bench measures the delay at the slopes of 12 pF and of Cr, and the step and its
        charge at each turn, at every corner. The Schmitt resize held the delay at ss_cold below the
-       first circuit's.
+       first circuit's on the schematic. On the drawn core the trigger's 18 fF output wire put it
+       above, and the controller's input inverter moved into the trigger's slot brought it back
+       under both bars (doc/failures.md).
      - offset_td_rise_limit and offset_td_fall_limit (ss_cold, the first circuit's 107.2 and 63.8 ns
        as bars); the offset bench's printed rows; ratio_error at ss_cold and 12 pF
    * - R9
@@ -84,8 +86,9 @@ model.
    * - R10
      - The simulation budget did not close once the core runs extracted.
      - medium
-     - One mismatch sample is cut to one settled period of each channel. The CPU time of each bench
-       is taken from every CI run.
+     - One mismatch sample is cut to one settled period of each channel and runs at trtol=2, the
+       supply bench likewise, the 16 MHz clock is event-driven, and the start-up and core decks take
+       a 20 ns step limit. The CPU time of each bench is taken from every CI run.
      - the CPU table in the README
    * - R11
      - Interleaving every mirror row across the channels breaks LVS and loads the reference nets.
