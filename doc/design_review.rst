@@ -82,7 +82,8 @@ model.
      - The sigma was split with mm_ok=0 on one block at a time and a cell Monte Carlo of the trigger.
        The trigger's delay varies by under 2 ns between seeds, so its share is the static window,
        and the window's four main devices got twice their area.
-     - doc/mismatch.md (split, cell Monte Carlo, 100 seeds: 0.624%, upper bound 0.708%); ratio_sigma
+     - doc/mismatch.md (split, cell Monte Carlo, 100 seeds: 0.624%, upper bound 0.708% on the
+       schematic, 0.636% and 0.721% on the final extracted core); ratio_sigma
    * - R10
      - The simulation budget did not close once the core runs extracted.
      - medium

@@ -140,7 +140,8 @@ freedom (tapir/sigma.py).
 
 | Run | Samples | Sigma | 95% upper bound |
 |---|---|---|---|
-| circuit in use, tt, seeds 1 to 100 | 100 | 0.624% | 0.708% |
+| resized circuit, schematic, tt, seeds 1 to 100 | 100 | 0.624% | 0.708% |
+| final core, extracted (input inverter in the trigger's slot), tt, seeds 1 to 100 | 100 | 0.636% | 0.721% |
 
 ```
 make -o build/setup.stamp mismatch100 JOBS=2
@@ -150,3 +151,11 @@ make -o build/setup.stamp mismatch100 JOBS=2
 
 This ran on 2026-12-25 from 12:51 to 13:35 UTC (88 CPU minutes). The first 30 of its seeds, the CI's,
 give 0.647%.
+
+The second run was `make -o build/setup.stamp mismatch100 JOBS=8` on the final circuit, with
+tapir_core extracted from its layout, on 2026-12-25 from 16:58 to 17:08 UTC; a sample took 42 to 58
+CPU seconds (median 47 s, at trtol=2, eight at once). Which device a seed's draw lands on follows
+the order of the devices in the netlist, so the extracted core's samples are other draws than the
+schematic's. The first 30 of its seeds give 0.784%, and seeds 2001 to 2030 (`--seed 2`) 0.836%;
+on the first drawing of the core, seeds 1 to 30 gave 0.653%. Thirty samples leave a sigma
+uncertain by about 13%, and the 100 give 0.636%.
