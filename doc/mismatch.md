@@ -156,6 +156,6 @@ The second run was `make -o build/setup.stamp mismatch100 JOBS=8` on the final c
 tapir_core extracted from its layout, on 2026-12-25 from 16:58 to 17:08 UTC; a sample took 42 to 58
 CPU seconds (median 47 s, at trtol=2, eight at once). Which device a seed's draw lands on follows
 the order of the devices in the netlist, so the extracted core's samples are other draws than the
-schematic's. The first 30 of its seeds give 0.784%, and seeds 2001 to 2030 (`--seed 2`) 0.836%;
+schematic's. The first 30 of its seeds give 0.784%, and samples 20001 to 20030 (`--seed 2`) 0.836%;
 on the first drawing of the core, seeds 1 to 30 gave 0.653%. Thirty samples leave a sigma
 uncertain by about 13%, and the 100 give 0.636%.
