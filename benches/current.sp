@@ -9,11 +9,13 @@ tapir current: reference oscillator running, then power-down in the sequencer's 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 
+* The first clock edge comes after 0 s: an edge at 0 s left the sequencer in reset.
+vclk clk 0 pulse(0 {vddd} 10n 1n 1n 30.25n 62.5n)
 vrst rst_n 0 pwl(0 0 0.3u 0 0.301u {vddd})
 * A start is taken once the 32-cycle off time after reset has ended.
 vstart start 0 pwl(0 0 3u 0 3.001u {vddd})
 
-xhost vddd 0 rst_n start osc_ref osc_sense en run_ref run_sense busy done error tapir_host vlogic={vddd}
+xhost vddd 0 clk rst_n start osc_ref osc_sense en run_ref run_sense busy done error tapir_host vlogic={vddd}
 xdut vdda 0 en run_ref run_sense sense osc_ref osc_sense tapir_top
 xsensor sense 0 tapir_sensor c={cs}
 

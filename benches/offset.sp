@@ -16,20 +16,24 @@ xdut_cs vdda 0 en 0 run sense idle_cs osc_cs tapir_top
 xsensor sense 0 tapir_sensor c=12p
 
 * Each channel's fourth rising edge ends the run, which leaves two whole turns of each kind after
-* the first charge from 0 V. The turns, not the ramps, take most of the time points.
-a_digital [osc_cr osc_cs] [count_cr0 count_cs0] to_digital
-a_cr1 count_cr1_b count_cr0 null null count_cr1 count_cr1_b toggle
-a_cr2 count_cr2_b count_cr1_b null null count_cr2 count_cr2_b toggle
-a_cr3 count_cr3_b count_cr2_b null null count_cr3 count_cr3_b toggle
-a_cs1 count_cs1_b count_cs0 null null count_cs1 count_cs1_b toggle
-a_cs2 count_cs2_b count_cs1_b null null count_cs2 count_cs2_b toggle
-a_cs3 count_cs3_b count_cs2_b null null count_cs3 count_cs3_b toggle
-a_done [count_cr3 count_cs3] done_digital both
-a_analog [done_digital] [done] to_analog
-.model to_digital adc_bridge(in_low=0.4 in_high=0.7)
-.model toggle d_dff
-.model both d_and
-.model to_analog dac_bridge(out_low=0 out_high=1)
+* the first charge from 0 V. The turns, not the ramps, take most of the time points. Each
+* oscillator output drives 1 fF into a 0 V source, and the positive part of that current, scaled
+* by 1000, charges a 1 pF counter, so every rising edge adds its swing (vdd) to the count. The
+* power-up adds about 0.4 before the first edge (tt, ff_hot and ss at -20 C and 1.32 V), so done,
+* the smaller count in units of vdd, passes 3.75 during the later channel's fourth edge. An
+* XSPICE counter in its place made ngspice 45 crash in the DC sweeps below at one crossing (ss,
+* -20 C, 1.32 V).
+cedge_cr osc_cr edge_cr 1f
+vedge_cr edge_cr 0 0
+bcount_cr 0 count_cr i=1000*max(i(vedge_cr), 0)
+ccount_cr count_cr 0 1p
+rcount_cr count_cr 0 1e12
+cedge_cs osc_cs edge_cs 1f
+vedge_cs edge_cs 0 0
+bcount_cs 0 count_cs i=1000*max(i(vedge_cs), 0)
+ccount_cs count_cs 0 1p
+rcount_cs count_cs 0 1e12
+bdone done 0 v=min(v(count_cr), v(count_cs))/{vdd}
 
 * Schmitt trigger with its real load, swept slowly for VH and VL
 v_sweep sweep 0 0
@@ -40,7 +44,7 @@ x_load vdda 0 phase_test vdda load1 load2 load3 load4 load5 load6 tapir_splitpat
 set num_threads=1
 option itl2=500
 * Gates by their schematic and their extracted (flat) names: ngspice saves the ones that exist
-save v(vdda) v(sweep) v(phase_test) v(done) v(osc_cr) v(osc_cs)
+save v(vdda) v(sweep) v(phase_test) v(done) v(osc_cr) v(osc_cs) v(count_cr) v(count_cs)
 + v(xdut_cr.cref) v(xdut_cr.xcore.x_ref.chg_p) v(xdut_cr.xcore.x_ref.chg_n)
 + v(xdut_cr.xcore.x_ref.dis_p) v(xdut_cr.xcore.x_ref.dis_n)
 + v(sense) v(xsensor.plate) v(xdut_cs.xcore.x_sense.chg_p) v(xdut_cs.xcore.x_sense.chg_n)
@@ -59,11 +63,8 @@ meas dc vl_sweep find v(sweep) when v(phase_test)=$&half rise=1
 echo "vh = $vh_text" > offset.txt
 echo "vl = $&vl_sweep" >> offset.txt
 
-* ngspice 45 corrupts its heap at the start of a transient that follows a DC sweep in a deck with
-* XSPICE nodes (seen at ss_cold), so the circuit is reset in between.
-reset
 * The bound is far beyond the slowest crossing's fourth edge, near 41 us.
-stop when v(done) > 0.5
+stop when v(done) > 3.75
 tran 10n 60u
 write offset.raw
 

@@ -1,7 +1,7 @@
 * tapir_host: conversion sequencer in d_cosim behind kit standard cells
 
 * Pass vlogic equal to vddd at every corner, because the bridges take their levels from it.
-.subckt tapir_host vddd vssd rst_n start osc_ref osc_sense en run_ref run_sense busy done error
+.subckt tapir_host vddd vssd clk rst_n start osc_ref osc_sense en run_ref run_sense busy done error
 + vlogic=1.2
 
 * Oscillator input buffers
@@ -13,13 +13,9 @@ cw_osc_ref_buf osc_ref_buf vssd 3f
 cw_osc_sense_buf osc_sense_buf vssd 3f
 
 * Into the logic
-* Reset and start come straight from bench sources. The 16 MHz clock is an event-driven
-* oscillator: a transistor clock buffer would cost more CPU time than the whole host, and a
-* voltage source's edges would cut the analog time step four times a clock cycle.
-aclock 0 d_clk host_clock
-.model host_clock d_osc cntl_array=[0 1] freq_array=[16e6 16e6] duty_cycle=0.5
-+ init_phase=180 rise_delay=1n fall_delay=1n
-aread [rst_n start osc_ref_buf osc_sense_buf] [d_rst_n d_start d_osc_ref d_osc_sense]
+* The clock, reset and start come straight from bench sources. A transistor clock buffer
+* toggling at 16 MHz would cost more CPU time than the whole host.
+aread [clk rst_n start osc_ref_buf osc_sense_buf] [d_clk d_rst_n d_start d_osc_ref d_osc_sense]
 + host_read
 * n tied to 8
 aperiods [vssd vssd vssd vssd vddd vssd vssd vssd] [d_n7 d_n6 d_n5 d_n4 d_n3 d_n2 d_n1 d_n0]

@@ -88,8 +88,7 @@ model.
      - The simulation budget did not close once the core runs extracted.
      - medium
      - One mismatch sample is cut to one settled period of each channel and runs at trtol=2, the
-       supply bench likewise, the 16 MHz clock is event-driven, and the start-up and core decks take
-       a 20 ns step limit. The CPU time of each bench is taken from every CI run.
+       supply bench likewise, and the start-up and core decks take a 20 ns step limit. The CPU time of each bench is taken from every CI run.
      - the CPU table in the README
    * - R11
      - Interleaving every mirror row across the channels breaks LVS and loads the reference nets.

@@ -235,17 +235,17 @@ save of a node that did not exist without a word. The convert and offset decks n
 by both names, and the raw-file reader takes the flat name where the hierarchical one is missing.
 
 **CI over its CPU budget on the extracted core.** The first CI runs on the extracted core
-(2026-12-25) took 221 CPU minutes of ngspice against 180. Three causes, each timed at one corner
-on 2026-12-25: the 16 MHz clock was a voltage source, whose four corners a cycle are breakpoints
-that cut the analog step (convert at tt and 13 pF: 364 s, 300 s with an event-driven clock); the
-supply deck ran 80 us at a 5 ns step limit for two copies of the IP (778 s a run); and every Schmitt
-trip costs about 1300 time points at trtol=1 (a mismatch sample 64 s at tt on the extracted core).
-Fixes: the host makes its clock with XSPICE's d_osc, so only the logic sees its edges; the supply
-deck times one settled period of each channel, as the mismatch deck does, in 32 us at a 20 ns
-step limit (about 250 s a run); the start-up and core decks take a 20 ns step limit, since the
-ramps are straight lines that backward Euler integrates exactly; and the mismatch deck runs at
-trtol=2 (43 s a sample, ratio within 0.005% of trtol=1 on two seeds). trtol=7 everywhere was tried
-first: it took a conversion with the event-driven clock to 132 s and a mismatch sample to 26 s,
-but one start-up run (ss_cold, logic supply ramping) stopped with "timestep too small" and the loop
-delay at ss_cold on the first drawing moved from 118.5 to 114.3 ns, so it was not kept.
-
+(2026-12-25) took 221 CPU minutes of ngspice against 180. Two causes, each timed at one corner
+on 2026-12-25: the supply deck ran 80 us at a 5 ns step limit for two copies of the IP (778 s a
+run), and every Schmitt trip costs about 1300 time points at trtol=1 (a mismatch sample 64 s at tt
+on the extracted core). Fixes: the supply deck times one settled period of each channel, as the
+mismatch deck does, in 32 us at a 20 ns step limit (about 250 s a run); the start-up and core decks
+take a 20 ns step limit, since the ramps are straight lines that backward Euler integrates exactly;
+and the mismatch deck runs at trtol=2 (43 s a sample, ratio within 0.005% of trtol=1 on two seeds).
+Tried and not kept: trtol=7 everywhere took a mismatch sample to 26 s, but one start-up run
+(ss_cold, logic supply ramping) stopped with "timestep too small" and the loop delay at ss_cold on
+the first drawing moved from 118.5 to 114.3 ns. A 16 MHz clock made by XSPICE's d_osc instead of a
+voltage source, whose four corners a cycle cut the analog step, took a conversion at tt and 13 pF
+from 364 to 300 s, but ngspice then corrupted its heap after the run stopped on done ("corrupted
+size vs. prev_size" while writing the raw file) in 7 of 15 conversions, so the host keeps its
+voltage-source clock.
