@@ -249,3 +249,14 @@ voltage source, whose four corners a cycle cut the analog step, took a conversio
 from 364 to 300 s, but ngspice then corrupted its heap after the run stopped on done ("corrupted
 size vs. prev_size" while writing the raw file) in 7 of 15 conversions, so the host keeps its
 voltage-source clock.
+
+**Offset bench crashed at one crossing.** The re-run of `make crossings` on the final core
+(2026-12-25) lost the offset bench at ss, -20 C and 1.32 V: ngspice 45 stopped with a segmentation
+fault in or right after the DC sweeps for VH and VL, twice in a row, after its operating point had
+fallen back on gmin and source stepping. The deck then held an XSPICE counter of oscillator edges
+for its stop condition, and the reset between the sweeps and the transient, put in for an earlier
+heap corruption of the same kind, did not help. The counter is now analog (each output's edge
+current through 1 fF, rectified into a 1 pF capacitor), so the deck has no XSPICE node, and the
+same crossing and tt and ff_hot run to the end (2026-12-25, 17:40 UTC). A first analog counter
+that took ddt() of the output in a B-source counted 1 to 2.3 swings an edge and stopped the run
+after one turn.
