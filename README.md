@@ -111,8 +111,10 @@ mirrors about 0.51% of 0.836%. The trigger's delay varies by under 2 ns between 
 Carlo at the real node slope, `make trigger`), so its share is the static window, and the window's
 four main devices now have twice their area. On the schematic the 30 CI seeds then give 0.647%, of
 which about 0.52% is the triggers' and 0.42% the mirrors' by the same split, and
-100 seeds (`make mismatch100`) give 0.624% with a one-sided 95% upper bound of 0.708%. The CI run
-above, on the extracted core, gives 0.653% on its 30 seeds.
+100 seeds (`make mismatch100`) give 0.624% with a one-sided 95% upper bound of 0.708%. On the final
+core, extracted, 100 seeds give 0.636% with a bound of 0.721% (`make mismatch100`, 2026-12-25,
+16:58 to 17:08 UTC). A seed's draws land on devices in netlist order, so the extracted core's
+samples are other draws than the schematic's, and its first 30 seeds, the CI's, give 0.784%.
 
 ### CPU
 
@@ -293,7 +295,7 @@ file into figures.
 | convert | whole IP with the sequencer in d_cosim on Icarus, n = 8, Cs = 12, 13, 14 pF; the sequencer's outputs reach the IP through kit buffers at transistor level | ratio_error_pct from edge times, count_error_pct from the latched counts, duty of each oscillator, smallest gap between the two paths |
 | mismatch | whole IP, fixed enable sequence, 13 pF, 30 fixed seeds, one settled period of each channel | ratio_deviation_pct |
 | startup | whole IP from en, supply settled or ramped in 1 us (logic supply settled or ramping too), and a second wake 2 us after a power-down | time_us, bias_us, bias_kick_pct |
-| supply | two copies of the IP at 1.08 and 1.32 V | ratio_change_pct |
+| supply | two copies of the IP at 1.08 and 1.32 V, fixed enable sequence, one settled period of each channel | ratio_change_pct |
 | current | reference oscillator running, then power-down by the sequencer with the node near VH | active_ua, powerdown_na |
 | jitter | .noise on the timing current and on the Schmitt trigger near each threshold | period_rms_pct (an estimate) |
 | bias | tapir_bias with both mirrors | loop_gain, startup_na, ibias_ua |
