@@ -38,11 +38,17 @@ picks some of the benches.
 
 ## Results
 
-These figures are from the circuit in use, with tapir_core extracted from its layout and the rest
-from the schematic, in one run on 2026-12-25 of `make crossings JOBS=3` (13:52 to 14:49 UTC, on a
-machine shared with a CI run). Each cell gives the worst figure of that crossing over the bench's
-points, with the point where it occurs, and the duty cells give the range. Every row is met at all
-four crossings (signoff's verdicts, each row over the four).
+These figures are from the final circuit, with tapir_core extracted from its layout (the
+controller's input inverter in the Schmitt trigger's slot) and the rest from the schematic, in
+runs of 2026-12-25: `make crossings JOBS=8` (17:10 to 17:30 UTC) for bias, splitpath, offset and
+startup, and `make crossings JOBS=5 CROSSING_BENCHES=convert` (17:37 to 17:50 UTC) for convert,
+whose first run there had used a host clock that crashed ngspice and was not kept
+(doc/failures.md). The offset bench crashed at ss_cold_1v32 in the first of these runs; its
+figures there are from `signoff sim crossings/tapir.toml offset --corner ss_cold_1v32` with the
+deck's analog edge counter (17:37 UTC), which only decides when the run ends. Each cell gives the
+worst figure of that crossing over the bench's points, with the point where it occurs, and the duty
+cells give the range. The start-up cells take the worst of all four start-ups (supply settled or
+ramped, logic supply settled or ramping). Every row is met at all four crossings.
 
 | Bench | Row | Limit | ss_cold_1v32 | ff_hot_1v08 | ss_bcs_hot_1v08 | ff_wcs_cold_1v32 |
 |---|---|---|---|---|---|---|
@@ -50,24 +56,27 @@ four crossings (signoff's verdicts, each row over the four).
 | bias | bias_startup_current | at most 1 nA | 1.35e-11 | 0.000697 | 7.29e-07 | 8.54e-08 |
 | splitpath | splitpath_gap_min | at least 2 ns | 2.87 | 4.23 | 5.23 | 2.49 |
 | splitpath | splitpath_gap_max | at most 10 ns | 3.16 | 4.64 | 5.71 | 2.78 |
-| offset | offset_td_rise_limit | at most 107.2 ns | 61.5 | 60.1 | 70.7 | 46.7 |
-| offset | offset_td_fall_limit | at most 63.8 ns | 50.8 | 63 | 62.7 | 48.8 |
-| startup | startup | at most 20 us | 12.7 (ramp 1u) | 8.39 (ramp 1u) | 7.27 (ramp 1u) | 15.1 (ramp 1u) |
-| startup | bias_startup | at most 10 us | 2.55 (ramp 1u) | 3.1 (ramp 1u) | 5.3 (ramp 1u) | 2.65 (ramp 1u) |
-| startup | startup_logic_ramp | at most 20 us | 12.7 (ramp 1u) | 8.37 (logic_ramp 1 ramp 1u) | 7.26 (logic_ramp 1 ramp 1u) | 15 (logic_ramp 1 ramp 1u) |
-| startup | bias_startup_logic_ramp | at most 10 us | 2.55 (ramp 1u) | 3.1 (logic_ramp 1 ramp 1u) | 5.3 (logic_ramp 1 ramp 1u) | 2.65 (logic_ramp 1 ramp 1u) |
-| convert | ratio_error | at most 1 % | 0.078 (12p) | 0.137 (14p) | 0.472 (14p) | 0.0598 (14p) |
-| convert | duty_ref | 47 to 53 % | 50.12 to 50.12 | 50.52 to 50.52 | 50.44 to 50.44 | 50.11 to 50.11 |
+| offset | offset_td_rise_limit | at most 107.2 ns | 56.1 | 56.2 | 65.0 | 43.6 |
+| offset | offset_td_fall_limit | at most 63.8 ns | 47.8 | 59.7 | 58.9 | 46.3 |
+| startup | startup, startup_logic_ramp | at most 20 us | 12.7 (ramp 1u) | 8.37 (ramp 1u) | 7.25 (ramp 1u) | 15.0 (ramp 1u) |
+| startup | bias_startup, bias_startup_logic_ramp | at most 10 us | 2.55 (ramp 1u) | 3.15 (ramp 1u) | 5.3 (ramp 1u) | 2.65 (ramp 1u) |
+| convert | ratio_error | at most 1 % | 0.0674 (14p) | 0.102 (12p) | 0.426 (14p) | 0.0637 (14p) |
+| convert | duty_ref | 47 to 53 % | 50.12 to 50.12 | 50.53 to 50.53 | 50.44 to 50.44 | 50.11 to 50.12 |
 | convert | duty_sense | 47 to 53 % | 50.12 to 50.17 | 50.41 to 50.51 | 50.39 to 50.44 | 50.12 to 50.18 |
-| convert | function | at most 1 % | 0.0985 (14p) | 0.153 (12p) | 0.486 (14p) | 0.0572 (14p) |
-| convert | convert_gap | at least 2 ns | 3.84 (12p) | 5.51 (14p) | 7.12 (12p) | 3.21 (14p) |
+| convert | function | at most 1 % | 0.104 (14p) | 0.147 (12p) | 0.390 (14p) | 0.0694 (12p) |
+| convert | convert_gap | at least 2 ns | 3.84 (14p) | 5.51 (12p) | 7.12 (14p) | 3.21 (14p) |
 
-The closest are the count error of 0.49% and the ratio error of 0.47% at ss_bcs_hot_1v08 and
+The closest are the ratio error of 0.43% and the count error of 0.39% at ss_bcs_hot_1v08 and
 14 pF, where the oscillator runs fastest, so the loop offset is the largest share of the period,
-and Cr (11.7 pF) lies farthest from Cs. Next come the fall delay of 63.0 ns at ff_hot_1v08, 1% under
-the bar that binds at ss_cold alone, the split-path bench's gap of 2.49 ns at ff_wcs_cold_1v32
-against its floor of 2 ns, and the start-up of 15.1 us there, at 129 kHz, against 20 us. The bias
-settles in 5.3 us at ss_bcs_hot_1v08 with the supply ramped, against 3.05 us at the CI corners.
+and Cr (11.7 pF) lies farthest from Cs. Next come the split-path bench's gap of 2.49 ns at
+ff_wcs_cold_1v32 against its floor of 2 ns (its cell is a schematic, unchanged), and the start-up
+of 15.0 us there, at 129 kHz, against 20 us. The fall delay at ff_hot_1v08 is now 59.7 ns (63.0 ns
+on the first drawing). The bias settles in 5.3 us at ss_bcs_hot_1v08 with the supply ramped,
+against about 3 us at the CI corners.
+
+The run on the first drawing of the core (13:52 to 14:49 UTC, the trigger's output on an 18 fF
+line) met every row at every crossing too, with 0.47% of ratio error and 0.49% of count error at
+ss_bcs_hot_1v08 and 14 pF and a fall delay of 63.0 ns at ff_hot_1v08.
 
 The first run, on the first circuit's schematic with its estimated wire loads and before the Schmitt
 trigger was resized, met every row at every crossing too, with 0.45% of ratio error and 0.59% of
