@@ -38,9 +38,9 @@ draws nothing in power-down.
 
 ## Results
 
-The figures below come from the CI run of 2026-12-25 on a clean clone (`CI=true HOME=$(mktemp -d)
-bash .ci/run`, commits 02147aa and 1544e00, which gave the same figures, with the circuit of this
-revision). Every bench of signoff/tapir.toml
+The figures below come from the CI run of 2026-12-25 on a clean clone of commit 2c64b24
+(`CI=true HOME=$(mktemp -d) bash .ci/run`, 17:50 to 18:15 UTC, the circuit of this revision).
+Every bench of signoff/tapir.toml
 simulates tapir_core as extracted from its layout (capacitance only) with tapir_bias, Cr, the kit
 buffers and the routes outside the core from their schematics with estimated wire loads, so each
 figure is marked "extracted core". The split-path bench runs its own cell's schematic. The worst
@@ -48,51 +48,55 @@ value over the corners and points that each row names is given.
 
 | Row | Limit | Figure | Where | Netlist |
 |---|---|---|---|---|
-| ratio error against Cs/Cr (ratio_error) | at most 1% | 0.318% | ss_cold, 12 pF | extracted core |
-| mismatch sigma of the ratio, 30 seeds (ratio_sigma) | at most 1% | 0.653% | tt, 13 pF | extracted core |
+| ratio error against Cs/Cr (ratio_error) | at most 1% | 0.258% | ss_cold, 12 pF | extracted core |
+| mismatch sigma of the ratio, 30 seeds (ratio_sigma) | at most 1% | 0.784% | tt, 13 pF | extracted core |
 | duty cycle, reference (duty_ref) | 47 to 53% | 50.25 to 50.38% | every corner | extracted core |
 | duty cycle, sense (duty_sense) | 47 to 53% | 50.20 to 50.43% | every corner | extracted core |
-| start-up to the first good period (startup) | at most 20 us | 11.08 us | ss_cold, ramped supply | extracted core |
-| ratio change over 1.08 to 1.32 V (supply_ratio) | at most 0.2% | 0.062% | tt, 14 pF | extracted core |
+| start-up to the first good period (startup) | at most 20 us | 11.03 us | ss_cold, ramped supply | extracted core |
+| ratio change over 1.08 to 1.32 V (supply_ratio) | at most 0.2% | 0.047% | tt, 14 pF | extracted core |
 | supply current, one oscillator (active_current) | at most 25 uA | 15.3 uA | tt | extracted core |
 | power-down current (powerdown_current) | at most 200 nA | 92.8 nA | ff_hot | extracted core |
-| period jitter, estimate from .noise (stretch) | at most 0.05% | 0.169%, missed | ss_cold | extracted core |
-| count ratio error, typical (function_typical) | at most 1% | 0.082% | tt, 14 pF | extracted core |
-| count ratio error, every corner (function) | at most 1% | 0.280% | ss_cold, 12 pF | extracted core |
+| period jitter, estimate from .noise (stretch) | at most 0.05% | 0.170%, missed | ss_cold | extracted core |
+| count ratio error, typical (function_typical) | at most 1% | 0.154% | tt, 13 pF | extracted core |
+| count ratio error, every corner (function) | at most 1% | 0.154% | tt, 13 pF | extracted core |
 | bias settling (bias_startup) | at most 10 us | 3.05 us | ss_cold, ramped supply | extracted core |
-| start-up with the logic supply ramping too | at most 20 us | 11.08 us | ss_cold | extracted core |
+| start-up with the logic supply ramping too | at most 20 us | 11.02 us | ss_cold | extracted core |
 | bias settling with the logic supply ramping too | at most 10 us | 3.05 us | ss_cold | extracted core |
 | bias loop gain at its operating point | at most 0.9 | 0.350 | ff_hot | schematic |
 | start-up path current once settled | at most 1 nA | 0.0008 nA | ff_hot | schematic |
 | smallest gap between the two paths, split-path bench | at least 2 ns | 3.44 ns | ff_hot | schematic |
 | largest gap between the two paths, split-path bench | at most 10 ns | 4.30 ns | ss_cold | schematic |
 | smallest gap between the two paths, whole IP (convert_gap) | at least 2 ns | 4.40 ns | ff_hot | extracted core |
-| loop delay at VH, ss_cold (offset_td_rise_limit) | at most 107.2 ns | 118.5 ns, unmet | Cr slope | extracted core |
-| loop delay at VL, ss_cold (offset_td_fall_limit) | at most 63.8 ns | 67.0 ns, unmet | Cr slope | extracted core |
-| channels' period ratio on equal loads (core.toml, channel_match) | at most 0.1% | 0.0063% | ss_cold | extracted core |
+| loop delay at VH, ss_cold (offset_td_rise_limit) | at most 107.2 ns | 105.1 ns | Cr slope | extracted core |
+| loop delay at VL, ss_cold (offset_td_fall_limit) | at most 63.8 ns | 62.0 ns | Cr slope | extracted core |
+| channels' period ratio on equal loads (core.toml, channel_match) | at most 0.1% | 0.0054% | ff_hot | extracted core |
 
 signoff/core.toml ends `SIGNOFF PASS`: the kit's DRC has no violation, LVS matches 102 devices and
-12 ports, the core is 120 x 100 um (12000 um2) with 379 fF of extracted wiring, and the planted
-layout fault is caught by LVS. signoff/tapir.toml ends open on the rows in signoff/pending.
+12 ports, the core is 120 x 100 um (12000 um2) with 380 fF of extracted wiring, and the planted
+layout fault is caught by LVS. signoff/tapir.toml ends open on the rows in signoff/pending, all of
+them parts not built yet.
 
 The two loop-delay rows hold the delay at ss_cold at the first circuit's figures, which were taken
-on the schematic with 2 fF estimated loads on every controller line. The drawn core loads the
-trigger's output with 18.1 fF of wire and each path gate with 10 to 12.5 fF, and its delay at
-ss_cold is 11% (rise) and 5% (fall) above those bars. On the schematic the resized trigger is below
-them (100.3 and 61.4 ns, doc/mismatch.md). Both rows stay open until the drawn core is mended.
+on the schematic with 2 fF estimated loads on every controller line. The core as first drawn loaded
+the trigger's output with 18.1 fF of wire and missed both bars (118.5 and 67.0 ns). The controller's
+input inverter now sits in the trigger's slot, so the trigger drives 7.4 fF and the inverter the
+long line, and both rows are met with 2.1 and 1.8 ns to spare (doc/failures.md, doc/layout.md).
+The ratio_sigma figure is a fresh draw: which device a seed's draws land on follows the order of
+the devices in the netlist, and the drawing changed it. 100 seeds on this core give 0.636% (see
+Mismatch).
 
 The offset bench gives the channel's own figures at each corner (extracted core, same run):
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | VH / VL | 0.783 / 0.400 V | 0.704 / 0.335 V | 0.850 / 0.478 V |
-| Ip / In at mid-window | 1.987 / 2.012 uA | 2.120 / 2.124 uA | 1.779 / 1.802 uA |
-| Cp on the charge / discharge ramp | 195 / 286 fF | 167 / 248 fF | 223 / 305 fF |
-| t_d at VH, 12 pF / Cr | 55.4 / 56.8 ns | 108.5 / 118.5 ns | 53.6 / 53.2 ns |
-| t_d at VL, 12 pF / Cr | 52.6 / 54.0 ns | 63.2 / 67.0 ns | 58.6 / 58.0 ns |
-| t_gap after VH / VL | 4.81 / 4.59 ns | 5.52 / 5.38 ns | 4.63 / 4.40 ns |
+| Ip / In at mid-window | 1.988 / 2.012 uA | 2.120 / 2.124 uA | 1.779 / 1.802 uA |
+| Cp on the charge / discharge ramp | 195 / 286 fF | 167 / 248 fF | 225 / 305 fF |
+| t_d at VH, 12 pF / Cr | 51.4 / 52.8 ns | 96.5 / 105.1 ns | 50.6 / 50.1 ns |
+| t_d at VL, 12 pF / Cr | 49.7 / 51.0 ns | 58.5 / 62.0 ns | 55.7 / 55.1 ns |
+| t_gap after VH / VL | 4.79 / 4.59 ns | 5.51 / 5.38 ns | 4.61 / 4.40 ns |
 | step after VH / VL, Cr | 13.4 / 18.9 mV | 10.3 / 14.4 mV | 17.4 / 23.5 mV |
-| charge at the turn after VH / VL, Cr | 178 / 250 fC | 150 / 209 fC | 209 / 281 fC |
+| charge at the turn after VH / VL, Cr | 178 / 249 fC | 150 / 208 fC | 209 / 280 fC |
 
 Cp, taken from the ramps on two loads at the same current, holds the node's junctions and gates and
 whatever the mirror output adds while it settles after a turn, so it is larger than the wiring and
@@ -119,30 +123,33 @@ samples are other draws than the schematic's, and its first 30 seeds, the CI's, 
 ### CPU
 
 Each deck ends with ngspice's `rusage time`, so every run's log holds its own analysis CPU time.
-These are the sums from the CI run above (commit 1544e00, 2026-12-25, 8 cores). The machine also
-ran `make crossings` on three cores during the first 20 minutes of that run, so the times of the
-benches that ran first (the core's, convert, mismatch) are somewhat high.
+These are the sums from the CI run above (commit 2c64b24, 2026-12-25, 8 cores, nothing else
+running on the machine).
 
-| Bench | Runs | CPU, all runs | CPU, one run |
+| Bench | Runs | CPU, all runs | CPU, one run (mean) |
 |---|---|---|---|
-| convert | 9 | 76.0 min | 506 s |
-| mismatch | 30 | 40.3 min | 81 s |
-| startup | 9 | 30.4 min | 203 s |
-| supply | 2 | 25.9 min | 778 s |
-| current | 2 | 14.9 min | 446 s |
-| offset | 3 | 10.6 min | 212 s |
-| startup under the planted fault startup_cap_vdda | 6 | 11.1 min | 111 s |
-| core (signoff/core.toml) | 3 | 6.1 min | 122 s |
-| jitter | 3 | 4.9 min | 98 s |
-| splitpath | 3 | 0.7 min | 14 s |
+| convert | 9 | 51.2 min | 341 s |
+| startup | 9 | 25.3 min | 168 s |
+| mismatch | 30 | 22.8 min | 46 s (at most 53 s) |
+| current | 2 | 13.2 min | 396 s |
+| offset | 3 | 9.7 min | 194 s |
+| startup under the planted fault startup_cap_vdda | 6 | 9.0 min | 90 s |
+| supply | 2 | 8.8 min | 264 s |
+| core (signoff/core.toml) | 3 | 5.5 min | 110 s |
+| jitter | 3 | 4.5 min | 91 s |
+| splitpath | 3 | 0.6 min | 13 s |
 | bias | 3 | 0.2 min | 4 s |
-| total ngspice | 73 | 221 min | |
+| total ngspice | 73 | 150.7 min | |
 
-The whole CI run took 38 minutes on 8 cores. It is over the 180 CPU minutes that let a 2-core
-machine finish within CI's 120 minutes. One conversion (506 s against a plan of 120 s) and one
-mismatch sample (81 s against 60 s; 52 s on the schematic) are over their budgets on the extracted
-core. The supply deck still runs 80 us at a 5 ns step limit for two copies of the IP, and cutting it to
-one settled period of each channel, as the mismatch deck was cut, is the next saving.
+The whole CI run took 24 minutes on 8 cores. ngspice's 150.7 CPU minutes are within the 180 that
+let a 2-core machine finish within CI's 120 minutes; the other steps (Magic, netgen, the kit's DRC,
+KLayout, Icarus, pytest) were not timed in CPU, and the checks that signoff times took 5 s (DRC),
+1 s (LVS) and 1 s (extraction). Against the previous run's 221 minutes, the supply deck now times
+one settled period of each channel in 32 us at a 20 ns step limit instead of 80 us at 5 ns, the
+start-up and core decks take a 20 ns step limit, and the mismatch deck runs at trtol=2
+(doc/failures.md); that run also shared the machine with `make crossings` for its first 20
+minutes, which raised the times of the benches that ran first. A conversion (341 s) stays above
+the plan's 120 s, because n = 8 and the sequencer's 320-cycle wait fix its length.
 
 ## Design
 
@@ -172,7 +179,7 @@ The Schmitt trigger's devices are sized for window matching (0.24% of dV a chann
 the 30-seed Monte Carlo of `make trigger`), and the branch that carries the trip current has a W/L
 high enough to keep the delay at the first circuit's or below on the schematic. Its delay from the
 threshold crossing to the path turning off is 100 ns at VH and 61 ns at VL at ss_cold on the
-schematic (mean of the same 30 seeds) and 118.5 and 67.0 ns on the extracted core (offset bench),
+schematic (mean of the same 30 seeds) and 105.1 and 62.0 ns on the extracted core (offset bench),
 far above the 6 to 12 ns that the plan budgets, because the six-transistor cell
 regenerates from nanoamperes at a ramp of 0.15 mV/ns. The ratio error is nonetheless well inside
 its limit at every corner. The delay is not a fixed time (it grows about as the ramp rate to the
@@ -345,14 +352,12 @@ channel matching), and every row of signoff/tapir.toml runs on the extracted cor
 RTL. What is not built or not met stands in signoff/pending with its reason, and CI prints that
 list. In short:
 
-- The loop delay at ss_cold on the extracted core is above the first circuit's schematic figures
-  (rows offset_td_rise_limit and offset_td_fall_limit), although every ratio row is met.
 - The stretch row for jitter misses (0.10 to 0.17% against 0.05%). It is printed and gates nothing,
   so signoff does not count it as open, and it is written down here instead. The Schmitt trigger's
   input-referred noise at its thresholds dominates. The estimate still integrates the trigger's
   noise from 1 kHz to 1 GHz at a static bias.
-- A whole CI run takes 221 CPU minutes of ngspice, over the 180 that a 2-core machine allows, and
-  one conversion and one mismatch sample are over their budgets (see CPU).
+- A conversion takes 341 CPU seconds against the plan's 120 s; the whole CI run is within its
+  180 CPU minutes (see CPU).
 - Not built yet: the real-number model and the agreement row, the sequencer's self-checking bench
   over the model, the sequencer's OpenROAD flow, the model's and the sequencer's planted faults, and
   the datasheet.
