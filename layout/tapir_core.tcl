@@ -146,12 +146,12 @@ foreach {name w l} $schmitt_sizes {
     dict set schmitt_cells $name [list $cell $w $l {*}[strip_geometry $cell]]
 }
 
-# The input inverter: PMOS, NMOS, L, Wp, Wn
-set input_inverter {xmpin xmnin 0.2 0.3 0.2}
+# The input inverter, in the columns' form, at its place in the slot
+set input_inverter {xmpin xmnin 49.6 0.2 0.3 0.2 in}
 
 set logic_cells [dict create]
 set strips_of [dict create]
-foreach {pname nname u l wp wn gate} [list {*}$columns {*}[lrange $input_inverter 0 1] 0 {*}[lrange $input_inverter 2 end] in] {
+foreach {pname nname u l wp wn gate} [concat $columns $input_inverter] {
     set nmos_head [expr {[bare_gate $wn $l] ? {topc 0 botc 0} : {topc 1 botc 0}}]
     foreach {kind w head} [list pmos $wp {topc 0 botc 1} nmos $wn $nmos_head] {
         if {![dict exists $logic_cells "$kind $w $l"]} {
@@ -444,28 +444,17 @@ proc schmitt_trigger {u_vdda y_slot u_out y_out_end y_vdda_end} {
     utie psd psc 47.6 $u_row_end [expr {$y_nmos - $tallest - 1.1}]
 }
 
-# The controller's input inverter in the lower part of the Schmitt trigger's slot, under the NMOS
-# row: NMOS over the slot's vssa tie, PMOS above it in an n-well of its own, whose tie takes
-# vdda over Metal3 from the line that feeds the trigger's xmn3. The gate is tapped towards the
-# centre line onto the trigger's output at u_out, and the drains drop to the slot's bottom and
-# across to u_out, where the line to the controller starts. Returns the heights of the gate tap
-# and of the well tie.
-proc input_inverter {u_out u_vdda y_slot} {
-    global input_inverter logic_cells strips_of
-    lassign $input_inverter pname nname l wp wn
-    set u 49.6
-    set y_nmos 58.4 ;# top of the NMOS diffusion
-    set y_pmos 61.6 ;# bottom of the PMOS diffusion
-    set y_tie [expr {$y_pmos + 2.2}]
-    set y_tap 60.0
+# A controller column: the PMOS with its diffusion from y_pmos up and the NMOS with its diffusion
+# down from y_nmos, their gate contacts joined on Metal1 (a bare NMOS is contacted by hand above
+# its diffusion). Returns the distances of the PMOS's and the NMOS's contact strips from the gate.
+proc column_pair {pname nname u l wp wn y_pmos y_nmos} {
+    global logic_cells strips_of
     set pcell [dict get $logic_cells "pmos $wp $l"]
     set ncell [dict get $logic_cells "nmos $wn $l"]
     lassign [dict get $strips_of $pcell] p_offset p_centre
     lassign [dict get $strips_of $ncell] n_offset n_centre
     uput $pcell $pname $u [expr {$y_pmos + $wp / 2 - $p_centre}]
     uput $ncell $nname $u [expr {$y_nmos - $wn / 2 - $n_centre}]
-
-    # Gate: contacted by hand above a bare NMOS, joined on Metal1 to the PMOS's contact below it
     set y_gate_bottom [expr {$y_nmos + 0.14}]
     if {[bare_gate $wn $l]} {
         urect poly [expr {$u - 0.1}] $y_nmos [expr {$u + 0.1}] [expr {$y_nmos + 0.5}]
@@ -474,6 +463,25 @@ proc input_inverter {u_out u_vdda y_slot} {
         set y_gate_bottom [expr {$y_nmos + 0.27}]
     }
     urect metal1 [expr {$u - 0.13}] $y_gate_bottom [expr {$u + 0.13}] [expr {$y_pmos - 0.14}]
+    return [list $p_offset $n_offset]
+}
+
+# The controller's input inverter in the lower part of the Schmitt trigger's slot, under the NMOS
+# row: NMOS over the slot's vssa tie, PMOS above it in an n-well of its own, whose tie takes
+# vdda over Metal3 from the line that feeds the trigger's xmn3. The gate is tapped towards the
+# centre line onto the trigger's output at u_out, and the drains drop to the slot's bottom and
+# across to u_out, where the line to the controller starts. Returns the heights of the gate tap
+# and of the well tie.
+proc input_inverter {u_out u_vdda y_slot} {
+    global input_inverter
+    lassign $input_inverter pname nname u l wp wn
+    set y_nmos 58.4 ;# top of the NMOS diffusion
+    set y_pmos 61.6 ;# bottom of the PMOS diffusion
+    set y_tie [expr {$y_pmos + 2.2}]
+    set y_tap 60.0
+    lassign [column_pair $pname $nname $u $l $wp $wn $y_pmos $y_nmos] p_offset n_offset
+
+    # Gate tapped towards the centre line onto the trigger's output
     urect metal1 [expr {$u_out - 0.15}] [expr {$y_tap - 0.15}] [expr {$u + 0.13}] [expr {$y_tap + 0.15}]
     via1 [at $u_out] $y_tap
 
@@ -499,7 +507,7 @@ proc input_inverter {u_out u_vdda y_slot} {
 }
 
 proc channel {side_sign name} {
-    global columns input_inverter logic_cells strips_of charge_p charge_n reset_n y_src yn y_node y_ntap
+    global columns charge_p charge_n reset_n y_src yn y_node y_ntap
     set ::side $side_sign
     set ::channel $name
 
@@ -525,24 +533,11 @@ proc channel {side_sign name} {
     set points [dict create]
     set index 0
     foreach {pname nname u l wp wn gate} $columns {
-        set pcell [dict get $logic_cells "pmos $wp $l"]
-        set ncell [dict get $logic_cells "nmos $wn $l"]
-        lassign [dict get $strips_of $pcell] p_offset p_centre
-        lassign [dict get $strips_of $ncell] n_offset n_centre
-        uput $pcell $pname $u [expr {$y_pmos + $wp / 2 - $p_centre}]
-        uput $ncell $nname $u [expr {$y_nmos - $wn / 2 - $n_centre}]
+        lassign [column_pair $pname $nname $u $l $wp $wn $y_pmos $y_nmos] p_offset n_offset
         set column($index) [list $u $p_offset $n_offset]
         incr index
 
-        # Gate: both contacts joined on Metal1, tapped beside the gate towards the centre
-        set y_gate_bottom [expr {$y_nmos + 0.14}]
-        if {[bare_gate $wn $l]} {
-            urect poly [expr {$u - 0.1}] $y_nmos [expr {$u + 0.1}] [expr {$y_nmos + 0.5}]
-            urect poly [expr {$u - 0.15}] [expr {$y_nmos + 0.2}] [expr {$u + 0.15}] [expr {$y_nmos + 0.5}]
-            urect polycont [expr {$u - 0.08}] [expr {$y_nmos + 0.27}] [expr {$u + 0.08}] [expr {$y_nmos + 0.43}]
-            set y_gate_bottom [expr {$y_nmos + 0.27}]
-        }
-        urect metal1 [expr {$u - 0.13}] $y_gate_bottom [expr {$u + 0.13}] [expr {$y_pmos - 0.14}]
+        # Gate tapped beside the column towards the centre
         set u_gate [expr {$u - ($l > 1 ? 0.5 : 0.3)}]
         set y_track [dict get $tracks $gate]
         urect metal1 [expr {$u_gate - 0.15}] [expr {$y_track - 0.15}] [expr {$u + 0.13}] [expr {$y_track + 0.15}]

@@ -184,7 +184,7 @@ def running_ratio(time, traces, suffix, threshold, settle_ref=SETTLE_REF, least=
 # Each Schmitt trip costs about 1300 time points, so the mismatch and supply benches time one
 # settled period of each channel. At tt the reference period is settled to 0.01% from its second
 # rising edge (about 10 us after en), and successive periods agree to 0.002%.
-MISMATCH_SETTLE_REF = 8e-6
+ONE_PERIOD_SETTLE_REF = 8e-6
 
 
 def mismatch(folder):
@@ -192,7 +192,7 @@ def mismatch(folder):
     names = ["v(vdda)", "v(osc_ref)", "v(osc_sense)", "v(run_ref)", "v(run_sense)"]
     time, traces = read_raw(folder / "mismatch.raw", names)
     threshold = float(np.median(traces["v(vdda)"])) / 2
-    ratio = running_ratio(time, traces, "", threshold, settle_ref=MISMATCH_SETTLE_REF, least=1)
+    ratio = running_ratio(time, traces, "", threshold, settle_ref=ONE_PERIOD_SETTLE_REF, least=1)
     return {"ratio_deviation_pct": (ratio / (capacitors["cs"] / capacitors["cr"]) - 1) * 100}
 
 
@@ -202,7 +202,7 @@ def supply(folder):
     ratios = {}
     for end in ("low", "high"):
         threshold = float(np.median(traces[f"v(vdda_{end})"])) / 2
-        ratios[end] = running_ratio(time, traces, f"_{end}", threshold, settle_ref=MISMATCH_SETTLE_REF, least=1)
+        ratios[end] = running_ratio(time, traces, f"_{end}", threshold, settle_ref=ONE_PERIOD_SETTLE_REF, least=1)
     return {"ratio_low": ratios["low"], "ratio_high": ratios["high"],
             "ratio_change_pct": abs(ratios["high"] / ratios["low"] - 1) * 100}
 

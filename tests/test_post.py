@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from tapir.post import (BIAS_AVERAGE, KICK_RECOVERY, MISMATCH_SETTLE_REF, bias_settling, duties, gaps,
+from tapir.post import (BIAS_AVERAGE, KICK_RECOVERY, ONE_PERIOD_SETTLE_REF, bias_settling, duties, gaps,
                         kick_windows, path_events, running_ratio, settled_from, sliding_mean, wake_time)
 from tapir.waveform import WaveformError
 
@@ -155,7 +155,7 @@ def test_mismatch_ratio_leaves_out_the_first_reference_period():
     time = np.linspace(0, 28.5e-6, 285001)
     # the first reference period is 0.2 us longer than the settled 5 us, and sense runs at 5.5 us
     ratio = running_ratio(time, mismatch_traces(time, [5.6e-6, 10.8e-6, 15.8e-6], [21.5e-6, 27.0e-6]), "",
-                          VDDA / 2, settle_ref=MISMATCH_SETTLE_REF, least=1)
+                          VDDA / 2, settle_ref=ONE_PERIOD_SETTLE_REF, least=1)
     assert ratio == pytest.approx(1.1, rel=1e-4)
 
 
@@ -163,10 +163,10 @@ def test_mismatch_ratio_needs_a_settled_period_of_each():
     time = np.linspace(0, 28.5e-6, 285001)
     with pytest.raises(WaveformError):
         running_ratio(time, mismatch_traces(time, [5.6e-6, 10.8e-6, 15.8e-6], [21.5e-6]), "", VDDA / 2,
-                      settle_ref=MISMATCH_SETTLE_REF, least=1)
+                      settle_ref=ONE_PERIOD_SETTLE_REF, least=1)
     with pytest.raises(WaveformError):
         running_ratio(time, mismatch_traces(time, [5.6e-6, 10.8e-6], [21.5e-6, 27.0e-6]), "", VDDA / 2,
-                      settle_ref=MISMATCH_SETTLE_REF, least=1)
+                      settle_ref=ONE_PERIOD_SETTLE_REF, least=1)
 
 
 def test_ratio_by_default_takes_two_periods_after_12_us():
