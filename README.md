@@ -179,7 +179,7 @@ The Schmitt trigger's devices are sized for window matching (0.24% of dV a chann
 the 30-seed Monte Carlo of `make trigger`), and the branch that carries the trip current has a W/L
 high enough to keep the delay at the first circuit's or below on the schematic. Its delay from the
 threshold crossing to the path turning off is 100 ns at VH and 61 ns at VL at ss_cold on the
-schematic (mean of the same 30 seeds) and 105.1 and 62.0 ns on the extracted core (offset bench),
+schematic (mean of the same 30 seeds) and 105.1 and 62.0 ns on the extracted core (offset bench, CI run above),
 far above the 6 to 12 ns that the plan budgets, because the six-transistor cell
 regenerates from nanoamperes at a ramp of 0.15 mV/ns. The ratio error is nonetheless well inside
 its limit at every corner. The delay is not a fixed time (it grows about as the ramp rate to the
