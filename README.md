@@ -38,8 +38,9 @@ draws nothing in power-down.
 
 ## Results
 
-The figures below come from the CI run of 2026-12-25 on a clean clone of commit 2c64b24
-(`CI=true HOME=$(mktemp -d) bash .ci/run`, 17:50 to 18:15 UTC, the circuit of this revision).
+The figures below come from the CI run of 2026-12-25 on a clean clone of commit 0c48dfc
+(`CI=true HOME=$(mktemp -d) bash .ci/run`, 19:14 to 19:39 UTC, the circuit of this revision);
+the runs at 2c64b24 and 37b1c43, the same circuit, gave the same figures.
 Every bench of signoff/tapir.toml
 simulates tapir_core as extracted from its layout (capacitance only) with tapir_bias, Cr, the kit
 buffers and the routes outside the core from their schematics with estimated wire loads, so each
@@ -123,32 +124,33 @@ samples are other draws than the schematic's, and its first 30 seeds, the CI's, 
 ### CPU
 
 Each deck ends with ngspice's `rusage time`, so every run's log holds its own analysis CPU time.
-These are the sums from the CI run above (commit 2c64b24, 2026-12-25, 8 cores, nothing else
+These are the sums from the CI run above (commit 0c48dfc, 2026-12-25, 8 cores, nothing else
 running on the machine).
 
 | Bench | Runs | CPU, all runs | CPU, one run (mean) |
 |---|---|---|---|
-| convert | 9 | 51.2 min | 341 s |
-| startup | 9 | 25.3 min | 168 s |
-| mismatch | 30 | 22.8 min | 46 s (at most 53 s) |
-| current | 2 | 13.2 min | 396 s |
-| offset | 3 | 9.7 min | 194 s |
-| startup under the planted fault startup_cap_vdda | 6 | 9.0 min | 90 s |
-| supply | 2 | 8.8 min | 264 s |
-| core (signoff/core.toml) | 3 | 5.5 min | 110 s |
-| jitter | 3 | 4.5 min | 91 s |
-| splitpath | 3 | 0.6 min | 13 s |
+| convert | 9 | 53.6 min | 357 s |
+| startup | 9 | 25.2 min | 168 s |
+| mismatch | 30 | 22.3 min | 45 s (at most 49 s) |
+| current | 2 | 14.5 min | 434 s |
+| offset | 3 | 10.5 min | 210 s |
+| supply | 2 | 9.3 min | 279 s |
+| startup under the planted fault startup_cap_vdda | 6 | 9.2 min | 92 s |
+| core (signoff/core.toml) | 3 | 5.3 min | 107 s |
+| jitter | 3 | 5.3 min | 107 s |
+| splitpath | 3 | 0.8 min | 17 s |
 | bias | 3 | 0.2 min | 4 s |
-| total ngspice | 73 | 150.7 min | |
+| total ngspice | 73 | 156.3 min | |
 
-The whole CI run took 24 minutes on 8 cores. ngspice's 150.7 CPU minutes are within the 180 that
+The whole CI run took 25 minutes on 8 cores. ngspice's 156.3 CPU minutes are within the 180 that
 let a 2-core machine finish within CI's 120 minutes; the other steps (Magic, netgen, the kit's DRC,
 KLayout, Icarus, pytest) were not timed in CPU, and the checks that signoff times took 5 s (DRC),
-1 s (LVS) and 1 s (extraction). Against the previous run's 221 minutes, the supply deck now times
+1 s (LVS) and 1 s (extraction). The same circuit took 150.7 and 148.7 CPU minutes in the
+runs at 2c64b24 and 37b1c43. Against the first extracted run's 221 minutes, the supply deck now times
 one settled period of each channel in 32 us at a 20 ns step limit instead of 80 us at 5 ns, the
 start-up and core decks take a 20 ns step limit, and the mismatch deck runs at trtol=2
-(doc/failures.md); that run also shared the machine with `make crossings` for its first 20
-minutes, which raised the times of the benches that ran first. A conversion (341 s) stays above
+(doc/failures.md); that first run also shared the machine with `make crossings` for its first 20
+minutes, which raised the times of the benches that ran first. A conversion (357 s) stays above
 the plan's 120 s, because n = 8 and the sequencer's 320-cycle wait fix its length.
 
 ## Design
@@ -356,7 +358,7 @@ list. In short:
   so signoff does not count it as open, and it is written down here instead. The Schmitt trigger's
   input-referred noise at its thresholds dominates. The estimate still integrates the trigger's
   noise from 1 kHz to 1 GHz at a static bias.
-- A conversion takes 341 CPU seconds against the plan's 120 s; the whole CI run is within its
+- A conversion takes 357 CPU seconds against the plan's 120 s; the whole CI run is within its
   180 CPU minutes (see CPU).
 - Not built yet: the real-number model and the agreement row, the sequencer's self-checking bench
   over the model, the sequencer's OpenROAD flow, the model's and the sequencer's planted faults, and
