@@ -15,14 +15,17 @@ vrst rst_n 0 pwl(0 0 0.3u 0 0.301u {vddd})
 * A start is taken once the 32-cycle off time after reset has ended.
 vstart start 0 pwl(0 0 3u 0 3.001u {vddd})
 
-xhost vddd 0 clk rst_n start osc_ref osc_sense en run_ref run_sense busy done error tapir_host vlogic={vddd}
+* Two periods a channel are enough here: the reference channel runs through the 20 us wake, and
+* the power-down window starts 20 us after done, near 64 us at ss_cold.
+xhost vddd 0 clk rst_n start osc_ref osc_sense en run_ref run_sense busy done error tapir_host
++ vlogic={vddd} periods=2
 xdut vdda 0 en run_ref run_sense sense osc_ref osc_sense tapir_top
 xsensor sense 0 tapir_sensor c={cs}
 
 .control
 set num_threads=1
 save v(vdda) i(vdda) v(run_ref) v(run_sense) v(done) v(error) v(osc_ref) v(sense)
-tran 20n 170u
+tran 20n 100u
 write current.raw
 rusage time
 .endc

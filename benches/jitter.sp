@@ -102,6 +102,20 @@ set time_discharge = $&time_discharge
 let frequency = 1/period
 set frequency = $&frequency
 
+* trigger delay at the third crossing of each threshold, from the node at VH or VL to the
+* channel's output at mid-rail: the time over which the trigger decides, plus about 2 ns of the
+* controller's output gates
+meas tran cross_high when v(xdut.cref)=$vh rise=3
+set cross_high = $&cross_high
+meas tran flip_high when v(osc_ref)=$half rise=1 td=$cross_high
+meas tran cross_low when v(xdut.cref)=$vl fall=3
+set cross_low = $&cross_low
+meas tran flip_low when v(osc_ref)=$half fall=1 td=$cross_low
+let decide_high = flip_high - cross_high
+let decide_low = flip_low - cross_low
+set decide_high = $&decide_high
+set decide_low = $&decide_low
+
 * timing current noise at the oscillation frequency, outputs at mid-window
 let vmid = ($vh + $vl)/2
 alter vdda_osc dc = 0
@@ -122,8 +136,8 @@ let density = onoise_spectrum
 set snk_density = $&density
 
 * Schmitt input noise a few mV short of each trip, 1 kHz to 1 GHz
-* Below 1 kHz the threshold drift is common to neighbouring periods. 1 GHz lies well above
-* the trigger's own bandwidth of some tens of MHz, so the figure errs on the high side.
+* The input-referred spectra are written out, and the post weights them by the crossing's own
+* bandwidth, since above it the input-referred density only reflects the falling gain.
 alter vdda_bias dc = 0
 let bias_high = $vh - $offset
 let bias_low = $vl + $offset
@@ -134,12 +148,19 @@ let branch_high = v(out_high)
 let branch_low = v(out_low)
 set branch_high = $&branch_high
 set branch_low = $&branch_low
+* A swept noise analysis leaves its totals in the current plot and its spectra in the one before.
 noise v(out_high) vin_high dec 20 1k 1g
 let noise_high = inoise_total
 set noise_high = $&noise_high
+setplot previous
+wrdata jitter_high.txt inoise_spectrum
+setplot next
 noise v(out_low) vin_low dec 20 1k 1g
 let noise_low = inoise_total
 set noise_low = $&noise_low
+setplot previous
+wrdata jitter_low.txt inoise_spectrum
+setplot next
 
 * rppd thermal noise against the plain resistor
 op
@@ -169,15 +190,10 @@ let rppd_ratio = $rppd_density/$plain_density
 
 let var_charge = src_psd*$time_charge/(2*$isrc^2)
 let var_discharge = snk_psd*$time_discharge/(2*$isnk^2)
-let var_high = ($noise_high/$slope_rise)^2
-let var_low = ($noise_low/$slope_fall)^2
-let sigma_period = sqrt(var_charge + var_discharge + var_high + var_low)
 let charge_ns = sqrt(var_charge)*1e9
 let discharge_ns = sqrt(var_discharge)*1e9
-let threshold_high_ns = sqrt(var_high)*1e9
-let threshold_low_ns = sqrt(var_low)*1e9
-let period_rms_ns = sigma_period*1e9
-let period_rms_pct = 100*sigma_period/$period
+let decide_high_ns = $decide_high*1e9
+let decide_low_ns = $decide_low*1e9
 
 let checks = 1
 if $branch_high < $half
@@ -194,6 +210,14 @@ if isrc_ua < 1
 end
 if isnk_ua < 1
   echo error: no timing current from the bias
+  let checks = 0
+end
+if decide_high_ns < 1
+  echo error: no trigger delay at VH
+  let checks = 0
+end
+if decide_low_ns < 1
+  echo error: no trigger delay at VL
   let checks = 0
 end
 if period_us < 1
@@ -217,11 +241,15 @@ if checks > 0
   echo rppd_noise_ratio = $&rppd_ratio
   echo charge_ramp_ns = $&charge_ns
   echo discharge_ramp_ns = $&discharge_ns
-  echo threshold_high_ns = $&threshold_high_ns
-  echo threshold_low_ns = $&threshold_low_ns
-  echo period_rms_ns = $&period_rms_ns
-  echo note: period jitter is an estimate from .noise and not from a periodic noise analysis
-  echo period_rms_pct = $&period_rms_pct
+  echo decide_high_ns = $&decide_high_ns
+  echo decide_low_ns = $&decide_low_ns
+  echo period_s = $period > jitter.txt
+  echo slope_rise = $slope_rise >> jitter.txt
+  echo slope_fall = $slope_fall >> jitter.txt
+  echo decide_high = $decide_high >> jitter.txt
+  echo decide_low = $decide_low >> jitter.txt
+  echo var_charge = $&var_charge >> jitter.txt
+  echo var_discharge = $&var_discharge >> jitter.txt
 end
 rusage time
 .endc

@@ -1,19 +1,19 @@
-tapir offset: loop delay, turn step and ramps of one channel on 12 pF and on Cr
+tapir offset: loop delay, turn step and ramps of one channel on the sensor and one on Cr
 .include ../spice/tapir_top.spice
 .include sensor.spice
 
-.param vdd=1.2 vddd=1.2
+.param vdd=1.2 vddd=1.2 cs=12p
 
 * Two copies of the IP, each on its own bias because a shared bias line would carry one channel's
 * edges into the other. One runs its reference channel on Cr, the other its sense channel on the
-* 12 pF sensor, so both loads see the same current.
+* sensor (12 pF unless the agreement bench sets cs), so both loads see the same current.
 vdda vdda 0 {vdd}
 * run waits 10 us for the bias to settle, because Cp comes from a small difference of two slopes.
 ven en 0 pwl(0 0 0.1u 0 0.11u {vdd})
 vrun run 0 pwl(0 0 10u 0 10.01u {vdd})
 xdut_cr vdda 0 en run 0 idle_sense osc_cr idle_cr tapir_top
 xdut_cs vdda 0 en 0 run sense idle_cs osc_cs tapir_top
-xsensor sense 0 tapir_sensor c=12p
+xsensor sense 0 tapir_sensor c={cs}
 
 * Each channel's fourth rising edge ends the run, which leaves two whole turns of each kind after
 * the first charge from 0 V. The turns, not the ramps, take most of the time points. Each
@@ -44,7 +44,7 @@ x_load vdda 0 phase_test vdda load1 load2 load3 load4 load5 load6 tapir_splitpat
 set num_threads=1
 option itl2=500
 * Gates by their schematic and their extracted (flat) names: ngspice saves the ones that exist
-save v(vdda) v(sweep) v(phase_test) v(done) v(osc_cr) v(osc_cs)
+save v(vdda) v(sweep) v(phase_test) v(done) v(osc_cr) v(osc_cs) v(en) v(xdut_cr.vbp) v(xdut_cr.vbn)
 + v(xdut_cr.cref) v(xdut_cr.xcore.x_ref.chg_p) v(xdut_cr.xcore.x_ref.chg_n)
 + v(xdut_cr.xcore.x_ref.dis_p) v(xdut_cr.xcore.x_ref.dis_n)
 + v(sense) v(xsensor.plate) v(xdut_cs.xcore.x_sense.chg_p) v(xdut_cs.xcore.x_sense.chg_n)

@@ -2,7 +2,7 @@
 
 * Pass vlogic equal to vddd at every corner, because the bridges take their levels from it.
 .subckt tapir_host vddd vssd clk rst_n start osc_ref osc_sense en run_ref run_sense busy done error
-+ vlogic=1.2
++ vlogic=1.2 periods=8
 
 * Oscillator input buffers
 xbuf_osc_ref osc_ref_buf osc_ref vddd vssd sg13g2_buf_1
@@ -17,8 +17,16 @@ cw_osc_sense_buf osc_sense_buf vssd 3f
 * toggling at 16 MHz would cost more CPU time than the whole host.
 aread [clk rst_n start osc_ref_buf osc_sense_buf] [d_clk d_rst_n d_start d_osc_ref d_osc_sense]
 + host_read
-* n tied to 8
-aperiods [vssd vssd vssd vssd vddd vssd vssd vssd] [d_n7 d_n6 d_n5 d_n4 d_n3 d_n2 d_n1 d_n0]
+* n from the parameter periods, a source for each bit
+vn7 n7 vssd {vlogic*(floor(periods/128) - 2*floor(periods/256))}
+vn6 n6 vssd {vlogic*(floor(periods/64) - 2*floor(periods/128))}
+vn5 n5 vssd {vlogic*(floor(periods/32) - 2*floor(periods/64))}
+vn4 n4 vssd {vlogic*(floor(periods/16) - 2*floor(periods/32))}
+vn3 n3 vssd {vlogic*(floor(periods/8) - 2*floor(periods/16))}
+vn2 n2 vssd {vlogic*(floor(periods/4) - 2*floor(periods/8))}
+vn1 n1 vssd {vlogic*(floor(periods/2) - 2*floor(periods/4))}
+vn0 n0 vssd {vlogic*(floor(periods/1) - 2*floor(periods/2))}
+aperiods [n7 n6 n5 n4 n3 n2 n1 n0] [d_n7 d_n6 d_n5 d_n4 d_n3 d_n2 d_n1 d_n0]
 + host_read
 .model host_read adc_bridge in_low={vlogic/2} in_high={vlogic/2} rise_delay=0.2n fall_delay=0.2n
 

@@ -334,9 +334,9 @@ def current(folder):
             "powerdown_na": average(time, supply_current, quiet_from, time[-1]) * 1e9}
 
 
-# Offset bench: one channel on the 12 pF sensor and one on Cr, each with its own bias
+# Offset bench: one channel on the sensor and one on Cr, each with its own bias
 OFFSET_LOADS = {
-    "12p": {"node": "v(sense)", "capacitor": "v(xsensor.plate)", "channel": "xdut_cs.xcore.x_sense"},
+    "cs": {"node": "v(sense)", "capacitor": "v(xsensor.plate)", "channel": "xdut_cs.xcore.x_sense"},
     "cr": {"node": "v(xdut_cr.cref)", "capacitor": "v(xdut_cr.cref)", "channel": "xdut_cr.xcore.x_ref"},
 }
 
@@ -410,7 +410,7 @@ def offset(folder):
     if not 0 < values["vl"] < values["vh"]:
         raise WaveformError(f"thresholds out of order: VH {values['vh']} V, VL {values['vl']} V")
     thresholds = values["vh"], values["vl"]
-    capacitance = {"12p": values["cs"], "cr": values["cr"]}
+    capacitance = {"cs": values["cs"], "cr": values["cr"]}
     names = ["v(vdda)"]
     for load in OFFSET_LOADS.values():
         names += [load["node"], load["capacitor"]] + [f"v({load['channel']}.{gate})" for gate in ("chg_p", "chg_n", "dis_p", "dis_n")]
@@ -442,11 +442,11 @@ def offset(folder):
     parasitic, current, ramp = {}, {}, {}
     for direction, sign in (("up", 1), ("down", -1)):
         ramp[direction] = {name: sign * np.mean([slope for slope in slopes[name] if sign * slope > 0]) for name in OFFSET_LOADS}
-        small, large = ramp[direction]["12p"], ramp[direction]["cr"]
+        small, large = ramp[direction]["cs"], ramp[direction]["cr"]
         if abs(small / large - 1) < 1e-3:
             raise WaveformError(f"the two loads ramp {direction} at the same slope, so Cp cannot be told apart")
-        parasitic[direction] = (large * capacitance["cr"] - small * capacitance["12p"]) / (small - large)
-        current[direction] = small * (capacitance["12p"] + parasitic[direction])
+        parasitic[direction] = (large * capacitance["cr"] - small * capacitance["cs"]) / (small - large)
+        current[direction] = small * (capacitance["cs"] + parasitic[direction])
     figures.update({"ip_ua": current["up"] * 1e6, "in_ua": current["down"] * 1e6,
                     "cp_up_ff": parasitic["up"] * 1e15, "cp_down_ff": parasitic["down"] * 1e15})
     for direction in ("up", "down"):
@@ -471,8 +471,70 @@ def offset(folder):
         for kind, direction in (("high", "down"), ("low", "up")):
             figures[f"step_{kind}_{name}_mv"] = mean(kind, "step") * 1e3
             figures[f"dump_{kind}_{name}_fc"] = mean(kind, "step") * (capacitance[name] + parasitic[direction]) * 1e15
-    figures["td_rise_ns"] = max(figures["td_rise_12p_ns"], figures["td_rise_cr_ns"])
-    figures["td_fall_ns"] = max(figures["td_fall_12p_ns"], figures["td_fall_cr_ns"])
+    figures["td_rise_ns"] = max(figures["td_rise_cs_ns"], figures["td_rise_cr_ns"])
+    figures["td_fall_ns"] = max(figures["td_fall_cs_ns"], figures["td_fall_cr_ns"])
+    return figures
+
+
+# Jitter bench: the trigger's input-referred noise weighted by its crossing
+def noise_spectrum(path):
+    """Frequency and power density of an input-referred noise spectrum that ngspice's wrdata wrote."""
+    if not path.exists():
+        raise WaveformError(f"{path} is missing")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise WaveformError(f"{path}: {error}") from None
+    if data.shape[1] < 2 or len(data) < 10 or not np.all(np.diff(data[:, 0]) > 0):
+        raise WaveformError(f"{path} holds no spectrum")
+    return data[:, 0], data[:, 1] ** 2
+
+
+def crossing_variance(frequency, density, decide, weight=None):
+    """Noise power that a crossing sees: the density through a box-car average over the trigger's
+    decision time, whose noise bandwidth is 1 / (2 decide), times any further weight."""
+    shaped = density * np.sinc(frequency * decide) ** 2
+    if weight is not None:
+        shaped = shaped * weight
+    return float(np.trapezoid(shaped, frequency))
+
+
+def jitter(folder):
+    """Period jitter of the reference channel, an estimate from .noise.
+
+    A threshold noise sample n moves the node's turning level, so it lengthens the ramp before the
+    turn and the ramp after it. A period from one rising edge to the next then holds the two VH
+    samples at its ends once each (one period apart, so they add with their correlation) and the VL
+    sample in its middle twice. The period between falling edges has the roles swapped, and the
+    larger of the two is taken. The ramps' current noise adds as its own white term.
+    """
+    values = read_values(folder / "jitter.txt")
+    for name in ("period_s", "slope_rise", "slope_fall", "decide_high", "decide_low", "var_charge", "var_discharge"):
+        if name not in values or not values[name] > 0:
+            raise WaveformError(f"jitter.txt gives no positive {name}")
+    period, rise, fall = values["period_s"], values["slope_rise"], values["slope_fall"]
+    spectra = {kind: noise_spectrum(folder / f"jitter_{kind}.txt") for kind in ("high", "low")}
+
+    def ends_and_middle(ends, middle):
+        """Variance of a period that begins and ends on an `ends` crossing, from the thresholds."""
+        frequency, density = spectra[ends]
+        first, second = (1 / fall, 1 / rise) if ends == "high" else (1 / rise, 1 / fall)
+        pair = first ** 2 + second ** 2 + 2 * first * second * np.cos(2 * np.pi * frequency * period)
+        decide = values[f"decide_{ends}"]
+        frequency_middle, density_middle = spectra[middle]
+        return (crossing_variance(frequency, density, decide, pair)
+                + (1 / rise + 1 / fall) ** 2 * crossing_variance(frequency_middle, density_middle, values[f"decide_{middle}"]))
+
+    threshold = {"rising": ends_and_middle("high", "low"), "falling": ends_and_middle("low", "high")}
+    edge = max(threshold, key=threshold.get)
+    ramps = values["var_charge"] + values["var_discharge"]
+    total = np.sqrt(threshold[edge] + ramps)
+    figures = {f"crossing_noise_{kind}_uv": np.sqrt(crossing_variance(*spectra[kind], values[f"decide_{kind}"])) * 1e6
+               for kind in ("high", "low")}
+    figures |= {"threshold_rising_ns": np.sqrt(threshold["rising"]) * 1e9,
+                "threshold_falling_ns": np.sqrt(threshold["falling"]) * 1e9,
+                "ramps_ns": np.sqrt(ramps) * 1e9, "period_rms_ns": total * 1e9,
+                "period_rms_pct": 100 * total / period}
     return figures
 
 
@@ -500,7 +562,7 @@ def core(folder):
 
 
 BENCHES = {"convert": convert, "mismatch": mismatch, "supply": supply, "startup": startup, "current": current,
-           "offset": offset, "core": core}
+           "offset": offset, "core": core, "jitter": jitter}
 
 
 def main(arguments):

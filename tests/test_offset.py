@@ -19,7 +19,7 @@ LEAD = 100.0
 CURRENT = {"up": 2.0e-6, "down": 2.1e-6}
 PARASITIC = {"up": 0.15e-12, "down": 0.2e-12}
 CHANNELS = {
-    "12p": ("sense", "xsensor.plate", "xdut_cs.xcore.x_sense"),
+    "cs": ("sense", "xsensor.plate", "xdut_cs.xcore.x_sense"),
     "cr": ("xdut_cr.cref", "xdut_cr.cref", "xdut_cr.xcore.x_ref"),
 }
 
@@ -77,7 +77,7 @@ def synthetic_channel(time, load, delays, gaps, steps, lead=0.0, count=7):
     return capacitor, node, gates, found
 
 
-DELAYS = {"12p": {"high": 60e-9, "low": 45e-9}, "cr": {"high": 55e-9, "low": 50e-9}}
+DELAYS = {"cs": {"high": 60e-9, "low": 45e-9}, "cr": {"high": 55e-9, "low": 50e-9}}
 GAPS = {"high": 3.8e-9, "low": 3.4e-9}
 STEPS = {"high": 12e-3, "low": 15e-3}
 
@@ -105,7 +105,7 @@ def write_bench(folder, values):
     time = np.arange(0, 22e-6, STEP)
     columns = {"time": time, "v(vdda)": np.full_like(time, VDDA)}
     for name, (node_name, capacitor_name, channel) in CHANNELS.items():
-        load, lead = (CS, LEAD) if name == "12p" else (CR, 0.0)
+        load, lead = (CS, LEAD) if name == "cs" else (CR, 0.0)
         capacitor, node, gates, _ = synthetic_channel(time, load, DELAYS[name], GAPS, STEPS, lead)
         columns[f"v({node_name})"] = node
         columns[f"v({capacitor_name})"] = capacitor
@@ -134,7 +134,7 @@ def test_offset_figures_of_two_known_channels(tmp_path):
         assert figures[f"step_high_{name}_mv"] == pytest.approx(12, abs=0.05)
         assert figures[f"step_low_{name}_mv"] == pytest.approx(15, abs=0.05)
     assert figures["dump_high_cr_fc"] == pytest.approx(12e-3 * 13.2e-12 * 1e15, rel=0.01)
-    assert figures["dump_low_12p_fc"] == pytest.approx(15e-3 * 12.15e-12 * 1e15, rel=0.01)
+    assert figures["dump_low_cs_fc"] == pytest.approx(15e-3 * 12.15e-12 * 1e15, rel=0.01)
     # worst delays, one from each load
     assert figures["td_rise_ns"] == pytest.approx(60, abs=0.2)
     assert figures["td_fall_ns"] == pytest.approx(50, abs=0.2)

@@ -1,0 +1,254 @@
+"""Agreement of the real-number model with the transistors on f_ref / f_sense.
+
+Run by signoff as the command of bench agreement, once a corner and sensor value. It simulates the
+offset deck for the model's parameters and the agreement deck for the transistors' periods, both
+on the cells that signoff hands over, writes the parameter file, runs the model in Icarus and
+prints both ratios. `python3 -m tapir.agreement params RUN OUT` copies one run's parameter file
+into the model's folder.
+"""
+
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from tapir import post
+from tapir.waveform import WaveformError, crossings, read_raw
+
+ROOT = Path(__file__).resolve().parents[1]
+CELLS = ("tapir_bias", "tapir_core")
+MODEL_SOURCES = ("model/tapir_model.sv", "model/tapir_periods.sv")
+HEADER_PARAMETERS = ("vdd", "vddd", "cs")
+NGSPICE_ERRORS = re.compile(r"(?im)^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|"
+                            r"unable to open|no such vector|is not a valid .* line")
+SIMULATION_MINUTES = 30
+
+
+# The bias counts as settled once both of its gate lines stay within this of their value at the
+# run edge, which is about 1% of the mirror current for these devices.
+BIAS_SETTLED_V = 1e-3
+RUN_EDGE = 10e-6
+LEAD_RESISTANCE = 100.0
+
+
+class AgreementError(Exception):
+    pass
+
+
+def si_value(text):
+    """A SPICE number such as 12p or 1.3e-11."""
+    match = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)(meg|[fpnumk])?", text.strip().lower())
+    if not match:
+        raise AgreementError(f"cannot read the value '{text}'")
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+    return float(match[1]) * scale.get(match[2], 1.0)
+
+
+def inlined(path, skipped):
+    """A deck's lines with its includes written out, less the subcircuits that signoff hands over."""
+    lines, skipping = [], False
+    for line in path.read_text().splitlines():
+        include = re.match(r"(?i)^\.include\s+\"?([^\"\s]+)\"?", line)
+        if include and not skipping:
+            lines += inlined((path.parent / include[1]).resolve(), skipped)[1:]
+            continue
+        start = re.match(r"(?i)^\.subckt\s+(\S+)", line)
+        if start and start[1].lower() in skipped:
+            skipping = True
+        if not skipping:
+            lines.append(line)
+        if skipping and re.match(r"(?i)^\.ends\b", line):
+            skipping = False
+    return lines
+
+
+def without_parameters(line, names):
+    """A .param line less the given names, which the corner's header sets."""
+    if not re.match(r"(?i)^\.param\b", line):
+        return line
+    kept = [word for word in re.findall(r"\w+\s*=\s*(?:\{[^}]*\}|\S+)", line[6:])
+            if word.split("=")[0].strip().lower() not in names]
+    return ".param " + " ".join(kept) if kept else "*" + line
+
+
+def deck(source, header, netlist, cs):
+    """The bench deck as run here: signoff's cells and corner, the sensor at cs."""
+    body = inlined(ROOT / source, CELLS)
+    title, rest = body[0], body[1:]
+    rest = [without_parameters(line, HEADER_PARAMETERS) for line in rest]
+    return "\n".join([title, f'.include "{netlist}"', f'.include "{header}"', f".param cs={cs}", *rest]) + "\n"
+
+
+def simulate(folder, name, source, header, netlist, cs):
+    """One ngspice run in its own folder, which must finish clean."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{name}.sp").write_text(deck(source, header, netlist, cs))
+    try:
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
+                              timeout=SIMULATION_MINUTES * 60)
+    except FileNotFoundError:
+        raise AgreementError("ngspice is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise AgreementError(f"{name}: ngspice ran past {SIMULATION_MINUTES} minutes") from None
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    if done.returncode != 0:
+        raise AgreementError(f"{name}: ngspice exited with {done.returncode}; see {folder / name}.log")
+    if match := NGSPICE_ERRORS.search(log):
+        raise AgreementError(f"{name}: ngspice printed '{match[0].strip()}'; see {folder / name}.log")
+    if total := re.search(r"Total analysis time \(seconds\) = (\S+)", log):
+        print(f"{name}: {float(total[1]):.1f} s of analysis", file=sys.stderr)
+
+
+def bias_settle(folder):
+    """Time from en until both bias gate lines stay within BIAS_SETTLED_V of their value at the run edge."""
+    names = ["v(vdda)", "v(en)", "v(xdut_cr.vbp)", "v(xdut_cr.vbn)"]
+    time, traces = read_raw(folder / "offset.raw", names)
+    threshold = float(np.median(traces["v(vdda)"])) / 2
+    enabled = crossings(time, traces["v(en)"], threshold, rising=True)
+    if not len(enabled):
+        raise AgreementError("en never rises in the offset run")
+    latest = enabled[0]
+    for name in names[2:]:
+        final = float(np.interp(RUN_EDGE, time, traces[name]))
+        before = (time < RUN_EDGE) & (np.abs(traces[name] - final) > BIAS_SETTLED_V)
+        if before.any():
+            latest = max(latest, float(time[np.nonzero(before)[0][-1] + 1]))
+    return latest - enabled[0]
+
+
+def parameters(figures, settle, corner, cs):
+    """The model's parameter set, in SI units, from the offset run's figures."""
+    cr = figures["cr_pf"] * 1e-12
+    ip, current_in = figures["ip_ua"] * 1e-6, figures["in_ua"] * 1e-6
+    cp_up, cp_down = figures["cp_up_ff"] * 1e-15, figures["cp_down_ff"] * 1e-15
+    loads = {"a": figures["cs_pf"] * 1e-12, "b": cr}
+    names = {"a": "cs", "b": "cr"}
+    values = {"corner": corner, "ip": ip, "in": current_in, "vh": figures["vh_v"], "vl": figures["vl_v"],
+              "cp_up": cp_up, "cp_down": cp_down, "cr": cr, "r_lead": LEAD_RESISTANCE,
+              "c_a": loads["a"], "c_b": loads["b"]}
+    for point, load in names.items():
+        values[f"td_rise_{point}"] = figures[f"td_rise_{load}_ns"] * 1e-9
+        values[f"slope_rise_{point}"] = figures[f"slope_up_{load}_mv_ns"] * 1e6
+        values[f"td_fall_{point}"] = figures[f"td_fall_{load}_ns"] * 1e-9
+        values[f"slope_fall_{point}"] = figures[f"slope_down_{load}_mv_ns"] * 1e6
+    values["gap_high"] = figures["gap_high_cr_ns"] * 1e-9
+    values["gap_low"] = figures["gap_low_cr_ns"] * 1e-9
+    for point, load in names.items():
+        values[f"dump_high_{point}"] = figures[f"dump_high_{load}_fc"] * 1e-15
+        values[f"dump_low_{point}"] = figures[f"dump_low_{load}_fc"] * 1e-15
+    values["bias_settle"] = settle
+    return values
+
+
+def parameter_text(values, source):
+    lines = [f"# tapir model parameters at {values['corner']}, written by python3 -m tapir.agreement from {source}"]
+    for name, value in values.items():
+        lines.append(f"{name} {value}" if isinstance(value, str) else f"{name} {value:.9g}")
+    return "\n".join(lines) + "\n"
+
+
+def transistor_periods(folder):
+    """Mean period of each channel over its counted edges in the agreement run."""
+    time, traces = read_raw(folder / "agreement.raw", ["v(vdda)", "v(osc_cr)", "v(osc_cs)"])
+    threshold = float(np.median(traces["v(vdda)"])) / 2
+    periods = {}
+    for channel, trace in (("ref", "v(osc_cr)"), ("sense", "v(osc_cs)")):
+        rising = crossings(time, traces[trace], threshold, rising=True)
+        if len(rising) < 3:
+            raise AgreementError(f"only {len(rising)} counted rising edges on the {channel} channel, 3 needed")
+        steps = np.diff(rising)
+        periods[channel] = float(np.mean(steps))
+        periods[f"{channel}_spread"] = float(np.ptp(steps) / np.mean(steps))
+    return periods
+
+
+def model_periods(folder, parameter_file, cs):
+    """The model's periods at cs, from Icarus."""
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise AgreementError(f"{tool} is not on PATH")
+    image = folder / "tapir_periods.vvp"
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(image), *(str(ROOT / name) for name in MODEL_SOURCES)],
+                              capture_output=True, text=True, timeout=300)
+    if compiled.returncode != 0:
+        raise AgreementError(f"iverilog failed on the model: {compiled.stderr.strip()}")
+    run = subprocess.run(["vvp", "-n", str(image), f"+params={parameter_file}", f"+cs={cs:.9g}"],
+                         capture_output=True, text=True, timeout=300, cwd=folder)
+    (folder / "model.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0:
+        raise AgreementError(f"the model run failed; see {folder / 'model.log'}")
+    printed = dict(re.findall(r"(?m)^\s*(\w+)\s*=\s*(\S+)\s*$", run.stdout))
+    try:
+        return {name: float(printed[name]) for name in ("period_ref_ns", "period_sense_ns", "ratio")}
+    except (KeyError, ValueError):
+        raise AgreementError(f"the model printed no periods; see {folder / 'model.log'}") from None
+
+
+def agreement(folder, header, netlist, corner, cs_text):
+    cs = si_value(cs_text)
+    simulate(folder / "offset", "offset", "benches/offset.sp", header, netlist, cs_text)
+    simulate(folder / "edges", "agreement", "benches/agreement.sp", header, netlist, cs_text)
+
+    try:
+        figures = post.offset(folder / "offset")
+    except WaveformError as error:
+        raise AgreementError(f"offset run: {error}") from None
+    if not math.isclose(figures["cs_pf"] * 1e-12, cs, rel_tol=1e-6):
+        raise AgreementError(f"the offset run's sensor is {figures['cs_pf']} pF, not {cs_text}")
+    values = parameters(figures, bias_settle(folder / "offset"), corner, cs)
+    parameter_file = folder / f"tapir_{corner}.params"
+    parameter_file.write_text(parameter_text(values, f"the agreement bench's run at {corner}, cs = {cs_text}"))
+
+    try:
+        extracted = transistor_periods(folder / "edges")
+    except WaveformError as error:
+        raise AgreementError(f"agreement run: {error}") from None
+    model = model_periods(folder, parameter_file, cs)
+    extracted_ratio = extracted["sense"] / extracted["ref"]
+
+    printed = {"ratio_difference_pct": abs(model["ratio"] / extracted_ratio - 1) * 100,
+               "model_ratio": model["ratio"], "extracted_ratio": extracted_ratio,
+               "model_period_ref_ns": model["period_ref_ns"], "extracted_period_ref_ns": extracted["ref"] * 1e9,
+               "model_period_sense_ns": model["period_sense_ns"], "extracted_period_sense_ns": extracted["sense"] * 1e9,
+               "extracted_period_spread_pct": max(extracted["ref_spread"], extracted["sense_spread"]) * 100,
+               "bias_settle_us": values["bias_settle"] * 1e6}
+    printed |= {name: value for name, value in figures.items() if name not in ("cs_pf",)}
+    return printed
+
+
+def copy_parameters(run, target):
+    """Copy one agreement run's parameter file into the model's folder, naming the run."""
+    files = sorted(Path(run).glob("tapir_*.params"))
+    if len(files) != 1:
+        raise AgreementError(f"{run} holds {len(files)} parameter files, one expected")
+    lines = files[0].read_text().splitlines()
+    lines[0] += f" (run folder {Path(run).name}); copied by python3 -m tapir.agreement params"
+    Path(target).write_text("\n".join(lines) + "\n")
+
+
+def main(arguments):
+    try:
+        if arguments[:1] == ["params"]:
+            if len(arguments) != 3:
+                sys.exit("usage: python3 -m tapir.agreement params RUN_FOLDER OUT_FILE")
+            copy_parameters(*arguments[1:])
+            return
+        needed = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_CS")
+        if missing := [name for name in needed if not os.environ.get(name)]:
+            sys.exit(f"agreement: {', '.join(missing)} not set; run it as signoff's bench agreement")
+        printed = agreement(Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                            os.environ["SIGNOFF_CORNER"], os.environ["SIGNOFF_CS"])
+    except AgreementError as error:
+        sys.exit(f"agreement: {error}")
+    for name, value in printed.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])
