@@ -150,5 +150,12 @@ build/rtl/tapir_sequencer.vvp: rtl/tapir_sequencer.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
+# Real-number model: 21-point sweep of the ratio over the sensor range at three corners
+.PHONY: linearity
+
+linearity: setup
+	$(call need,iverilog,install Icarus Verilog)
+	$(PYTHON) -m tapir.linearity --out build/linearity
+
 clean:
 	rm -rf build

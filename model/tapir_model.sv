@@ -176,8 +176,9 @@ module tapir_model (
     endfunction
 
     // First time t >= t0 at which offset + rate * bias_integral(t0, t) + lead * bias_share(t)
-    // reaches 0, or -1 when the bias is off. The start guess lies at or past the root and
-    // Newton steps then close in from above; bisection is kept as a guard.
+    // reaches 0, or -1 when the bias is off. The start guess lies at or past the root, and Newton
+    // steps close in from there, with bisection as a guard. Once the bias has settled, the first
+    // step lands on the root.
     function automatic real crossing(input real t0, input real offset, input real rate,
                                      input real lead);
         real low, high, t, next, h, slope;
@@ -195,7 +196,7 @@ module tapir_model (
             slope = rate * bias_share(t) + lead * $exp(-(t - bias_on) / tau) / tau;
             next  = (slope > 0) ? t - h / slope : 0.5 * (low + high);
             if (!(next > low && next < high)) next = 0.5 * (low + high);
-            if ((next > t ? next - t : t - next) < 1.0e-19) break;
+            if ((next > t ? next - t : t - next) < 1.0e-19) return next;
             t = next;
         end
         return high;
