@@ -1,7 +1,7 @@
 // Real-number model of the tapir analog IP: bias start-up and the two relaxation oscillators.
 // Parameters are read from +params=FILE, which the agreement bench writes from its block
 // simulations at one corner. A bench sets the sensor with set_sensor(capacitance) and shorts it
-// with short_sensor(1); either takes effect at the next rise of run_sense.
+// with short_sensor(1). Either takes effect at the next rise of run_sense.
 
 `timescale 1ns / 1fs
 
