@@ -126,7 +126,8 @@ module tapir_model (
         dump_low_b   = value_of("dump_low_b");
         tau          = value_of("bias_settle") / $ln(100.0);
 
-        // Zero gaps with a window the dump overshoots would loop in zero time
+        // Gaps must be positive, because an open sensor's dump can step the node past the far
+        // threshold at once, and zero gaps would then loop in zero time.
         if (ip <= 0 || in <= 0 || cr <= 0 || vh <= vl || vl <= 0 || r_lead < 0 || tau <= 0 ||
             cp_up < 0 || cp_down < 0 || gap_high <= 0 || gap_low <= 0 || c_a == c_b ||
             slope_rise_a <= 0 || slope_rise_b <= 0 || slope_fall_a <= 0 || slope_fall_b <= 0 ||
@@ -177,8 +178,8 @@ module tapir_model (
 
     // First time t >= t0 at which offset + rate * bias_integral(t0, t) + lead * bias_share(t)
     // reaches 0, or -1 when the bias is off. The start guess lies at or past the root, and Newton
-    // steps close in from there, with bisection as a guard. Once the bias has settled, the first
-    // step lands on the root.
+    // steps close in from there, with bisection as a guard, to a few parts in 1e16 of t. Once
+    // the bias has settled, the first step lands on the root.
     function automatic real crossing(input real t0, input real offset, input real rate,
                                      input real lead);
         real low, high, t, next, h, slope;
@@ -196,7 +197,8 @@ module tapir_model (
             slope = rate * bias_share(t) + lead * $exp(-(t - bias_on) / tau) / tau;
             next  = (slope > 0) ? t - h / slope : 0.5 * (low + high);
             if (!(next > low && next < high)) next = 0.5 * (low + high);
-            if ((next > t ? next - t : t - next) < 1.0e-19) return next;
+            if ((next > t ? next - t : t - next) <= 1.0e-15 * t) return next;
+            if (high - low <= 1.0e-15 * t) return high;
             t = next;
         end
         return high;
@@ -234,7 +236,8 @@ module tapir_model (
 
         assign run = (k == 0) ? run_ref : run_sense;
 
-        // Node voltage at time t, from the state held at time since
+        // Node voltage at time t, from the state held at time since. The sink cannot pull the
+        // node below vssa, so the falling side stops at 0 V.
         function automatic real node_at(input real t);
             real v;
             case (phase)
@@ -322,7 +325,7 @@ module tapir_model (
                 endcase
             end
 
-            // run low holds the node at 0 V; a rise starts the charge from there
+            // A low run holds the node at 0 V, and a rise starts the charge from there
             if (run !== 1'b1) begin
                 phase = HELD;
                 node  = 0.0;
