@@ -10,7 +10,6 @@ into the model's folder.
 import math
 import os
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -18,11 +17,11 @@ from pathlib import Path
 import numpy as np
 
 from tapir import post
+from tapir.model import ModelError, compile_periods, run_periods
 from tapir.waveform import WaveformError, crossings, read_raw
 
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = ("tapir_bias", "tapir_core")
-MODEL_SOURCES = ("model/tapir_model.sv", "model/tapir_periods.sv")
 HEADER_PARAMETERS = ("vdd", "vddd", "cs")
 NGSPICE_ERRORS = re.compile(r"(?im)^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|"
                             r"unable to open|no such vector|is not a valid .* line")
@@ -168,28 +167,6 @@ def transistor_periods(folder):
     return periods
 
 
-def model_periods(folder, parameter_file, cs):
-    """The model's periods at cs, from Icarus."""
-    for tool in ("iverilog", "vvp"):
-        if shutil.which(tool) is None:
-            raise AgreementError(f"{tool} is not on PATH")
-    image = folder / "tapir_periods.vvp"
-    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(image), *(str(ROOT / name) for name in MODEL_SOURCES)],
-                              capture_output=True, text=True, timeout=300)
-    if compiled.returncode != 0:
-        raise AgreementError(f"iverilog failed on the model: {compiled.stderr.strip()}")
-    run = subprocess.run(["vvp", "-n", str(image), f"+params={parameter_file}", f"+cs={cs:.9g}"],
-                         capture_output=True, text=True, timeout=300, cwd=folder)
-    (folder / "model.log").write_text(run.stdout + run.stderr)
-    if run.returncode != 0:
-        raise AgreementError(f"the model run failed; see {folder / 'model.log'}")
-    printed = dict(re.findall(r"(?m)^\s*(\w+)\s*=\s*(\S+)\s*$", run.stdout))
-    try:
-        return {name: float(printed[name]) for name in ("period_ref_ns", "period_sense_ns", "ratio")}
-    except (KeyError, ValueError):
-        raise AgreementError(f"the model printed no periods; see {folder / 'model.log'}") from None
-
-
 def agreement(folder, header, netlist, corner, cs_text):
     cs = si_value(cs_text)
     simulate(folder / "offset", "offset", "benches/offset.sp", header, netlist, cs_text)
@@ -209,7 +186,10 @@ def agreement(folder, header, netlist, corner, cs_text):
         extracted = transistor_periods(folder / "edges")
     except WaveformError as error:
         raise AgreementError(f"agreement run: {error}") from None
-    model = model_periods(folder, parameter_file, cs)
+    try:
+        model = run_periods(compile_periods(folder), parameter_file, cs)
+    except ModelError as error:
+        raise AgreementError(f"model: {error}") from None
     extracted_ratio = extracted["sense"] / extracted["ref"]
 
     printed = {"ratio_difference_pct": abs(model["ratio"] / extracted_ratio - 1) * 100,
