@@ -11,7 +11,7 @@ NETLIST_DIR ?= netlist
 need = $(if $(shell command -v $(1)),,$(error $(1) is not on PATH; $(2)))
 need_file = $(if $(wildcard $(1)),,$(error $(1) is missing; $(2)))
 
-.PHONY: build/netlist all netlists rtl check test signoff convert crossings setup clean tools layout layout-rules layout-match layout-picture trigger mismatch100
+.PHONY: build/netlist all netlists rtl check test signoff convert crossings setup clean tools layout layout-rules layout-match layout-picture trigger mismatch100 flow flow-picture
 
 all: build/netlist rtl layout
 
@@ -137,6 +137,24 @@ mismatch100: all setup
 	status=0; signoff sim signoff/tapir.toml mismatch --corner tt --samples 100 -j $(JOBS) \
 	  --out build/mismatch100 || status=1; \
 	$(PYTHON) -m tapir.sigma build/mismatch100 mismatch ratio_deviation_pct; exit $$status
+
+# Sequencer through the OpenROAD flow, outside CI's make check (signoff runs it as the flow bench)
+FLOW_HOME ?= /opt/orfs/flow
+NUM_CORES ?= 2
+export FLOW_HOME NUM_CORES
+
+flow:
+	$(call need,openroad,install OpenROAD)
+	$(call need,yosys,install Yosys)
+	$(call need_file,$(FLOW_HOME)/Makefile,set FLOW_HOME to OpenROAD-flow-scripts' flow folder)
+	$(PYTHON) flow/run.py
+
+# The committed picture of the routed sequencer in doc/
+FLOW_GDS := build/flow/results/ihp-sg13g2/tapir_sequencer/base/6_final.gds
+
+flow-picture: | setup
+	$(call need_file,$(FLOW_GDS),run make flow first)
+	$(PYTHON) layout/plot.py $(FLOW_GDS) doc/sequencer_layout.png --width 700 --height 700
 
 # Sequencer image for d_cosim
 rtl: build/rtl/tapir_sequencer.vvp
