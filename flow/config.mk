@@ -18,8 +18,8 @@ export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0.5
 
 # Floorplan
-export CORE_UTILIZATION = 45
-export PLACE_DENSITY = 0.65
+export CORE_UTILIZATION = 60
+export PLACE_DENSITY = 0.75
 export MAKE_TRACKS = $(FLOW_DIR)/make_tracks.tcl
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 

@@ -173,6 +173,10 @@ def main(argv=None):
     ]
     summary = "\n".join(lines) + "\n"
     (out / "figures.txt").write_text(summary)
+    if os.environ.get("SIGNOFF_DIR"):
+        keep = Path(os.environ["SIGNOFF_DIR"])
+        for path in [out / "figures.txt", *sorted(timing.glob("*.rpt"))]:
+            shutil.copy(path, keep / path.name)
     print(summary, end="")
     return 0
 
