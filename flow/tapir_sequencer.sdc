@@ -1,8 +1,8 @@
 # tapir_sequencer at 16 MHz
 current_design tapir_sequencer
 
-set period 62.5
-create_clock -name clk -period $period [get_ports clk]
+set clk_period 62.5
+create_clock -name clk -period $clk_period [get_ports clk]
 set_clock_uncertainty -setup 0.2 [get_clocks clk]
 set_clock_uncertainty -hold 0.05 [get_clocks clk]
 
@@ -22,9 +22,9 @@ set_max_fanout 8 [current_design]
 # delays count from the mean clock arrival at our registers once the tree is built.
 source /opt/signoff/sdc.tcl
 set outside [at_mean_arrival clk]
-set_input_delay {*}$outside -max [expr {0.3 * $period}] $inputs
+set_input_delay {*}$outside -max [expr {0.3 * $clk_period}] $inputs
 set_input_delay {*}$outside -min 0.0 $inputs
-set_output_delay {*}$outside -max [expr {0.3 * $period}] $outputs
+set_output_delay {*}$outside -max [expr {0.3 * $clk_period}] $outputs
 set_output_delay {*}$outside -min 0.0 $outputs
 
 # Asynchronous inputs
