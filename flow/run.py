@@ -2,6 +2,7 @@
 """Sequencer through the stock OpenROAD flow, and its routed slack and violations."""
 
 import argparse
+import math
 import os
 import re
 import resource
@@ -54,7 +55,7 @@ def figure(text, name, source):
         value = float(matches[0])
     except ValueError:
         raise FlowError(f"{source}: {name} = {matches[0]} is not a number")
-    if abs(value) > 1e6:
+    if not math.isfinite(value) or abs(value) > 1e6:
         raise FlowError(f"{source}: {name} = {matches[0]}, so no path was timed")
     return value
 
