@@ -7,6 +7,7 @@ import os
 import re
 import resource
 import shutil
+import signal
 import subprocess
 import sys
 import time
@@ -34,16 +35,20 @@ def need(tool):
 
 
 def run_logged(command, log, env, cwd, timeout):
+    # The tools run in a session of their own, so that a time-out ends the whole tree.
     with open(log, "w") as stream:
+        process = subprocess.Popen(command, stdout=stream, stderr=subprocess.STDOUT, env=env, cwd=cwd,
+                                   start_new_session=True)
         try:
-            result = subprocess.run(command, stdout=stream, stderr=subprocess.STDOUT, env=env,
-                                    cwd=cwd, timeout=timeout)
+            status = process.wait(timeout=timeout)
         except subprocess.TimeoutExpired:
+            os.killpg(process.pid, signal.SIGKILL)
+            process.wait()
             raise FlowError(f"{command[0]} timed out after {timeout} s (log: {log})")
-    if result.returncode != 0:
+    if status != 0:
         tail = log.read_text(errors="replace").splitlines()[-30:]
         print("\n".join(tail), file=sys.stderr)
-        raise FlowError(f"{command[0]} exited with {result.returncode} (log: {log})")
+        raise FlowError(f"{command[0]} exited with {status} (log: {log})")
     return log.read_text(errors="replace")
 
 
