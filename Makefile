@@ -11,7 +11,7 @@ NETLIST_DIR ?= netlist
 need = $(if $(shell command -v $(1)),,$(error $(1) is not on PATH; $(2)))
 need_file = $(if $(wildcard $(1)),,$(error $(1) is missing; $(2)))
 
-.PHONY: build/netlist all netlists rtl check test signoff convert crossings setup clean tools layout layout-rules layout-match layout-picture trigger mismatch100
+.PHONY: build/netlist all netlists rtl check test signoff convert crossings setup clean tools layout layout-rules layout-match layout-picture schematic-pictures trigger mismatch100
 
 all: build/netlist rtl layout
 
@@ -40,6 +40,27 @@ $(NETLIST_DIR)/%.spice: xschem/%.sch
 	test -s build/xschem/$*/$*.spice || { echo "xschem wrote no netlist for $<"; exit 1; }
 	{ echo "* $*: made by make netlists from $< (xschem); do not edit"; \
 	  grep -v '^\*\* sch_path:' build/xschem/$*/$*.spice; } > $@
+
+# Pictures of the leaf cells in doc/schematics
+# xschem leaves a simulations folder where it runs, so it runs in build/. rsvg-convert writes
+# full colour, so ImageMagick cuts each picture to 16 colours to keep the files small.
+PICTURE_ZOOM := 1.4
+
+schematic-pictures: $(LEAF_CELLS:%=doc/schematics/%.png)
+
+doc/schematics/%.png: xschem/%.sch xschem/picture.tcl
+	$(call need,xschem,install xschem)
+	$(call need,rsvg-convert,install librsvg2-bin)
+	$(call need,magick,install ImageMagick 7)
+	$(call need_file,$(XSCHEMRC),set PDK_ROOT to the folder that holds ihp-sg13g2)
+	mkdir -p build/pictures doc/schematics "$${HOME:?}/.xschem"
+	rm -f build/pictures/$*.svg
+	cd build/pictures && xschem -x -q --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; source $(CURDIR)/xschem/picture.tcl' \
+	  --command 'write_picture $(CURDIR)/build/pictures/$*.svg' $(CURDIR)/$< > $*.log 2>&1 || { cat $*.log; exit 1; }
+	test -s build/pictures/$*.svg || { echo "xschem wrote no picture of $<"; exit 1; }
+	rsvg-convert --zoom $(PICTURE_ZOOM) --background-color white build/pictures/$*.svg -o build/pictures/$*.png
+	magick build/pictures/$*.png -colors 16 PNG8:$@
 
 # Python side: measurement package and test tools
 setup: build/setup.stamp
