@@ -470,7 +470,176 @@ def bias():
     return sheet
 
 
-CELLS = [mirror, schmitt, switch, bias]
+def splitpath():
+    sheet = Sheet("tapir_splitpath")
+    pmos = "m=1 model=sg13_lv_pmos spiceprefix=X"
+    nmos = "m=1 model=sg13_lv_nmos spiceprefix=X"
+    up, down = dict(text=(28, -66)), dict(text=(28, 42))
+    top_lane, delay_lane, bottom_lane = -290, -250, 270
+
+    def gate_bus(x, p, n):
+        sheet.wire(p.g, (x, p.g[1]), (x, n.g[1]), n.g)
+
+    def output(p, n):
+        sheet.wire(p.d, n.d)
+
+    def supplies(*devices):
+        for device in devices:
+            sheet.label("vdda" if device.kind == "pmos" else "vssa", *device.s, flip=1)
+            sheet.tie(device)
+
+    # Run inverter, input inverters and the delay line
+    mprun = sheet.device("pmos", f"name=MPRUN l=0.2u w=0.5u ng=1 {pmos}", 100, 430, note="L=0.2u: leakage", **up)
+    mnrun = sheet.device("nmos", f"name=MNRUN l=0.2u w=0.3u ng=1 {nmos}", 100, 600, note="L=0.2u: leakage", **down)
+    mpin = sheet.device("pmos", f"name=MPIN l=0.2u w=0.3u ng=1 {pmos}", 0, -170,
+                        note="small: only load on the Schmitt output", text=(-50, -30), right=True)
+    mnin = sheet.device("nmos", f"name=MNIN l=0.2u w=0.2u ng=1 {nmos}", 0, 170,
+                        note="small: only load on the Schmitt output", text=(-50, 10), right=True)
+    mpph = sheet.device("pmos", f"name=MPPH l=0.2u w=0.5u ng=1 {pmos}", 160, -170, note="L=0.2u: leakage", **up)
+    mnph = sheet.device("nmos", f"name=MNPH l=0.2u w=0.3u ng=1 {nmos}", 160, 170, note="L=0.2u: leakage", **down)
+    delay = []
+    for stage, x in enumerate((420, 580, 740, 900), start=1):
+        p = sheet.device("pmos", f"name=MPDL{stage} l=1.6u w=0.3u ng=1 {pmos}", x, -170, note="long L: gap delay", **up)
+        n = sheet.device("nmos", f"name=MNDL{stage} l=1.6u w=0.2u ng=1 {nmos}", x, 170, note="long L: gap delay", **down)
+        delay.append((x, p, n))
+
+    # Charge gate: NAND of phase, phase_delayed and run, then its inverter
+    mpca = sheet.device("pmos", f"name=MPCA l=0.2u w=0.5u ng=1 {pmos}", 1460, -170, note="fast off edge", **up)
+    mpcb = sheet.device("pmos", f"name=MPCB l=0.2u w=0.5u ng=1 {pmos}", 1100, -170, note="fast off edge", **up)
+    mpcc = sheet.device("pmos", f"name=MPCC l=0.2u w=0.5u ng=1 {pmos}", 1270, -170, note="fast off edge", **up)
+    stack = dict(text=(75, -20))
+    mnca = sheet.device("nmos", f"name=MNCA l=0.2u w=0.6u ng=1 {nmos}", 1100, 0, note="three in series", **stack)
+    mncb = sheet.device("nmos", f"name=MNCB l=0.2u w=0.6u ng=1 {nmos}", 1100, 90, note="three in series", **stack)
+    mncc = sheet.device("nmos", f"name=MNCC l=0.2u w=0.6u ng=1 {nmos}", 1100, 180, note="three in series", **stack)
+    mpchn = sheet.device("pmos", f"name=MPCHN l=0.2u w=0.6u ng=1 {pmos}", 1660, -170, note="drives switch gate", **up)
+    mnchn = sheet.device("nmos", f"name=MNCHN l=0.2u w=0.3u ng=1 {nmos}", 1660, 170, note="drives switch gate", **down)
+
+    # Discharge gate: NOR of phase, phase_delayed and rst, then its inverter
+    stack = dict(text=(70, -20))
+    mpda = sheet.device("pmos", f"name=MPDA l=0.2u w=1.2u ng=1 {pmos}", 1920, -230, note="three in series", **stack)
+    mpdb = sheet.device("pmos", f"name=MPDB l=0.2u w=1.2u ng=1 {pmos}", 1920, -140, note="three in series", **stack)
+    mpdc = sheet.device("pmos", f"name=MPDC l=0.2u w=1.2u ng=1 {pmos}", 1920, -50, note="three in series", **stack)
+    mnda = sheet.device("nmos", f"name=MNDA l=0.2u w=0.3u ng=1 {nmos}", 2110, 170, note="fast off edge", **down)
+    mndb = sheet.device("nmos", f"name=MNDB l=0.2u w=0.3u ng=1 {nmos}", 1920, 170, note="fast off edge", **down)
+    mndc = sheet.device("nmos", f"name=MNDC l=0.2u w=0.3u ng=1 {nmos}", 2280, 170, note="fast off edge", **down)
+    mpdsp = sheet.device("pmos", f"name=MPDSP l=0.2u w=0.6u ng=1 {pmos}", 2420, -170, note="drives switch gate", **up)
+    mndsp = sheet.device("nmos", f"name=MNDSP l=0.2u w=0.3u ng=1 {nmos}", 2420, 170, note="drives switch gate", **down)
+
+    # Output: NAND of in_b and run, then the buffer
+    mpoa = sheet.device("pmos", f"name=MPOA l=0.2u w=0.5u ng=1 {pmos}", 150, -600, note="L=0.2u: leakage", **up)
+    mpob = sheet.device("pmos", f"name=MPOB l=0.2u w=0.5u ng=1 {pmos}", 300, -600, note="L=0.2u: leakage", **up)
+    stack = dict(text=(70, -20))
+    mnoa = sheet.device("nmos", f"name=MNOA l=0.2u w=0.6u ng=1 {nmos}", 150, -450, note="two in series", **stack)
+    mnob = sheet.device("nmos", f"name=MNOB l=0.2u w=0.6u ng=1 {nmos}", 150, -360, note="two in series", **stack)
+    mpout = sheet.device("pmos", f"name=MPOUT l=0.2u w=1u ng=1 {pmos}", 460, -600, note="drives the logic input", **up)
+    mnout = sheet.device("nmos", f"name=MNOUT l=0.2u w=0.5u ng=1 {nmos}", 460, -420, note="drives the logic input",
+                         **down)
+
+    sheet.port("iopin", "p1", "vdda", -160, -720, flip=1)
+    sheet.port("iopin", "p2", "vssa", -160, 720, flip=1)
+    sheet.port("ipin", "p3", "in", -140, 0)
+    sheet.port("ipin", "p4", "run", -140, 515)
+    sheet.port("opin", "p5", "chg_p", 1510, -150)
+    sheet.port("opin", "p6", "chg_n", 1740, 0)
+    sheet.port("opin", "p7", "dis_p", 2500, 0)
+    sheet.port("opin", "p8", "dis_n", 2220, 40)
+    sheet.port("opin", "p9", "rst", 220, 515)
+    sheet.port("opin", "p10", "out", 560, -510)
+
+    # Supplies are labels here: the phase lanes pass over and under the gates, where rails would
+    # cross them.
+    supplies(mprun, mnrun, mpin, mnin, mpph, mnph, mpca, mpcb, mpcc, mncc, mpchn, mnchn, mpda, mnda, mndb, mndc,
+             mpdsp, mndsp, mpoa, mpob, mnob, mpout, mnout)
+    for _, p, n in delay:
+        supplies(p, n)
+    for device in (mnca, mncb, mnoa):
+        sheet.label("vssa", *device.b, flip=1)
+    for device in (mpdb, mpdc):
+        sheet.label("vdda", *device.b, flip=1)
+
+    # Run inverter
+    gate_bus(60, mprun, mnrun)
+    sheet.wire((-140, 515), (60, 515))
+    output(mprun, mnrun)
+    sheet.wire((120, 515), (220, 515))
+
+    # in to in_b to phase, and the delay line
+    gate_bus(-40, mpin, mnin)
+    sheet.wire((-140, 0), (-40, 0))
+    output(mpin, mnin)
+    gate_bus(120, mpph, mnph)
+    sheet.wire((20, 0), (70, 0), (120, 0))
+    sheet.name("in_b", 70, -300, flip=1)
+    output(mpph, mnph)
+    sheet.wire((180, 0), (320, 0), (380, 0))
+    sheet.wire((320, top_lane), (320, 0), (320, bottom_lane))
+    sheet.name("phase", 220, 0, flip=1)
+    names = ["delay1", "delay2", "delay3", "phase_delayed"]
+    for (x, p, n), net in zip(delay, names):
+        gate_bus(x - 40, p, n)
+        output(p, n)
+        if net != "phase_delayed":
+            sheet.wire((x + 20, 0), (x + 120, 0))
+            sheet.name(net, x + 30, 0, flip=1)
+
+    # Charge gate
+    sheet.wire((920, 0), mnca.g)
+    sheet.name("phase_delayed", 930, 0, flip=1)
+    sheet.wire(mnca.g, mpcb.g, (mpcb.g[0], delay_lane), (1840, delay_lane), (1840, -50), (1840, mndb.g[1]), mndb.g)
+    sheet.wire((1840, -50), mpdc.g)
+    sheet.label("run", *mpcc.g)
+    sheet.label("run", *mncb.g)
+    sheet.wire((320, top_lane), (mpca.g[0], top_lane), (mpda.g[0], top_lane), mpda.g)
+    sheet.wire((mpca.g[0], top_lane), mpca.g)
+    sheet.wire((320, bottom_lane), (1060, bottom_lane), (mnda.g[0], bottom_lane), mnda.g)
+    sheet.wire((1060, bottom_lane), (1060, mncc.g[1]), mncc.g)
+    sheet.wire(mnca.s, mncb.d)
+    sheet.name("charge_stack1", mnca.s[0], mnca.s[1] + 15, flip=1)
+    sheet.wire(mncb.s, mncc.d)
+    sheet.name("charge_stack2", mncb.s[0], mncb.s[1] + 15, flip=1)
+    sheet.wire(mpcb.d, (mpcb.d[0], -100), mnca.d)
+    sheet.wire(mpcc.d, (mpcc.d[0], -100))
+    sheet.wire(mpca.d, (mpca.d[0], -100))
+    sheet.wire((mpcb.d[0], -100), (mpcc.d[0], -100), (mpca.d[0], -100), (1510, -100), (1620, -100))
+    sheet.wire((1510, -100), (1510, -150))
+    gate_bus(1620, mpchn, mnchn)
+    output(mpchn, mnchn)
+    sheet.wire((1680, 0), (1740, 0))
+
+    # Discharge gate
+    sheet.label("rst", *mpdb.g)
+    sheet.label("rst", *mndc.g)
+    sheet.wire(mpda.d, mpdb.s)
+    sheet.name("discharge_stack1", mpda.d[0], mpda.d[1] + 15, flip=1)
+    sheet.wire(mpdb.d, mpdc.s)
+    sheet.name("discharge_stack2", mpdb.d[0], mpdb.d[1] + 15, flip=1)
+    sheet.wire(mpdc.d, (mpdc.d[0], 110), mndb.d)
+    sheet.wire(mnda.d, (mnda.d[0], 110))
+    sheet.wire(mndc.d, (mndc.d[0], 110))
+    sheet.wire((mpdc.d[0], 110), (mnda.d[0], 110), (2220, 110), (mndc.d[0], 110), (2380, 110))
+    sheet.wire((2220, 110), (2220, 40))
+    gate_bus(2380, mpdsp, mndsp)
+    output(mpdsp, mndsp)
+    sheet.wire((2440, 0), (2500, 0))
+
+    # Output gate and buffer
+    sheet.wire((70, 0), (70, mnoa.g[1]), (70, mpoa.g[1]), (130, mpoa.g[1]))
+    sheet.wire((70, mnoa.g[1]), mnoa.g)
+    sheet.label("run", *mpob.g)
+    sheet.label("run", *mnob.g)
+    sheet.wire(mnoa.s, mnob.d)
+    sheet.name("output_stack", mnoa.s[0], mnoa.s[1] + 15, flip=1)
+    sheet.wire(mpoa.d, (mpoa.d[0], -530), mnoa.d)
+    sheet.wire(mpob.d, (mpob.d[0], -530))
+    sheet.wire((mpoa.d[0], -530), (mpob.d[0], -530), (420, -530))
+    sheet.name("out_b", 350, -530, flip=1)
+    gate_bus(420, mpout, mnout)
+    output(mpout, mnout)
+    sheet.wire((480, -510), (560, -510))
+    return sheet
+
+
+CELLS = [mirror, schmitt, switch, bias, splitpath]
 
 
 def main():
