@@ -60,7 +60,7 @@ doc/schematics/%.png: xschem/%.sch xschem/picture.tcl
 	  --command 'write_picture $(CURDIR)/build/pictures/$*.svg' $(CURDIR)/$< > $*.log 2>&1 || { cat $*.log; exit 1; }
 	test -s build/pictures/$*.svg || { echo "xschem wrote no picture of $<"; exit 1; }
 	rsvg-convert --zoom $(PICTURE_ZOOM) --background-color white build/pictures/$*.svg -o build/pictures/$*.png
-	magick build/pictures/$*.png +dither -colors 16 PNG8:$@
+	magick build/pictures/$*.png +dither -colors 16 -strip PNG8:$@
 
 # Python side: measurement package and test tools
 setup: build/setup.stamp
