@@ -85,13 +85,19 @@ test: setup
 
 signoff: all setup
 	$(call need,signoff,install the signoff command)
-	status=0; for config in $(CONFIGS); do signoff run -j $(JOBS) $$config || status=1; done; exit $$status
+	mkdir -p build
+	status=0; for config in $(CONFIGS); do \
+	  signoff run -j $(JOBS) $$config 2>&1 | tee build/signoff-$$(basename $$config .toml).log || status=1; \
+	done; exit $$status
 
 check: all setup
 	$(MAKE) --no-print-directory test
 	status=0; $(MAKE) --no-print-directory layout-rules layout-match || status=1; \
+	$(MAKE) --no-print-directory linearity || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
-	echo; echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
+	echo; echo "Open items (signoff/pending):"; cat signoff/pending; \
+	echo; echo "Sign-off verdicts and the items that did not pass:"; \
+	grep -h -E "^(FAIL|OPEN) |^ +fail |^SIGNOFF" build/signoff-*.log || true; exit $$status
 
 # Core layout
 # Magic exits 0 after a Tcl error in its script, so the log is searched for one. It also goes on

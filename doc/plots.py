@@ -122,6 +122,25 @@ def current_plot(spec, out):
     figure.savefig(out, dpi=110)
 
 
+def timing_plot(spec, out):
+    folder = spec / "convert" / "tt_cs_13p"
+    names = ["v(en)", "v(run_ref)", "v(osc_ref)", "v(run_sense)", "v(osc_sense)", "v(done)"]
+    time, traces = read_raw(folder / "convert.raw", names)
+    figure, axis = plt.subplots(figsize=(6.4, 3.6))
+    for place, name in enumerate(names):
+        trace = traces[name]
+        level = len(names) - 1 - place
+        axis.plot(time * 1e6, level * 1.5 + trace / max(trace.max(), 1e-3), color="tab:blue", linewidth=0.6)
+        axis.text(-2, level * 1.5 + 0.3, name[2:-1], ha="right", fontsize=8)
+    axis.set_yticks([])
+    axis.set_xlim(left=0)
+    axis.set_xlabel("time (us)")
+    axis.set_title("Conversion at tt, n = 8, Cs = 13 pF (transistors, sequencer in d_cosim)")
+    axis.grid(alpha=0.3, axis="x")
+    figure.tight_layout()
+    figure.savefig(out, dpi=110)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("spec", type=Path, help="the spec folder of a sign-off run of signoff/tapir.toml")
@@ -134,6 +153,7 @@ def main(argv=None):
         frequency_plot(args.spec, args.out / "datasheet_frequency.png")
         startup_plot(args.spec, args.out / "datasheet_startup.png")
         current_plot(args.spec, args.out / "datasheet_current.png")
+        timing_plot(args.spec, args.out / "datasheet_timing.png")
     except (WaveformError, ModelError, KeyError, OSError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1

@@ -3,8 +3,8 @@
 Run by signoff as the command of bench agreement, once a corner and sensor value. It simulates the
 offset deck for the model's parameters and the agreement deck for the transistors' periods, both
 on the cells that signoff hands over, writes the parameter file, runs the model in Icarus and
-prints both ratios. `python3 -m tapir.agreement params RUN OUT` copies one run's parameter file
-into the model's folder.
+prints both ratios. `python3 -m tapir.agreement params RUN OUT [NOTE]` copies one run's parameter
+file into the model's folder.
 """
 
 import math
@@ -202,21 +202,22 @@ def agreement(folder, header, netlist, corner, cs_text):
     return printed
 
 
-def copy_parameters(run, target):
+def copy_parameters(run, target, note=""):
     """Copy one agreement run's parameter file into the model's folder, naming the run."""
     files = sorted(Path(run).glob("tapir_*.params"))
     if len(files) != 1:
         raise AgreementError(f"{run} holds {len(files)} parameter files, one expected")
     lines = files[0].read_text().splitlines()
-    lines[0] += f" (run folder {Path(run).name}); copied by python3 -m tapir.agreement params"
+    lines[0] += f" (run folder {Path(run).name}{', ' + note if note else ''})"
+    lines.insert(1, "# copied here by python3 -m tapir.agreement params; do not edit")
     Path(target).write_text("\n".join(lines) + "\n")
 
 
 def main(arguments):
     try:
         if arguments[:1] == ["params"]:
-            if len(arguments) != 3:
-                sys.exit("usage: python3 -m tapir.agreement params RUN_FOLDER OUT_FILE")
+            if len(arguments) not in (3, 4):
+                sys.exit("usage: python3 -m tapir.agreement params RUN_FOLDER OUT_FILE [NOTE]")
             copy_parameters(*arguments[1:])
             return
         needed = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_CS")

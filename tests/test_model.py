@@ -6,7 +6,7 @@ import pytest
 
 from tapir.model import ROOT, ModelError, compile_periods, read_params, run_periods, settled_period
 
-TT = ROOT / "model" / "tapir_tt.params"
+TT = ROOT / "tests" / "cases" / "model_tt.params"
 
 
 @pytest.fixture(scope="module")
