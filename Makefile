@@ -11,7 +11,7 @@ NETLIST_DIR ?= netlist
 need = $(if $(shell command -v $(1)),,$(error $(1) is not on PATH; $(2)))
 need_file = $(if $(wildcard $(1)),,$(error $(1) is missing; $(2)))
 
-.PHONY: build/netlist all netlists rtl check test signoff convert crossings setup clean tools layout layout-rules layout-match layout-picture schematic-pictures trigger mismatch100 flow flow-picture
+.PHONY: build/netlist all netlists rtl check test signoff convert crossings setup clean tools layout layout-rules layout-match layout-picture schematic-pictures trigger mismatch100 flow flow-picture datasheet
 
 all: build/netlist rtl layout
 
@@ -201,6 +201,16 @@ build/rtl/tapir_sequencer.vvp: rtl/tapir_sequencer.sv
 linearity: setup
 	$(call need,iverilog,install Icarus Verilog)
 	$(PYTHON) -m tapir.linearity --out build/linearity
+
+# Datasheet plots and its table of characteristics, from a sign-off run's build folder and the
+# model's linearity sweep; outside CI. RUN names the run in the datasheet.
+RUN_BUILD ?= build
+RUN ?= the sign-off run in $(RUN_BUILD)
+
+datasheet: linearity
+	$(PYTHON) -c "import matplotlib" || { echo "install the plot extra: pip install -e '.[plot]'"; exit 1; }
+	$(PYTHON) doc/plots.py $(RUN_BUILD)/signoff/tapir/spec build/linearity/linearity.csv doc
+	$(PYTHON) doc/table.py $(RUN_BUILD) "$(RUN)"
 
 clean:
 	rm -rf build

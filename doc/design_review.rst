@@ -31,13 +31,13 @@ model.
      - high
      - f at most 240 kHz at ff_hot, both clock edges counted, analog total budgeted at 0.64% with
        Cp at most 0.2 pF.
-     - function (convert at every corner); model_agreement is not built yet
+     - function (convert at every corner); model_agreement (model against the extracted transistors)
    * - R3
      - The loop delay t_d counts twice in the period (the overshoot is undone on the next ramp), so
        the offset was underestimated by almost half.
      - medium
      - T = 2 (C + Cp) dV / I + 4 t_d + 2 t_gap, with t_d at most 6 ns at ff_hot and 12 ns at ss_cold.
-     - ratio_error at every corner; model_agreement is not built yet
+     - ratio_error at every corner; model_agreement, whose model counts each delay twice
    * - R4
      - A beta multiplier on rhigh gives 1.2 uA at ss_cold, so the first good period comes after 20 us.
      - high
@@ -56,7 +56,7 @@ model.
        with a plausible result.
      - medium
      - The sequencer raises error on a period under 16 cycles as well as after 4096 cycles with no edge.
-     - the sequencer's Icarus test (short period and timeout); the model bench is not built yet
+     - sequencer_bench (open sensor, only Cp, and shorted sensor, over the model)
    * - R7
      - One 13 pF cap_cmim of 93 x 93 um breaks the kit's largest-MIM rule (MIM.g), and CI would not
        see it because Cr is outside the drawn core.
@@ -74,7 +74,8 @@ model.
        above, and the controller's input inverter moved into the trigger's slot brought it back
        under both bars (doc/failures.md).
      - offset_td_rise_limit and offset_td_fall_limit (ss_cold, the first circuit's 107.2 and 63.8 ns
-       as bars); the offset bench's printed rows; ratio_error at ss_cold and 12 pF
+       as bars); the offset rows, which the agreement bench prints and the model takes as its
+       parameters; ratio_error at ss_cold and 12 pF; model_agreement
    * - R9
      - ratio_sigma was 0.836% on 30 seeds, and a fresh draw of 30 seeds on the extracted core could
        exceed 1%.
@@ -88,7 +89,11 @@ model.
      - The simulation budget did not close once the core runs extracted.
      - medium
      - One mismatch sample is cut to one settled period of each channel and runs at trtol=2, the
-       supply bench likewise, and the start-up and core decks take a 20 ns step limit. The CPU time of each bench is taken from every CI run.
+       supply bench likewise, and the start-up and core decks take a 20 ns step limit. The
+       agreement bench has its own deck without the sequencer, two periods a channel, and runs the
+       offset deck in place of the offset bench. The current bench counts two periods a channel.
+       The model's planted fault is caught by the trigger window bench, a few seconds a corner.
+       The CPU time of each bench is taken from every CI run.
      - the CPU table in the README
    * - R11
      - Interleaving every mirror row across the channels breaks LVS and loads the reference nets.
@@ -116,14 +121,14 @@ model.
      - medium
      - busy stays high, and done and error stay low, until the 32-cycle off time has ended, so every
        start after done or error is accepted.
-     - the sequencer's Icarus test (a start in the cycle after done)
+     - sequencer_bench (a start in the cycle after done)
    * - S3
      - A one-cycle reset mid-conversion returns to idle, and a start right after it raises en
        within 0.25 us, before the coupling capacitor is empty.
      - medium
      - Reset enters the off-time state with its counter at zero, so en stays low for 32 cycles after
        reset is released.
-     - the sequencer's Icarus test (a one-cycle reset followed by start)
+     - sequencer_bench (a one-cycle reset followed by start); sequencer_unknowns
    * - S4
      - The ramped start-up case did not say when en rises. With en rising after the ramp it repeats
        the settled case, and with en rising at the start of the ramp the kick arrives while vdda is

@@ -260,3 +260,13 @@ current through 1 fF, rectified into a 1 pF capacitor), so the deck has no XSPIC
 same crossing and tt and ff_hot run to the end (2026-12-25, 17:40 UTC). A first analog counter
 that took ddt() of the output in a B-source counted 1 to 2.3 swings an edge and stopped the run
 after one turn.
+
+**CI failed on the landing machine with no failing row in sight.** The CI run of commit 837df27 on
+the landing machine ended `SIGNOFF FAIL tapir` with `failed: spec` after 1350 s, while a clean
+clone of the same commit here (2026-12-25, 20:07 to 20:45 UTC, 8 cores) ended `SIGNOFF OPEN` with
+only the open items failing, and the figures that the landing run printed (the offset rows) equal
+this run's to six digits. Only the end of that log was kept, so the failing row is not known. The
+likeliest cause is a run that ngspice did not finish, and the benches that still hold XSPICE nodes
+are the two with the sequencer in d_cosim (convert and current). `make check` now writes each
+configuration's sign-off log to build/ and prints the verdicts and every failed item last, so the
+end of a CI log names the row that failed.
