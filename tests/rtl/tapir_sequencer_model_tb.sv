@@ -65,6 +65,7 @@ module tapir_sequencer_model_tb;
     task automatic check_count(input string name, input int count, input int periods,
                                input realtime period);
         real expected = expected_count(periods, period);
+        $display("%s %0d, expected %.2f", name, count, expected);
         check(period > 0 && count >= expected - 1.0 && count <= expected + 1.0,
               $sformatf("%s %0d, expected %.2f (%0d periods of %.3f ns)", name, count, expected,
                         periods, period));

@@ -305,11 +305,14 @@ file into figures.
 | mismatch | whole IP, fixed enable sequence, 13 pF, 30 fixed seeds, one settled period of each channel | ratio_deviation_pct |
 | startup | whole IP from en, supply settled or ramped in 1 us (logic supply settled or ramping too), and a second wake 2 us after a power-down | time_us, bias_us, bias_kick_pct |
 | supply | two copies of the IP at 1.08 and 1.32 V, fixed enable sequence, one settled period of each channel | ratio_change_pct |
-| current | reference oscillator running, then power-down by the sequencer with the node near VH | active_ua, powerdown_na |
-| jitter | .noise on the timing current and on the Schmitt trigger near each threshold | period_rms_pct (an estimate) |
+| current | a conversion at n = 2 by the sequencer in d_cosim: reference oscillator running, then power-down with the node near VH | active_ua, powerdown_na |
+| jitter | .noise on the timing current, and the Schmitt trigger's input noise near each threshold weighted by its crossing (see Jitter estimate) | period_rms_pct (an estimate) |
 | bias | tapir_bias with both mirrors | loop_gain, startup_na, ibias_ua |
 | splitpath | split-path controller driving its switch | gap_min_ns, gap_max_ns |
-| offset | two copies of the IP, each on its own bias, one running its reference channel on Cr and one its sense channel on a 12 pF sensor, to each channel's fourth rising edge; the trigger's static thresholds from DC sweeps with its real load | VH, VL, Ip, In, Cp on each ramp, and at each load the delay, gap and step at both turns |
+| agreement | a command (tapir/agreement.py) at 12 and 14 pF: the offset deck (two copies of the IP, each on its own bias, one running its reference channel on Cr and one its sense channel on the sensor, to each channel's fourth rising edge, and the trigger's static thresholds from DC sweeps with its real load), then its own edge-time deck (the same two channels, two periods each), then the model in Icarus on the parameters the offset deck gave | ratio_difference_pct, model_ratio, extracted_ratio; VH, VL, Ip, In, Cp on each ramp, and at each load the delay, gap, step and dumped charge at both turns |
+| window | the Schmitt trigger with its real load, DC sweeps both ways | vh_v, vl_v, window_v, headroom_high_v |
+| sequencer | a command (tapir/sequencer.py): the sequencer's self-checking Icarus testbench around the real-number model with tt parameters, and its reset test | failures, unknown_outputs |
+| flow | a command (flow/run.py): the kit's stock OpenROAD flow on the sequencer, then OpenSTA at the slow and fast corners with a 5% derate | setup_slack_ns, hold_slack_ns, route_violations |
 | core (signoff/core.toml) | tapir_core alone, extracted, from tapir_bias, both channels in turn on equal 13 pF loads behind equal routes | period_ratio_error_pct |
 
 A few definitions need stating. The ratio error is taken over the same n periods that the sequencer
@@ -323,7 +326,7 @@ current (its drop across the rppd resistor) over 0.5 us and leaves out 1 us afte
 the half period is under 2.14 us, both windows shrink in proportion to 70% of it. The largest kick
 after settling is printed as bias_kick_pct.
 
-The offset bench gives what the real-number model needs. The delay t_d runs from the node crossing
+The offset deck gives what the real-number model needs. The delay t_d runs from the node crossing
 the static threshold to the path turning off. Each ramp is fitted over the same stretch of time
 after its turn on both loads (35 to 80% of the shorter ramp), and the two slopes at the same
 current give Ip or In and Cp for that direction. The step at a turn is taken on the capacitor's own

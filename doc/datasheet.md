@@ -185,7 +185,25 @@ For example, with n = 64 at tt a 13 pF sensor reads about 10380 counts on each c
 
 ## Jitter estimate
 
-JITTER_TEXT
+The period jitter is an estimate from .noise, since ngspice has no periodic noise analysis and its
+devices are silent in a transient. The jitter bench (benches/jitter.sp) takes three parts.
+
+- Timing current: the noise density of each mirror output at the oscillation frequency, with its
+  output held at mid-window, integrated over its ramp as white noise.
+- Threshold noise: the Schmitt trigger's input-referred spectrum from 1 kHz to 1 GHz, solved a
+  few millivolts short of each trip with the controller's input inverter as its load. The trigger
+  decides over the time from the node's crossing to the channel's output edge (about 50 ns at tt
+  and 100 ns at VH at ss_cold, measured in the same deck), so the spectrum is weighted by a box-car
+  average over that time, a noise bandwidth of 1 / (2 t_decide). Above that bandwidth the
+  input-referred density only reflects the falling gain, and the earlier estimate, which
+  integrated it to 1 GHz, counted it.
+- Turning levels: a threshold noise sample moves the level at which the node turns, so it
+  lengthens the ramp before the turn and the ramp after it. A period between rising edges holds the
+  two VH samples at its ends once each, added with their correlation one period apart, and the VL
+  sample in its middle twice. The period between falling edges is the mirror case, and the larger
+  of the two is taken.
+
+JITTER_RESULT
 
 ## Schematics
 
