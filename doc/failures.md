@@ -270,3 +270,10 @@ likeliest cause is a run that ngspice did not finish, and the benches that still
 are the two with the sequencer in d_cosim (convert and current). `make check` now writes each
 configuration's sign-off log to build/ and prints the verdicts and every failed item last, so the
 end of a CI log names the row that failed.
+
+**A planted fault stopped applying.** Redrawing the leaf schematics as circuit diagrams (2026-12-25)
+kept every netlist equal but moved every line of xschem/tapir_bias.sch, so the patch of the planted
+fault startup_cap_vdda, written against the old grid, no longer applied and the clean-clone run's
+faults check stopped on it. The patch now cuts the wire from the buffered enable short of C1 and
+puts a vdda label on C1's top plate, which gives the same netlist as the old slip
+(`XC1 vdda s cap_cmim`).
