@@ -13,10 +13,11 @@ CORNERS = ("tt", "ss_cold", "ff_hot")
 START = "<!-- characteristics: written by doc/table.py -->"
 END = "<!-- end of characteristics -->"
 
-# What each bench simulates
+# What each bench simulates; the agreement bench's own row compares the model with the transistors
+ROW_NETLISTS = {"model_agreement": "model against extracted"}
 NETLISTS = {
     "convert": "extracted", "mismatch": "extracted", "startup": "extracted", "supply": "extracted",
-    "current": "extracted", "jitter": "extracted", "agreement": "extracted and model", "core": "extracted",
+    "current": "extracted", "jitter": "extracted", "agreement": "extracted", "core": "extracted",
     "bias": "schematic", "splitpath": "schematic", "window": "schematic",
     "sequencer": "model", "flow": "routed logic",
 }
@@ -33,13 +34,12 @@ def rows(configs):
 
 
 def limit(row):
-    unit = f" {row['unit']}" if row.get("unit") else ""
     if "min" in row and "max" in row:
-        return f"{row['min']:g} to {row['max']:g}{unit}"
+        return f"{row['min']:g} to {row['max']:g}"
     if "max" in row:
-        return f"at most {row['max']:g}{unit}"
+        return f"at most {row['max']:g}"
     if "min" in row:
-        return f"at least {row['min']:g}{unit}"
+        return f"at least {row['min']:g}"
     return "none (printed)"
 
 
@@ -51,8 +51,8 @@ def shown(row, numbers):
         return f"{max(numbers):.4g}"
     if "min" in row and "max" not in row:
         return f"{min(numbers):.4g}"
-    low, high = min(numbers), max(numbers)
-    return f"{low:.4g}" if low == high else f"{low:.4g} to {high:.4g}"
+    low, high = f"{min(numbers):.4g}", f"{max(numbers):.4g}"
+    return low if low == high else f"{low} to {high}"
 
 
 def table(configs, value_files):
@@ -62,7 +62,7 @@ def table(configs, value_files):
             for entry in csv.DictReader(handle):
                 corner = re.split(r"[ ,]", entry["where"])[0]
                 values.setdefault(entry["row"], {}).setdefault(corner, []).append(float(entry["value"]))
-    lines = ["| Row | Description | Limit | tt | ss_cold | ff_hot | Netlist |", "|---|---|---|---|---|---|---|"]
+    lines = ["| Row | Description | Limit | Unit | tt | ss_cold | ff_hot | Netlist |", "|---|---|---|---|---|---|---|---|"]
     missing = []
     for row in rows(configs):
         figures = values.get(row["name"])
@@ -71,7 +71,8 @@ def table(configs, value_files):
             continue
         bench = row["figure"].split(".")[0]
         cells = [shown(row, figures.get(corner, [])) for corner in CORNERS]
-        lines.append(f"| {row['name']} | {row['about']} | {limit(row)} | " + " | ".join(cells) + f" | {NETLISTS.get(bench, bench)} |")
+        netlist = ROW_NETLISTS.get(row["name"], NETLISTS.get(bench, bench))
+        lines.append(f"| {row['name']} | {row['about']} | {limit(row)} | {row.get('unit', '')} | " + " | ".join(cells) + f" | {netlist} |")
     return "\n".join(lines), missing
 
 

@@ -38,14 +38,15 @@ draws nothing in power-down.
 
 ## Results
 
-The figures below come from the CI run of 2026-12-25 on a clean clone of commit 0c48dfc
-(`CI=true HOME=$(mktemp -d) bash .ci/run`, 19:14 to 19:39 UTC, the circuit of this revision);
-the runs at 2c64b24 and 37b1c43, the same circuit, gave the same figures.
-Every bench of signoff/tapir.toml
-simulates tapir_core as extracted from its layout (capacitance only) with tapir_bias, Cr, the kit
-buffers and the routes outside the core from their schematics with estimated wire loads, so each
-figure is marked "extracted core". The split-path bench runs its own cell's schematic. The worst
-value over the corners and points that each row names is given.
+The datasheet (doc/datasheet.md) gives every row at every corner, the plots, the model, the
+sequencer and how to use the ratio. The figures below come from the CI run on a clean clone of
+commit fd2b8e3 (`CI=true HOME=$(mktemp -d) bash .ci/run`, 2026-12-25, 20:44 to 21:07 UTC, 8
+cores); later commits change only documents, one planted fault's patch and a print in the
+sequencer's testbench. Every bench of signoff/tapir.toml that runs the whole IP simulates
+tapir_core as extracted from its layout (capacitance only) with tapir_bias, Cr, the kit buffers and
+the routes outside the core from their schematics with estimated wire loads, marked "extracted
+core". The split-path, bias and window benches run their own cell's schematic. The worst value
+over the corners and points that each row names is given.
 
 | Row | Limit | Figure | Where | Netlist |
 |---|---|---|---|---|
@@ -56,11 +57,17 @@ value over the corners and points that each row names is given.
 | start-up to the first good period (startup) | at most 20 us | 11.03 us | ss_cold, ramped supply | extracted core |
 | ratio change over 1.08 to 1.32 V (supply_ratio) | at most 0.2% | 0.047% | tt, 14 pF | extracted core |
 | supply current, one oscillator (active_current) | at most 25 uA | 15.3 uA | tt | extracted core |
-| power-down current (powerdown_current) | at most 200 nA | 92.8 nA | ff_hot | extracted core |
-| period jitter, estimate from .noise (stretch) | at most 0.05% | 0.170%, missed | ss_cold | extracted core |
+| power-down current (powerdown_current) | at most 200 nA | 92.9 nA | ff_hot | extracted core |
+| period jitter, estimate from .noise (stretch) | at most 0.05% | 0.141%, missed | ss_cold | extracted core |
+| model against transistors on f_ref/f_sense (model_agreement) | at most 0.3% | 0.040% | ss_cold, 14 pF | model against extracted core |
 | count ratio error, typical (function_typical) | at most 1% | 0.154% | tt, 13 pF | extracted core |
 | count ratio error, every corner (function) | at most 1% | 0.154% | tt, 13 pF | extracted core |
 | bias settling (bias_startup) | at most 10 us | 3.05 us | ss_cold, ramped supply | extracted core |
+| sequencer bench over the model, failed checks (sequencer_bench) | 0 | 0 of 43 | n = 64 | model and RTL |
+| unknown outputs after reset (sequencer_unknowns) | 0 | 0 | | RTL |
+| setup slack of the routed sequencer (flow_setup_slack) | at least 0 | 30.0 ns | slow | routed logic |
+| hold slack of the routed sequencer (flow_hold_slack) | at least 0 | 0.114 ns | fast | routed logic |
+| routing violations of the sequencer (flow_violations) | 0 | 0 | | routed logic |
 | start-up with the logic supply ramping too | at most 20 us | 11.02 us | ss_cold | extracted core |
 | bias settling with the logic supply ramping too | at most 10 us | 3.05 us | ss_cold | extracted core |
 | bias loop gain at its operating point | at most 0.9 | 0.350 | ff_hot | schematic |
@@ -68,14 +75,19 @@ value over the corners and points that each row names is given.
 | smallest gap between the two paths, split-path bench | at least 2 ns | 3.44 ns | ff_hot | schematic |
 | largest gap between the two paths, split-path bench | at most 10 ns | 4.30 ns | ss_cold | schematic |
 | smallest gap between the two paths, whole IP (convert_gap) | at least 2 ns | 4.40 ns | ff_hot | extracted core |
+| Schmitt window VH - VL (trigger_window) | 0.33 to 0.45 V | 0.369 to 0.383 V | every corner | schematic |
+| VL above the sink's headroom (trigger_low_headroom) | at least 0.28 V | 0.335 V | ss_cold | schematic |
+| vdda - VH above the source's headroom (trigger_high_headroom) | at least 0.28 V | 0.376 V | ss_cold | schematic |
 | loop delay at VH, ss_cold (offset_td_rise_limit) | at most 107.2 ns | 105.1 ns | Cr slope | extracted core |
 | loop delay at VL, ss_cold (offset_td_fall_limit) | at most 63.8 ns | 62.0 ns | Cr slope | extracted core |
 | channels' period ratio on equal loads (core.toml, channel_match) | at most 0.1% | 0.0054% | ff_hot | extracted core |
 
-signoff/core.toml ends `SIGNOFF PASS`: the kit's DRC has no violation, LVS matches 102 devices and
-12 ports, the core is 120 x 100 um (12000 um2) with 380 fF of extracted wiring, and the planted
-layout fault is caught by LVS. signoff/tapir.toml ends open on the rows in signoff/pending, all of
-them parts not built yet.
+In that run signoff/core.toml ended `SIGNOFF PASS`: the kit's DRC has no violation, LVS matches
+102 devices and 12 ports, the core is 120 x 100 um (12000 um2), and the planted layout fault is
+caught by LVS. signoff/tapir.toml met all 29 of its spec items. Its faults check stopped on the
+planted fault startup_cap_vdda, whose patch no longer applied to the redrawn bias schematic
+(doc/failures.md); the patch is redrawn in the commits after it, and the final CI run in the
+closing record is the one that judges it.
 
 The two loop-delay rows hold the delay at ss_cold at the first circuit's figures, which were taken
 on the schematic with 2 fF estimated loads on every controller line. The core as first drawn loaded
@@ -86,7 +98,8 @@ The ratio_sigma figure is a fresh draw: which device a seed's draws land on foll
 the devices in the netlist, and the drawing changed it. 100 seeds on this core give 0.636% (see
 Mismatch).
 
-The offset bench gives the channel's own figures at each corner (extracted core, same run):
+The agreement bench runs the offset deck for the model's parameters at each corner (extracted core,
+same run, 12 pF):
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -98,15 +111,23 @@ The offset bench gives the channel's own figures at each corner (extracted core,
 | t_gap after VH / VL | 4.79 / 4.59 ns | 5.51 / 5.38 ns | 4.61 / 4.40 ns |
 | step after VH / VL, Cr | 13.4 / 18.9 mV | 10.3 / 14.4 mV | 17.4 / 23.5 mV |
 | charge at the turn after VH / VL, Cr | 178 / 249 fC | 150 / 208 fC | 209 / 280 fC |
+| bias settling to 1% (en to both gate lines within 1 mV) | 3.13 us | 4.72 us | 3.30 us |
 
 Cp, taken from the ramps on two loads at the same current, holds the node's junctions and gates and
 whatever the mirror output adds while it settles after a turn, so it is larger than the wiring and
-gates alone and differs between the two ramps.
+gates alone and differs between the two ramps. The model on these parameters agrees with the
+transistors' edge-time ratio within 0.040% at every corner at 12 and 14 pF, and its ratio departs
+from a straight line over 12 to 14 pF by 0.0057% at most (`make linearity`; doc/datasheet.md).
 
-The reference oscillator runs at about 190 to 195 kHz at the CI corners with Cr at its corner
-value. At n = 8 the counts are about 1130 to 1570, so the quantisation of the ratio is under 0.16%.
-The model agreement, the sequencer's bench over the model and its flow rows are not built yet and
-stand in signoff/pending.
+The reference oscillator runs at about 190 to 205 kHz at the CI corners with Cr at its corner
+value. At n = 8 the counts are about 1120 to 1510, so the quantisation of the ratio is under 0.18%.
+
+The jitter row is an estimate from .noise, since ngspice has no periodic noise analysis. The
+Schmitt trigger's input-referred spectrum near each trip is now weighted by a box-car average over
+the trigger's own decision time (node crossing to output edge, 45 to 100 ns), and each threshold
+sample counts in both ramps that meet at its turn. The earlier estimate integrated the spectrum to
+1 GHz and counted each sample once. The result, 0.056 to 0.141%, misses the stretch limit of 0.05%
+at every corner (doc/datasheet.md, Jitter estimate).
 
 ### Mismatch
 
@@ -124,34 +145,34 @@ samples are other draws than the schematic's, and its first 30 seeds, the CI's, 
 ### CPU
 
 Each deck ends with ngspice's `rusage time`, so every run's log holds its own analysis CPU time.
-These are the sums from the CI run above (commit 0c48dfc, 2026-12-25, 8 cores, nothing else
-running on the machine).
+These are the sums from the CI run above (commit fd2b8e3, 2026-12-25, 8 cores, nothing else
+running on the machine). The agreement bench runs two decks a run (the offset deck, about 190 s,
+and its own edge-time deck, about 115 s).
 
 | Bench | Runs | CPU, all runs | CPU, one run (mean) |
 |---|---|---|---|
-| convert | 9 | 53.6 min | 357 s |
-| startup | 9 | 25.2 min | 168 s |
-| mismatch | 30 | 22.3 min | 45 s (at most 49 s) |
-| current | 2 | 14.5 min | 434 s |
-| offset | 3 | 10.5 min | 210 s |
-| supply | 2 | 9.3 min | 279 s |
-| startup under the planted fault startup_cap_vdda | 6 | 9.2 min | 92 s |
-| core (signoff/core.toml) | 3 | 5.3 min | 107 s |
-| jitter | 3 | 5.3 min | 107 s |
-| splitpath | 3 | 0.8 min | 17 s |
+| convert | 9 | 52.7 min | 351 s |
+| agreement | 6 | 31.0 min | 310 s |
+| startup | 9 | 26.0 min | 173 s |
+| mismatch | 30 | 21.8 min | 44 s (at most 52 s) |
+| supply | 2 | 8.8 min | 264 s |
+| current | 2 | 6.9 min | 207 s |
+| core (signoff/core.toml) | 3 | 5.1 min | 102 s |
+| jitter | 3 | 4.8 min | 95 s |
+| splitpath | 3 | 0.7 min | 14 s |
 | bias | 3 | 0.2 min | 4 s |
-| total ngspice | 73 | 156.3 min | |
+| window | 3 | under 0.1 min | about 1 s |
+| total ngspice | 73 | 158.0 min | |
 
-The whole CI run took 25 minutes on 8 cores. ngspice's 156.3 CPU minutes are within the 180 that
-let a 2-core machine finish within CI's 120 minutes; the other steps (Magic, netgen, the kit's DRC,
-KLayout, Icarus, pytest) were not timed in CPU, and the checks that signoff times took 5 s (DRC),
-1 s (LVS) and 1 s (extraction). The same circuit took 150.7 and 148.7 CPU minutes in the
-runs at 2c64b24 and 37b1c43. Against the first extracted run's 221 minutes, the supply deck now times
-one settled period of each channel in 32 us at a 20 ns step limit instead of 80 us at 5 ns, the
-start-up and core decks take a 20 ns step limit, and the mismatch deck runs at trtol=2
-(doc/failures.md); that first run also shared the machine with `make crossings` for its first 20
-minutes, which raised the times of the benches that ran first. A conversion (357 s) stays above
-the plan's 120 s, because n = 8 and the sequencer's 320-cycle wait fix its length.
+The startup runs under the planted fault startup_cap_vdda (6 runs, 9.2 CPU minutes in the run at
+0c48dfc) did not run in this one, since the fault's patch failed to apply. The flow took 166 CPU
+seconds, and the sequencer bench and the linearity sweep a few seconds each. The whole CI run, timed
+with `/usr/bin/time` around `.ci/run`, took 162.3 CPU minutes (user and system) and 23 minutes on 8
+cores; with the fault's 9.2 minutes it comes to about 171.5 of the 180 that let a 2-core machine
+finish within CI's 120 minutes. Against the previous run's 156.3 minutes of ngspice, the agreement
+bench adds 31 minutes and replaces the offset bench (10.5), and the current bench counts two
+periods a channel instead of eight (6.9 minutes, was 14.5). A conversion (351 s) stays above the
+plan's 120 s, because n = 8 and the sequencer's 320-cycle wait fix its length.
 
 ## Design
 
@@ -168,7 +189,7 @@ the plan's 120 s, because n = 8 and the sequencer's 320-cycle wait fix its lengt
 | tapir_sequencer | SystemVerilog | conversion sequencer |
 
 The reference current follows the threshold voltage, as the Schmitt window does, so the frequency
-moves little over the corners (190 to 195 kHz with Cr at its corner value). The start-up
+moves little over the corners (191 to 203 kHz with Cr at its corner value). The start-up
 capacitor is driven from en through two inverters, so the clamps let go before the kick arrives. The
 start node is discharged only by a device that the running bias turns on, so the kick lasts until the
 loop carries current. That covers an en edge that arrives while vdda is still ramping. In power-down
@@ -181,12 +202,12 @@ The Schmitt trigger's devices are sized for window matching (0.24% of dV a chann
 the 30-seed Monte Carlo of `make trigger`), and the branch that carries the trip current has a W/L
 high enough to keep the delay at the first circuit's or below on the schematic. Its delay from the
 threshold crossing to the path turning off is 100 ns at VH and 61 ns at VL at ss_cold on the
-schematic (mean of the same 30 seeds) and 105.1 and 62.0 ns on the extracted core (offset bench, CI run above),
+schematic (mean of the same 30 seeds) and 105.1 and 62.0 ns on the extracted core (offset deck in the agreement bench, CI run above),
 far above the 6 to 12 ns that the plan budgets, because the six-transistor cell
 regenerates from nanoamperes at a ramp of 0.15 mV/ns. The ratio error is nonetheless well inside
 its limit at every corner. The delay is not a fixed time (it grows about as the ramp rate to the
 power -1/3), and the charge that the open path's mirror output dumps onto the node when it closes
-works against it, so the delay term of the period formula overstates the error. The offset bench
+works against it, so the delay term of the period formula overstates the error. The offset deck
 measures both on a channel running from its own bias (see Results, and doc/crossings.md for the
 crossings).
 
@@ -214,8 +235,9 @@ mirror's internal nodes ps and ns between the channels, within 2 fF. Both run in
 
 ## Getting started
 
-The IP needs ngspice 45, xschem, Icarus Verilog 13, GNU make, Python 3.11 or newer, the IHP SG13G2
-PDK under `$PDK_ROOT` (`$PDK_ROOT/ihp-sg13g2`), and **signoff**, the project's sign-off command.
+The IP needs ngspice 45, xschem, Icarus Verilog 13, Magic, OpenROAD with Yosys and
+OpenROAD-flow-scripts (`$FLOW_HOME`), KLayout, GNU make, Python 3.11 or newer, the IHP SG13G2 PDK
+under `$PDK_ROOT` (`$PDK_ROOT/ihp-sg13g2`), and **signoff**, the project's sign-off command.
 signoff judges every figure against the specification's limits. Only `SIGNOFF PASS`, its last line,
 is signed off. `SIGNOFF OPEN` means that everything that failed is on the open list in
 signoff/pending. Python packages (numpy, spicelib, pytest) are installed by the commands below.
@@ -237,20 +259,27 @@ extracted capacitances (see "tapir_core layout" in doc/), and `make crossings` r
 shortest bench at the crossings of supply, temperature and passives (doc/crossings.md), outside CI.
 Two more design runs stay outside CI: `make trigger CORNER=ss_cold` (the Schmitt
 trigger's thresholds and delay on 30 seeds) and `make mismatch100` (the mismatch bench on 100 seeds,
-with the sigma's 95% upper bound).
+with the sigma's 95% upper bound). `make linearity` sweeps the real-number model over 21 sensor
+values at each corner (also part of `make check`), `make flow` runs the sequencer through the stock
+OpenROAD flow into build/flow and `make flow-picture` draws it, `make schematic-pictures` writes
+the schematics' pictures (it needs rsvg-convert and ImageMagick), and `make datasheet
+RUN_BUILD=... RUN="..."` writes the datasheet's plots and its table of characteristics from a
+sign-off run's build folder (it needs the plot extra, `pip install -e '.[plot]'`).
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf cells: tapir_bias, tapir_mirror, tapir_switch, tapir_schmitt, tapir_splitpath |
+| xschem/ | leaf cells: tapir_bias, tapir_mirror, tapir_switch, tapir_schmitt, tapir_splitpath, and draw.py, which writes them |
 | netlist/ | their netlists, written by `make netlists` |
 | spice/ | hand-written levels: tapir_channel, tapir_core, tapir_top |
 | rtl/ | tapir_sequencer.sv |
+| model/ | real-number model of the IP, its period top, and the parameter files that the agreement bench wrote |
+| flow/ | the sequencer's OpenROAD flow: configuration, constraints and the script that runs and times it |
 | benches/ | ngspice testbenches, the sensor model and the sequencer's co-simulation host |
 | tapir/ | Python measurement code used by the benches |
 | layout/ | Magic script of tapir_core, layout rule and matching scripts, picture script |
-| tests/ | pytest tests, the sequencer's Icarus testbench, test cases and planted faults |
+| tests/ | pytest tests, the sequencer's Icarus testbenches, test cases and planted faults |
 | signoff/ | sign-off configuration, the locked limits and the open list |
-| doc/ | design review, design failures and the core's layout |
+| doc/ | datasheet and its plot and table scripts, design review, design failures, the core's layout, the sequencer's flow, schematic pictures |
 
 ## Ports
 
@@ -340,29 +369,31 @@ the ramp's bend near the threshold, and the charge printed beside it is the step
 Outside signoff, pytest runs the measurement code on synthetic waveforms (a square wave of known
 period and duty, a swapped edge, a truncated raw file, worst values in both orders), holds every
 cap_cmim in the netlists to 5625 um2 (the kit's largest MIM device, rule MIM.g), and runs the
-sequencer's Icarus testbench (counts at n = 8 and n = 3, half-cycle resolution, n = 0, stopped and
-fast oscillators, a start while busy, a start in the cycle after done, and a one-cycle reset followed
-by a start).
+sequencer's Icarus smoke testbench on square-wave oscillators (counts at n = 8 and n = 3,
+half-cycle resolution, n = 0, stopped and fast oscillators, a start while busy, a start in the cycle
+after done, and a one-cycle reset followed by a start). It also holds the real-number model to its
+closed-form period, runs the sequencer bench's runner, and tests the agreement bench's deck
+preparation, the jitter weighting, the linearity arithmetic and the flow script's parsing.
 
-Two planted faults are in. tests/faults/startup_cap_vdda.patch ties the bias's start-up coupling
-capacitor to vdda instead of the buffered en, and the startup row must then fail.
-tests/faults/source_finger_crossed.patch moves one via of the layout's common-centroid PMOS source
-row onto the other channel's track, so the reference source keeps two of its four fingers and the
-sense source gets six, and LVS in signoff/core.toml must then fail.
+Four planted faults are in, each a patch that signoff applies to a copy of the project:
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| startup_cap_vdda | the bias's start-up coupling capacitor on vdda instead of the buffered en | startup |
+| schmitt_feedback_wide | the Schmitt trigger's feedback device MN3 entered with w=31u for 3.1u, so VH and the window (a model parameter) move | trigger_window, on the window bench (DC sweeps, about a second a corner) |
+| source_finger_crossed | one via of the layout's common-centroid PMOS source row on the other channel's track | lvs in signoff/core.toml |
+| sequencer_period_short | the sequencer takes its arming edge as the first counted period, so both counts stop one period early | sequencer_bench |
 
 ## Status
 
 Every analog block is at transistor level, tapir_core is drawn and signed off on its own (DRC, LVS,
-channel matching), and every row of signoff/tapir.toml runs on the extracted core. The sequencer is
-RTL. What is not built or not met stands in signoff/pending with its reason, and CI prints that
-list. In short:
+channel matching), and every row of signoff/tapir.toml runs on the extracted core. The real-number
+model agrees with the extracted transistors within 0.04% at every corner, the sequencer passes its
+self-checking bench over the model and its reset test, and it goes through the kit's stock OpenROAD
+flow with positive slack at the slow and fast corners. signoff/pending is empty. In short:
 
-- The stretch row for jitter misses (0.10 to 0.17% against 0.05%). It is printed and gates nothing,
-  so signoff does not count it as open, and it is written down here instead. The Schmitt trigger's
-  input-referred noise at its thresholds dominates. The estimate still integrates the trigger's
-  noise from 1 kHz to 1 GHz at a static bias.
-- A conversion takes 357 CPU seconds against the plan's 120 s; the whole CI run is within its
+- The stretch row for jitter misses (0.056 to 0.141% against 0.05%). It is printed and gates
+  nothing, so signoff does not count it as open, and it is written down here instead. The Schmitt
+  trigger's input noise through its slow crossing dominates.
+- A conversion takes 351 CPU seconds against the plan's 120 s; the whole CI run is within its
   180 CPU minutes (see CPU).
-- Not built yet: the real-number model and the agreement row, the sequencer's self-checking bench
-  over the model, the sequencer's OpenROAD flow, the model's and the sequencer's planted faults, and
-  the datasheet.

@@ -107,6 +107,61 @@ rows run the real-number model in Icarus, and the agreement rows compare the mod
 extracted transistors. Rows without a limit print the model's parameters.
 
 <!-- characteristics: written by doc/table.py -->
+From the CI run of commit fd2b8e3 on a clean clone (CI=true, empty HOME, 2026-12-25, 20:44 to 21:07 UTC, 8 cores); the circuit, benches and limits are those of the final commit.
+
+| Row | Description | Limit | Unit | tt | ss_cold | ff_hot | Netlist |
+|---|---|---|---|---|---|---|---|
+| ratio_error | error of f_ref/f_sense against Cs/Cr, Cr at its corner value, before trim | at most 1 | % | 0.1301 | 0.2581 | 0.07128 | extracted |
+| ratio_sigma | mismatch sigma of f_ref/f_sense against Cs/Cr at 13 pF, before trim | at most 1 | % | 0.7843 | - | - | extracted |
+| duty_ref | duty cycle of the reference oscillator | 47 to 53 | % | 50.25 | 50.38 | 50.29 | extracted |
+| duty_sense | duty cycle of the sense oscillator | 47 to 53 | % | 50.22 to 50.29 | 50.39 to 50.43 | 50.2 to 50.28 | extracted |
+| startup | time from enable to the first period within 1% of its settled value (ramp 0: supply settled; 1u: supply ramped in 1 us) | at most 20 | us | 10.43 | 11.03 | 9.604 | extracted |
+| supply_ratio | change in f_ref/f_sense over a 1.08 to 1.32 V supply | at most 0.2 | % | 0.04728 | - | - | extracted |
+| active_current | analog supply current, one oscillator running at 13 pF | at most 25 | uA | 15.32 | - | - | extracted |
+| powerdown_current | analog supply current in power-down | at most 200 | nA | - | - | 92.9 | extracted |
+| jitter | period jitter, an estimate from .noise | at most 0.05 | % | 0.07124 | 0.1411 | 0.05607 | extracted |
+| model_agreement | model against transistors on f_ref/f_sense | at most 0.3 | % | 0.006072 | 0.04001 | 0.004157 | model against extracted |
+| function_typical | conversion: count ratio against Cs/Cr, typical corner | at most 1 | % | 0.154 | - | - | extracted |
+| function | conversion: count ratio against Cs/Cr, every corner | at most 1 | % | 0.154 | 0.1526 | 0.1436 | extracted |
+| bias_startup | time from enable to the reference current within 1% of its settled value | at most 10 | us | 2.75 | 3.05 | 2.9 | extracted |
+| sequencer_bench | sequencer self-checking bench over the model (N = 64; 12, 13, 14 pF) and reset test: failed checks | at most 0 |  | 0 | - | - | model |
+| sequencer_unknowns | outputs unknown after reset in the Icarus reset test | at most 0 |  | 0 | - | - | model |
+| flow_setup_slack | worst setup slack of the routed sequencer, slow and fast corners, 5% derate | at least 0 | ns | 30.02 | - | - | routed logic |
+| flow_hold_slack | worst hold slack of the routed sequencer, slow and fast corners, 5% derate | at least 0 | ns | 0.1142 | - | - | routed logic |
+| flow_violations | routing violations of the sequencer's layout | at most 0 |  | 0 | - | - | routed logic |
+| bias_loop_gain | gain of the self-biased loop at its operating point | at most 0.9 |  | 0.2533 | 0.2062 | 0.3499 | schematic |
+| bias_startup_current | current in the start-up path once the bias has settled | at most 1 | nA | 2.244e-07 | 1.126e-11 | 0.0007735 | schematic |
+| splitpath_gap_min | smallest gap between conduction of the charge and discharge paths, both edges, all four gates | at least 2 | ns | 3.47 | 3.91 | 3.44 | schematic |
+| splitpath_gap_max | largest gap between conduction of the charge and discharge paths, both edges | at most 10 | ns | 3.84 | 4.3 | 3.77 | schematic |
+| convert_gap | smallest gap between conduction of the two paths in the whole IP, both channels, both edges, all four gates | at least 2 | ns | 4.59 | 5.383 | 4.403 | extracted |
+| startup_logic_ramp | start-up time with vdda and the logic supply ramped together in 1 us, en rising with the logic supply | at most 20 | us | 10.42 | 11.02 | 9.59 | extracted |
+| bias_startup_logic_ramp | bias settling time with vdda and the logic supply ramped together in 1 us | at most 10 | us | 2.75 | 3.05 | 2.9 | extracted |
+| trigger_window | static window VH - VL of the Schmitt trigger with its real load | 0.33 to 0.45 | V | 0.383 | 0.369 | 0.3725 | schematic |
+| trigger_low_headroom | static lower threshold VL, above the NMOS sink's headroom | at least 0.28 | V | 0.3998 | 0.3353 | 0.4778 | schematic |
+| trigger_high_headroom | vdda - VH, above the PMOS source's headroom | at least 0.28 | V | 0.4173 | 0.3758 | 0.4698 | schematic |
+| offset_vh | static upper threshold of the Schmitt trigger with its real load | none (printed) | V | 0.7827 | 0.7042 | 0.8502 | extracted |
+| offset_vl | static lower threshold of the Schmitt trigger with its real load | none (printed) | V | 0.3998 | 0.3353 | 0.4778 | extracted |
+| offset_ip | charge current at mid-window, from the ramps on 12 pF and on Cr | none (printed) | uA | 1.988 | 2.12 | 1.779 | extracted |
+| offset_in | discharge current at mid-window, from the ramps on 12 pF and on Cr | none (printed) | uA | 2.012 | 2.124 | 1.802 | extracted |
+| offset_cp_up | timing-node capacitance on the charge ramp, from the ramps on 12 pF and on Cr | none (printed) | fF | 195.5 | 166.7 | 224.5 | extracted |
+| offset_cp_down | timing-node capacitance on the discharge ramp, from the ramps on 12 pF and on Cr | none (printed) | fF | 286.4 | 248.2 | 305.1 | extracted |
+| offset_td_rise_12p | delay from the node crossing VH to the charge path off, at the slope of 12 pF | none (printed) | ns | 51.36 | 96.48 | 50.56 | extracted |
+| offset_td_fall_12p | delay from the node crossing VL to the discharge path off, at the slope of 12 pF | none (printed) | ns | 49.69 | 58.48 | 55.7 | extracted |
+| offset_td_rise_cr | delay from the node crossing VH to the charge path off, at the slope of Cr | none (printed) | ns | 52.75 | 105.1 | 50.1 | extracted |
+| offset_td_fall_cr | delay from the node crossing VL to the discharge path off, at the slope of Cr | none (printed) | ns | 50.98 | 62.02 | 55.12 | extracted |
+| offset_gap_high | gap from the charge path off to the discharge path on, in the running channel on Cr | none (printed) | ns | 4.794 | 5.509 | 4.615 | extracted |
+| offset_gap_low | gap from the discharge path off to the charge path on, in the running channel on Cr | none (printed) | ns | 4.59 | 5.384 | 4.403 | extracted |
+| offset_step_high_12p | step of the capacitor along its new ramp at the turn after VH, on 12 pF | none (printed) | mV | 14.55 | 12.43 | 16.94 | extracted |
+| offset_step_low_12p | step of the capacitor along its new ramp at the turn after VL, on 12 pF | none (printed) | mV | 20.38 | 16.79 | 22.93 | extracted |
+| offset_step_high_cr | step of the capacitor along its new ramp at the turn after VH, on Cr | none (printed) | mV | 13.38 | 10.3 | 17.38 | extracted |
+| offset_step_low_cr | step of the capacitor along its new ramp at the turn after VL, on Cr | none (printed) | mV | 18.89 | 14.37 | 23.48 | extracted |
+| offset_dump_high_12p | charge behind the step at the turn after VH, on 12 pF | none (printed) | fC | 178.8 | 152.2 | 208.4 | extracted |
+| offset_dump_low_12p | charge behind the step at the turn after VL, on 12 pF | none (printed) | fC | 248.5 | 204.3 | 280.3 | extracted |
+| offset_dump_high_cr | charge behind the step at the turn after VH, on Cr | none (printed) | fC | 177.9 | 149.9 | 208.9 | extracted |
+| offset_dump_low_cr | charge behind the step at the turn after VL, on Cr | none (printed) | fC | 249.4 | 208 | 280.3 | extracted |
+| offset_td_rise_limit | delay from the node crossing VH to the charge path off, the longer of the slopes of 12 pF and Cr | at most 107.2 | ns | - | 105.1 | - | extracted |
+| offset_td_fall_limit | delay from the node crossing VL to the discharge path off, the longer of the slopes of 12 pF and Cr | at most 63.8 | ns | - | 62.02 | - | extracted |
+| channel_match | period ratio of the two channels on equal 13 pF loads behind equal routes, from 1 | at most 0.1 | % | 9.865e-05 | 0.003899 | 0.005425 | extracted |
 <!-- end of characteristics -->
 
 ## Count ratio, frequency and supply current
@@ -132,13 +187,50 @@ Icarus and compares its ratio with the transistors' edge-time ratio from its own
 (benches/agreement.sp, both channels on their own bias, two periods a channel). The files
 model/tapir_tt.params, tapir_ss_cold.params and tapir_ff_hot.params are those runs' files at 12 pF.
 
-AGREEMENT_TABLE
+The agreement at each corner, from the same CI run as the table above (extracted core):
 
-LINEARITY_TEXT
+| Corner | Cs | model f_ref/f_sense | transistors f_ref/f_sense | difference (limit 0.3%) |
+|---|---|---|---|---|
+| tt | 12 pF | 0.921799 | 0.921855 | 0.0061% |
+| tt | 14 pF | 1.07465 | 1.07465 | 0.00003% |
+| ss_cold | 12 pF | 0.840986 | 0.841170 | 0.022% |
+| ss_cold | 14 pF | 0.977912 | 0.977521 | 0.040% |
+| ff_hot | 12 pF | 1.02367 | 1.02371 | 0.0042% |
+| ff_hot | 14 pF | 1.19462 | 1.19464 | 0.0016% |
+
+The model's periods come within 1.7 ns of the transistors' (5223.8 against 5225.5 ns for the
+reference channel at ss_cold), although the loop delay alone is 4 x 50 to 100 ns of each period,
+because the model counts each delay twice and takes the dumped charge off the next ramp.
+
+`make linearity` sweeps the model over 21 sensor values from 12 to 14 pF at each corner
+(8 s, also run by `make check`). The largest departure of f_ref/f_sense from the straight line
+through the end points is +0.0026% at tt, +0.0057% at ss_cold and +0.0032% at ff_hot, each at
+12.9 pF (model parameters of the CI run above, 2026-12-25).
 
 ## Sequencer
 
-SEQUENCER_TEXT
+The sequencer's self-checking testbench (tests/rtl/tapir_sequencer_model_tb.sv) runs the RTL
+around the model with the tt parameters, a 16 MHz clock and n = 64. Every count must equal the
+number of half clock cycles in n of the model's periods, within one count. In the CI run above all
+43 checks passed (sequencer_bench 0) and no output was unknown after reset (sequencer_unknowns 0).
+
+| Case | Expected | Result |
+|---|---|---|
+| 12 pF | count_ref 10401.24, count_sense 9587.85 | 10401, 9588 |
+| 13 pF | count_ref 10401.24, count_sense 10382.44 | 10401, 10382 |
+| 14 pF | count_ref 10401.24, count_sense 11176.49 | 10401, 11176 |
+| n = 0 | error, no counting | as expected |
+| open sensor (only Cp) | error from the minimum-period check | as expected |
+| shorted sensor (no edge) | error after the 4096-cycle timeout | as expected |
+| start while busy | ignored, counts of the running conversion | as expected |
+| start in the cycle after done | a new conversion with the right counts | as expected |
+| one-cycle reset mid-conversion, then start | outputs at their reset values, then the right counts | as expected |
+
+The sequencer goes through the kit's stock OpenROAD flow on sg13g2_stdcell at 16 MHz with the slow
+(1.08 V, 125 C) and fast (1.32 V, -40 C) libraries and a 5% derate (doc/sequencer_flow.md). In the
+CI run above it took 874 cells (15406 um2) on a 186 x 186 um die. The worst setup slack is 30.0 ns
+(slow corner, the half-cycle path from the falling-edge synchronisers), the worst hold slack
+0.114 ns (fast corner), and the detailed router left no violation. The flow took 166 CPU seconds.
 
 ![Routed sequencer](sequencer_layout.png)
 
@@ -203,7 +295,13 @@ devices are silent in a transient. The jitter bench (benches/jitter.sp) takes th
   sample in its middle twice. The period between falling edges is the mirror case, and the larger
   of the two is taken.
 
-JITTER_RESULT
+In the CI run above the estimate is 0.071% at tt, 0.141% at ss_cold and 0.056% at ff_hot, so
+the specification's stretch limit of 0.05% rms is missed at every corner. At ss_cold the trigger's
+input noise through its crossing is 514 uV at VH and 209 uV at VL, the two threshold terms give
+5.3 and 7.3 ns for the periods between rising and between falling edges, and the timing current
+adds 1.3 ns. The trigger's slow regeneration, which also sets the loop delay, sets the jitter. A count
+over n periods averages the part that is white, so at n = 64 it adds about
+0.141% x sqrt(2 / 64) = 0.025% rms to the count ratio, about as much as the count quantisation.
 
 ## Schematics
 
