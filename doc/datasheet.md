@@ -185,9 +185,11 @@ I R_lead. The agreement bench measures every parameter at each corner on the ext
 (benches/offset.sp, run by the bench itself), writes them to a parameter file, runs the model in
 Icarus and compares its ratio with the transistors' edge-time ratio from its own deck
 (benches/agreement.sp, both channels on their own bias, two periods a channel). The files
-model/tapir_tt.params, tapir_ss_cold.params and tapir_ff_hot.params are those runs' files at 12 pF.
+model/tapir_tt.params, tapir_ss_cold.params and tapir_ff_hot.params were copied from the
+bench's runs at 12 pF at commit 5cfe97e (`signoff sim`, same circuit), and the CI run below wrote
+the same values.
 
-The agreement at each corner, from the same CI run as the table above (extracted core):
+The agreement at each corner, from the CI run named in the table above (extracted core):
 
 | Corner | Cs | model f_ref/f_sense | transistors f_ref/f_sense | difference (limit 0.3%) |
 |---|---|---|---|---|
