@@ -186,7 +186,7 @@ I R_lead. The agreement bench measures every parameter at each corner on the ext
 Icarus and compares its ratio with the transistors' edge-time ratio from its own deck
 (benches/agreement.sp, both channels on their own bias, two periods a channel). The files
 model/tapir_tt.params, tapir_ss_cold.params and tapir_ff_hot.params were copied from the
-bench's runs at 12 pF at commit 5cfe97e (`signoff sim`, same circuit), and the CI run below wrote
+bench's runs at 12 pF at commit 5cfe97e (`signoff sim`, same circuit), and the CI run named above wrote
 the same values.
 
 The agreement at each corner, from the CI run named in the table above (extracted core):
