@@ -100,31 +100,32 @@ module tapir_model (
         if (!$value$plusargs("params=%s", path)) $fatal(1, "tapir_model: no +params=FILE given");
         read_parameters(path);
 
-        ip           = value_of("ip");
-        in           = value_of("in");
-        vh           = value_of("vh");
-        vl           = value_of("vl");
-        cp_up        = value_of("cp_up");
-        cp_down      = value_of("cp_down");
-        cr           = value_of("cr");
-        r_lead       = value_of("r_lead");
-        c_a          = value_of("c_a");
-        c_b          = value_of("c_b");
-        td_rise_a    = value_of("td_rise_a");
-        td_rise_b    = value_of("td_rise_b");
-        slope_rise_a = value_of("slope_rise_a");
-        slope_rise_b = value_of("slope_rise_b");
-        td_fall_a    = value_of("td_fall_a");
-        td_fall_b    = value_of("td_fall_b");
-        slope_fall_a = value_of("slope_fall_a");
-        slope_fall_b = value_of("slope_fall_b");
-        gap_high     = value_of("gap_high");
-        gap_low      = value_of("gap_low");
-        dump_high_a  = value_of("dump_high_a");
-        dump_high_b  = value_of("dump_high_b");
-        dump_low_a   = value_of("dump_low_a");
-        dump_low_b   = value_of("dump_low_b");
-        tau          = value_of("bias_settle") / $ln(100.0);
+        // Each from the agreement bench's runs at one corner
+        ip           = value_of("ip");  // offset deck: charge ramps on the sensor and on Cr, at mid-window
+        in           = value_of("in");  // offset deck: discharge ramps, the same way
+        vh           = value_of("vh");  // offset deck: DC sweep up of the trigger with its real load
+        vl           = value_of("vl");  // offset deck: DC sweep down
+        cp_up        = value_of("cp_up");  // offset deck: the two charge slopes at one current
+        cp_down      = value_of("cp_down");  // offset deck: the two discharge slopes
+        cr           = value_of("cr");  // offset deck: the simulated cap_cmim pair
+        r_lead       = value_of("r_lead");  // sensor model (benches/sensor.spice)
+        c_a          = value_of("c_a");  // offset deck: the sensor's value
+        c_b          = value_of("c_b");  // offset deck: Cr
+        td_rise_a    = value_of("td_rise_a");  // offset deck: VH crossing to charge path off, on the sensor
+        td_rise_b    = value_of("td_rise_b");  // offset deck: the same on Cr
+        slope_rise_a = value_of("slope_rise_a");  // offset deck: charge slope on the sensor
+        slope_rise_b = value_of("slope_rise_b");  // offset deck: charge slope on Cr
+        td_fall_a    = value_of("td_fall_a");  // offset deck: VL crossing to discharge path off, on the sensor
+        td_fall_b    = value_of("td_fall_b");  // offset deck: the same on Cr
+        slope_fall_a = value_of("slope_fall_a");  // offset deck: discharge slope on the sensor
+        slope_fall_b = value_of("slope_fall_b");  // offset deck: discharge slope on Cr
+        gap_high     = value_of("gap_high");  // offset deck: charge off to discharge on, on Cr
+        gap_low      = value_of("gap_low");  // offset deck: discharge off to charge on, on Cr
+        dump_high_a  = value_of("dump_high_a");  // offset deck: step after VH times C + Cp, on the sensor
+        dump_high_b  = value_of("dump_high_b");  // offset deck: the same on Cr
+        dump_low_a   = value_of("dump_low_a");  // offset deck: step after VL times C + Cp, on the sensor
+        dump_low_b   = value_of("dump_low_b");  // offset deck: the same on Cr
+        tau          = value_of("bias_settle") / $ln(100.0);  // agreement bench: en to both bias gate lines within 1 mV
 
         // Gaps must be positive, because an open sensor's dump can step the node past the far
         // threshold at once, and zero gaps would then loop in zero time.
