@@ -40,9 +40,10 @@ draws nothing in power-down.
 
 The datasheet (doc/datasheet.md) gives every row at every corner, the plots, the model, the
 sequencer and how to use the ratio. The figures below come from the CI run on a clean clone of
-commit fd2b8e3 (`CI=true HOME=$(mktemp -d) bash .ci/run`, 2026-12-25, 20:44 to 21:07 UTC, 8
-cores); later commits change only documents, one planted fault's patch and a print in the
-sequencer's testbench. Every bench of signoff/tapir.toml that runs the whole IP simulates
+commit 1800b55 (`CI=true HOME=$(mktemp -d) bash .ci/run`, 2026-12-25, 21:11 to 21:39 UTC, 8
+cores), which ended `SIGNOFF PASS` for both configurations; later commits change only documents.
+The run at fd2b8e3 (20:44 to 21:07 UTC) gave the same values.csv to the last digit.
+Every bench of signoff/tapir.toml that runs the whole IP simulates
 tapir_core as extracted from its layout (capacitance only) with tapir_bias, Cr, the kit buffers and
 the routes outside the core from their schematics with estimated wire loads, marked "extracted
 core". The split-path, bias and window benches run their own cell's schematic. The worst value
@@ -84,10 +85,9 @@ over the corners and points that each row names is given.
 
 In that run signoff/core.toml ended `SIGNOFF PASS`: the kit's DRC has no violation, LVS matches
 102 devices and 12 ports, the core is 120 x 100 um (12000 um2), and the planted layout fault is
-caught by LVS. signoff/tapir.toml met all 29 of its spec items. Its faults check stopped on the
-planted fault startup_cap_vdda, whose patch no longer applied to the redrawn bias schematic
-(doc/failures.md); the patch is redrawn in the commits after it, and the final CI run in the
-closing record is the one that judges it.
+caught by LVS. signoff/tapir.toml ended `SIGNOFF PASS` too: all 29 spec items met and all three of
+its planted faults caught (startup 36.0 us against 20, trigger_window 0.588 V against 0.45,
+sequencer_bench 12 failed checks against 0).
 
 The two loop-delay rows hold the delay at ss_cold at the first circuit's figures, which were taken
 on the schematic with 2 fF estimated loads on every controller line. The core as first drawn loaded
@@ -144,35 +144,34 @@ samples are other draws than the schematic's, and its first 30 seeds, the CI's, 
 
 ### CPU
 
-Each deck ends with ngspice's `rusage time`, so every run's log holds its own analysis CPU time.
-These are the sums from the CI run above (commit fd2b8e3, 2026-12-25, 8 cores, nothing else
+Each deck but the window deck ends with ngspice's `rusage time`, so every run's log holds its own
+analysis CPU time. These are the sums from the CI run above (commit 1800b55, 2026-12-25, 8 cores, nothing else
 running on the machine). The agreement bench runs two decks a run (the offset deck, about 190 s,
-and its own edge-time deck, about 115 s).
+and its own edge-time deck, about 120 s).
 
 | Bench | Runs | CPU, all runs | CPU, one run (mean) |
 |---|---|---|---|
-| convert | 9 | 52.7 min | 351 s |
-| agreement | 6 | 31.0 min | 310 s |
-| startup | 9 | 26.0 min | 173 s |
-| mismatch | 30 | 21.8 min | 44 s (at most 52 s) |
-| supply | 2 | 8.8 min | 264 s |
-| current | 2 | 6.9 min | 207 s |
-| core (signoff/core.toml) | 3 | 5.1 min | 102 s |
-| jitter | 3 | 4.8 min | 95 s |
+| convert | 9 | 54.0 min | 360 s |
+| agreement | 6 | 31.4 min | 314 s |
+| startup | 9 | 24.8 min | 165 s |
+| mismatch | 30 | 22.4 min | 45 s (at most 52 s) |
+| startup under the planted fault startup_cap_vdda | 6 | 8.9 min | 89 s |
+| supply | 2 | 8.1 min | 242 s |
+| current | 2 | 6.6 min | 198 s |
+| core (signoff/core.toml) | 3 | 5.0 min | 101 s |
+| jitter | 3 | 4.4 min | 87 s |
 | splitpath | 3 | 0.7 min | 14 s |
 | bias | 3 | 0.2 min | 4 s |
-| window | 3 | under 0.1 min | about 1 s |
-| total ngspice | 73 | 158.0 min | |
+| window, and under the planted fault schmitt_feedback_wide | 6 | not in the total | 4 s of wall time for three corners |
+| total ngspice | 82 | 166.4 min | |
 
-The startup runs under the planted fault startup_cap_vdda (6 runs, 9.2 CPU minutes in the run at
-0c48dfc) did not run in this one, since the fault's patch failed to apply. The flow took 166 CPU
-seconds, and the sequencer bench and the linearity sweep a few seconds each. The whole CI run, timed
-with `/usr/bin/time` around `.ci/run`, took 162.3 CPU minutes (user and system) and 23 minutes on 8
-cores; with the fault's 9.2 minutes it comes to about 171.5 of the 180 that let a 2-core machine
-finish within CI's 120 minutes. Against the previous run's 156.3 minutes of ngspice, the agreement
-bench adds 31 minutes and replaces the offset bench (10.5), and the current bench counts two
-periods a channel instead of eight (6.9 minutes, was 14.5). A conversion (351 s) stays above the
-plan's 120 s, because n = 8 and the sequencer's 320-cycle wait fix its length.
+The flow took 166 CPU seconds, and the sequencer bench and the linearity sweep a few seconds each.
+The whole CI run, timed with `/usr/bin/time -v` around `.ci/run`, took 170.9 CPU minutes (user
+10164 s and system 90 s, every tool included) and 28 minutes on 8 cores, within the 180 that let a
+2-core machine finish within CI's 120 minutes. Against the previous CI run's 156.3 minutes of
+ngspice, the agreement bench adds 31 minutes and replaces the offset bench (10.5), and the current
+bench counts two periods a channel instead of eight (6.6 minutes, was 14.5). A conversion (360 s)
+stays above the plan's 120 s, because n = 8 and the sequencer's 320-cycle wait fix its length.
 
 ## Design
 
@@ -395,5 +394,5 @@ flow with positive slack at the slow and fast corners. signoff/pending is empty.
 - The stretch row for jitter misses (0.056 to 0.141% against 0.05%). It is printed and gates
   nothing, so signoff does not count it as open, and it is written down here instead. The Schmitt
   trigger's input noise through its slow crossing dominates.
-- A conversion takes 351 CPU seconds against the plan's 120 s; the whole CI run is within its
+- A conversion takes 360 CPU seconds against the plan's 120 s; the whole CI run takes 170.9 of its
   180 CPU minutes (see CPU).

@@ -107,7 +107,7 @@ rows run the real-number model in Icarus, and the agreement rows compare the mod
 extracted transistors. Rows without a limit print the model's parameters.
 
 <!-- characteristics: written by doc/table.py -->
-From the CI run of commit fd2b8e3 on a clean clone (CI=true, empty HOME, 2026-12-25, 20:44 to 21:07 UTC, 8 cores); the circuit, benches and limits are those of the final commit.
+From the CI run of commit 1800b55 on a clean clone (CI=true, empty HOME, 2026-12-25, 21:11 to 21:39 UTC, 8 cores), which ended SIGNOFF PASS for both configurations; later commits change only documents.
 
 | Row | Description | Limit | Unit | tt | ss_cold | ff_hot | Netlist |
 |---|---|---|---|---|---|---|---|
