@@ -16,7 +16,7 @@ vrst rst_n 0 pwl(0 0 0.3u 0 0.301u {vddd})
 vstart start 0 pwl(0 0 3u 0 3.001u {vddd})
 
 * Two periods a channel are enough here: the reference channel runs through the 20 us wake, and
-* the power-down window starts 20 us after done, near 64 us at ss_cold.
+* the post fails unless done rose 20 us before the last 10 us, the power-down window.
 xhost vddd 0 clk rst_n start osc_ref osc_sense en run_ref run_sense busy done error tapir_host
 + vlogic={vddd} periods=2
 xdut vdda 0 en run_ref run_sense sense osc_ref osc_sense tapir_top

@@ -103,7 +103,7 @@ let frequency = 1/period
 set frequency = $&frequency
 
 * trigger delay at the third crossing of each threshold, from the node at VH or VL to the
-* channel's output at mid-rail: the time over which the trigger decides, plus about 2 ns of the
+* channel's output at mid-rail: the time over which the trigger decides, plus the delay of the
 * controller's output gates
 meas tran cross_high when v(xdut.cref)=$vh rise=3
 set cross_high = $&cross_high

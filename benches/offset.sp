@@ -44,7 +44,7 @@ x_load vdda 0 phase_test vdda load1 load2 load3 load4 load5 load6 tapir_splitpat
 set num_threads=1
 option itl2=500
 * Gates by their schematic and their extracted (flat) names: ngspice saves the ones that exist
-save v(vdda) v(sweep) v(phase_test) v(done) v(osc_cr) v(osc_cs) v(en) v(xdut_cr.vbp) v(xdut_cr.vbn)
+save v(vdda) v(sweep) v(phase_test) v(done) v(osc_cr) v(osc_cs) v(en) v(run) v(xdut_cr.vbp) v(xdut_cr.vbn)
 + v(xdut_cr.cref) v(xdut_cr.xcore.x_ref.chg_p) v(xdut_cr.xcore.x_ref.chg_n)
 + v(xdut_cr.xcore.x_ref.dis_p) v(xdut_cr.xcore.x_ref.dis_n)
 + v(sense) v(xsensor.plate) v(xdut_cs.xcore.x_sense.chg_p) v(xdut_cs.xcore.x_sense.chg_n)

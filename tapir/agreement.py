@@ -18,9 +18,11 @@ import numpy as np
 
 from tapir import post
 from tapir.model import ModelError, compile_periods, run_periods
+from tapir.netlist import spice_number
 from tapir.waveform import WaveformError, crossings, read_raw
 
 ROOT = Path(__file__).resolve().parents[1]
+SENSOR = ROOT / "benches" / "sensor.spice"
 CELLS = ("tapir_bias", "tapir_core")
 HEADER_PARAMETERS = ("vdd", "vddd", "cs")
 NGSPICE_ERRORS = re.compile(r"(?im)^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|"
@@ -29,10 +31,9 @@ SIMULATION_MINUTES = 30
 
 
 # The bias counts as settled once both of its gate lines stay within this of their value at the
-# run edge, which is about 1% of the mirror current for these devices.
+# run edge, 1 to 2% of the mirror current at the output devices' gm/Id of 11.5 to 18 /V.
 BIAS_SETTLED_V = 1e-3
-RUN_EDGE = 10e-6
-LEAD_RESISTANCE = 100.0
+RUN_STARTS = 0.05
 
 
 class AgreementError(Exception):
@@ -41,11 +42,18 @@ class AgreementError(Exception):
 
 def si_value(text):
     """A SPICE number such as 12p or 1.3e-11."""
-    match = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)(meg|[fpnumk])?", text.strip().lower())
-    if not match:
+    value = spice_number(text)
+    if value is None:
         raise AgreementError(f"cannot read the value '{text}'")
-    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
-    return float(match[1]) * scale.get(match[2], 1.0)
+    return value
+
+
+def lead_resistance(path=SENSOR):
+    """The sensor model's lead resistance, as the benches simulate it."""
+    found = re.findall(r"(?im)^rlead\s+\S+\s+\S+\s+(\S+)", path.read_text())
+    if len(found) != 1:
+        raise AgreementError(f"{path} holds {len(found)} rlead lines, one expected")
+    return si_value(found[0])
 
 
 def inlined(path, skipped):
@@ -106,16 +114,18 @@ def simulate(folder, name, source, header, netlist, cs):
 
 def bias_settle(folder):
     """Time from en until both bias gate lines stay within BIAS_SETTLED_V of their value at the run edge."""
-    names = ["v(vdda)", "v(en)", "v(xdut_cr.vbp)", "v(xdut_cr.vbn)"]
+    names = ["v(vdda)", "v(en)", "v(run)", "v(xdut_cr.vbp)", "v(xdut_cr.vbn)"]
     time, traces = read_raw(folder / "offset.raw", names)
     threshold = float(np.median(traces["v(vdda)"])) / 2
     enabled = crossings(time, traces["v(en)"], threshold, rising=True)
-    if not len(enabled):
-        raise AgreementError("en never rises in the offset run")
+    # the run edge's start, ahead of the kick that the first charge gives the bias
+    running = crossings(time, traces["v(run)"], RUN_STARTS * 2 * threshold, rising=True)
+    if not (len(enabled) and len(running)) or running[0] <= enabled[0]:
+        raise AgreementError("the offset run has no en edge ahead of its run edge")
     latest = enabled[0]
-    for name in names[2:]:
-        final = float(np.interp(RUN_EDGE, time, traces[name]))
-        before = (time < RUN_EDGE) & (np.abs(traces[name] - final) > BIAS_SETTLED_V)
+    for name in names[3:]:
+        final = float(np.interp(running[0], time, traces[name]))
+        before = (time < running[0]) & (np.abs(traces[name] - final) > BIAS_SETTLED_V)
         if before.any():
             latest = max(latest, float(time[np.nonzero(before)[0][-1] + 1]))
     return latest - enabled[0]
@@ -129,7 +139,7 @@ def parameters(figures, settle, corner, cs):
     loads = {"a": figures["cs_pf"] * 1e-12, "b": cr}
     names = {"a": "cs", "b": "cr"}
     values = {"corner": corner, "ip": ip, "in": current_in, "vh": figures["vh_v"], "vl": figures["vl_v"],
-              "cp_up": cp_up, "cp_down": cp_down, "cr": cr, "r_lead": LEAD_RESISTANCE,
+              "cp_up": cp_up, "cp_down": cp_down, "cr": cr, "r_lead": lead_resistance(),
               "c_a": loads["a"], "c_b": loads["b"]}
     for point, load in names.items():
         values[f"td_rise_{point}"] = figures[f"td_rise_{load}_ns"] * 1e-9
@@ -227,8 +237,7 @@ def main(arguments):
                             os.environ["SIGNOFF_CORNER"], os.environ["SIGNOFF_CS"])
     except AgreementError as error:
         sys.exit(f"agreement: {error}")
-    for name, value in printed.items():
-        print(f"{name} = {value:.6g}")
+    post.print_figures(printed)
 
 
 if __name__ == "__main__":

@@ -565,6 +565,12 @@ BENCHES = {"convert": convert, "mismatch": mismatch, "supply": supply, "startup"
            "offset": offset, "core": core, "jitter": jitter}
 
 
+def print_figures(figures):
+    """The figures as the name = number lines that signoff reads."""
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
 def main(arguments):
     if len(arguments) != 1 or arguments[0] not in BENCHES:
         sys.exit(f"usage: python3 -m tapir.post {{{'|'.join(BENCHES)}}}")
@@ -573,8 +579,7 @@ def main(arguments):
         figures = BENCHES[arguments[0]](folder)
     except WaveformError as error:
         sys.exit(f"{arguments[0]}: {error}")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
 
 
 if __name__ == "__main__":

@@ -83,3 +83,14 @@ def test_copy_names_its_run(tmp_path):
 def test_copy_needs_exactly_one_file(tmp_path):
     with pytest.raises(agreement.AgreementError):
         agreement.copy_parameters(tmp_path, tmp_path / "copy.params")
+
+
+def test_lead_resistance_is_the_sensor_models():
+    assert agreement.lead_resistance() == pytest.approx(100.0)
+
+
+def test_lead_resistance_needs_one_line(tmp_path):
+    model = tmp_path / "sensor.spice"
+    model.write_text(".subckt tapir_sensor pin gnd c=13p\ncsensor pin gnd {c}\n.ends\n")
+    with pytest.raises(agreement.AgreementError):
+        agreement.lead_resistance(model)
