@@ -40,9 +40,10 @@ draws nothing in power-down.
 
 The datasheet (doc/datasheet.md) gives every row at every corner, the plots, the model, the
 sequencer and how to use the ratio. The figures below come from the CI run on a clean clone of
-commit 1800b55 (`CI=true HOME=$(mktemp -d) bash .ci/run`, 2026-12-25, 21:11 to 21:39 UTC, 8
+commit 349c131 (`CI=true HOME=$(mktemp -d) bash .ci/run`, 2026-12-25, 21:49 to 22:16 UTC, 8
 cores), which ended `SIGNOFF PASS` for both configurations; later commits change only documents.
-The run at fd2b8e3 (20:44 to 21:07 UTC) gave the same values.csv to the last digit.
+The runs at fd2b8e3 (20:44 to 21:07 UTC) and 1800b55 (21:11 to 21:39 UTC) gave the same
+values.csv to the last digit.
 Every bench of signoff/tapir.toml that runs the whole IP simulates
 tapir_core as extracted from its layout (capacitance only) with tapir_bias, Cr, the kit buffers and
 the routes outside the core from their schematics with estimated wire loads, marked "extracted
@@ -145,32 +146,33 @@ samples are other draws than the schematic's, and its first 30 seeds, the CI's, 
 ### CPU
 
 Each deck but the window deck ends with ngspice's `rusage time`, so every run's log holds its own
-analysis CPU time. These are the sums from the CI run above (commit 1800b55, 2026-12-25, 8 cores, nothing else
+analysis CPU time. These are the sums from the CI run above (commit 349c131, 2026-12-25, 8 cores, nothing else
 running on the machine). The agreement bench runs two decks a run (the offset deck, about 190 s,
 and its own edge-time deck, about 120 s).
 
 | Bench | Runs | CPU, all runs | CPU, one run (mean) |
 |---|---|---|---|
-| convert | 9 | 54.0 min | 360 s |
-| agreement | 6 | 31.4 min | 314 s |
-| startup | 9 | 24.8 min | 165 s |
-| mismatch | 30 | 22.4 min | 45 s (at most 52 s) |
-| startup under the planted fault startup_cap_vdda | 6 | 8.9 min | 89 s |
-| supply | 2 | 8.1 min | 242 s |
-| current | 2 | 6.6 min | 198 s |
-| core (signoff/core.toml) | 3 | 5.0 min | 101 s |
-| jitter | 3 | 4.4 min | 87 s |
+| convert | 9 | 51.0 min | 340 s |
+| agreement | 6 | 30.9 min | 309 s |
+| startup | 9 | 24.6 min | 164 s |
+| mismatch | 30 | 21.9 min | 44 s (at most 49 s) |
+| startup under the planted fault startup_cap_vdda | 6 | 8.4 min | 84 s |
+| supply | 2 | 8.3 min | 248 s |
+| current | 2 | 6.7 min | 202 s |
+| core (signoff/core.toml) | 3 | 4.9 min | 99 s |
+| jitter | 3 | 4.3 min | 87 s |
 | splitpath | 3 | 0.7 min | 14 s |
 | bias | 3 | 0.2 min | 4 s |
 | window, and under the planted fault schmitt_feedback_wide | 6 | not in the total | 4 s of wall time for three corners |
-| total ngspice | 82 | 166.4 min | |
+| total ngspice | 82 | 161.8 min | |
 
-The flow took 166 CPU seconds, and the sequencer bench and the linearity sweep a few seconds each.
-The whole CI run, timed with `/usr/bin/time -v` around `.ci/run`, took 170.9 CPU minutes (user
-10164 s and system 90 s, every tool included) and 28 minutes on 8 cores, within the 180 that let a
-2-core machine finish within CI's 120 minutes. Against the previous CI run's 156.3 minutes of
+The flow took 162 CPU seconds, and the sequencer bench and the linearity sweep a few seconds each.
+The whole CI run, timed with `/usr/bin/time -v` around `.ci/run`, took 166.2 CPU minutes (user
+9886 s and system 87 s, every tool included) and 27 minutes on 8 cores, within the 180 that let a
+2-core machine finish within CI's 120 minutes. The run at 1800b55 took 170.9 CPU minutes for the
+same work, so about 5 minutes of spread between runs should be allowed for. Against the previous CI run's 156.3 minutes of
 ngspice, the agreement bench adds 31 minutes and replaces the offset bench (10.5), and the current
-bench counts two periods a channel instead of eight (6.6 minutes, was 14.5). A conversion (360 s)
+bench counts two periods a channel instead of eight (6.7 minutes, was 14.5). A conversion (340 s)
 stays above the plan's 120 s, because n = 8 and the sequencer's 320-cycle wait fix its length.
 
 ## Design
@@ -394,5 +396,5 @@ flow with positive slack at the slow and fast corners. signoff/pending is empty.
 - The stretch row for jitter misses (0.056 to 0.141% against 0.05%). It is printed and gates
   nothing, so signoff does not count it as open, and it is written down here instead. The Schmitt
   trigger's input noise through its slow crossing dominates.
-- A conversion takes 360 CPU seconds against the plan's 120 s; the whole CI run takes 170.9 of its
-  180 CPU minutes (see CPU).
+- A conversion takes 340 CPU seconds against the plan's 120 s; the whole CI run takes 166 to 171 of
+  its 180 CPU minutes (see CPU).

@@ -107,7 +107,7 @@ rows run the real-number model in Icarus, and the agreement rows compare the mod
 extracted transistors. Rows without a limit print the model's parameters.
 
 <!-- characteristics: written by doc/table.py -->
-From the CI run of commit 1800b55 on a clean clone (CI=true, empty HOME, 2026-12-25, 21:11 to 21:39 UTC, 8 cores), which ended SIGNOFF PASS for both configurations; later commits change only documents.
+From the CI run of commit 349c131 on a clean clone (CI=true, empty HOME, 2026-12-25, 21:49 to 22:16 UTC, 8 cores), which ended SIGNOFF PASS for both configurations; later commits change only documents.
 
 | Row | Description | Limit | Unit | tt | ss_cold | ff_hot | Netlist |
 |---|---|---|---|---|---|---|---|
@@ -232,7 +232,7 @@ The sequencer goes through the kit's stock OpenROAD flow on sg13g2_stdcell at 16
 (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries and a 5% derate (doc/sequencer_flow.md). In the
 CI run above it took 874 cells (15406 um2) on a 186 x 186 um die. The worst setup slack is 30.0 ns
 (slow corner, the half-cycle path from the falling-edge synchronisers), the worst hold slack
-0.114 ns (fast corner), and the detailed router left no violation. The flow took 166 CPU seconds.
+0.114 ns (fast corner), and the detailed router left no violation. The flow took 162 CPU seconds.
 
 ![Routed sequencer](sequencer_layout.png)
 
