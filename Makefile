@@ -137,7 +137,7 @@ layout-match: build/layout/tapir_core.gds setup
 
 # Crossings, outside CI: each block's shortest bench once at every crossing, on the extracted core
 CROSSING_CORNERS := ss_cold_1v32,ff_hot_1v08,ss_bcs_hot_1v08,ff_wcs_cold_1v32
-CROSSING_BENCHES ?= bias splitpath offset startup convert
+CROSSING_BENCHES ?= bias splitpath window offset startup convert
 
 crossings: all setup
 	$(call need,signoff,install the signoff command)

@@ -106,8 +106,11 @@ model.
      - At the crossings of passives against transistors the frequency spans 129 to 303 kHz, and the
        start-up measurement found no quiet stretch at the fast end.
      - medium
-     - The start-up windows follow the measured period. Every bench was run at the four crossings.
-     - make crossings and doc/crossings.md (every row met at every crossing, extracted core)
+     - The start-up windows follow the measured period. Every block's bench was run at the four
+       crossings. The Schmitt trigger's window, whose thresholds follow the supply, leaves its range
+       at two of them, and no resize tried brings it back (doc/failures.md).
+     - make crossings and doc/crossings.md (every other row met at every crossing, extracted core);
+       trigger_window_supply, out of reach and listed in signoff/pending
    * - S1
      - No figure measured the gap between the two paths. An overlap of 2 ns at each edge shifts both
        periods alike and passes every binding row.

@@ -78,6 +78,7 @@ over the corners and points that each row names is given.
 | largest gap between the two paths, split-path bench | at most 10 ns | 4.30 ns | ss_cold | schematic |
 | smallest gap between the two paths, whole IP (convert_gap) | at least 2 ns | 4.40 ns | ff_hot | extracted core |
 | Schmitt window VH - VL (trigger_window) | 0.33 to 0.45 V | 0.369 to 0.383 V | every corner | schematic |
+| Schmitt window at 1.08 and 1.32 V (trigger_window_supply) | 0.33 to 0.45 V | 0.304 to 0.455 V, missed (out of reach, pending) | ff_hot at 1.08 V, ss_cold at 1.32 V | schematic |
 | VL above the sink's headroom (trigger_low_headroom) | at least 0.28 V | 0.335 V | ss_cold | schematic |
 | vdda - VH above the source's headroom (trigger_high_headroom) | at least 0.28 V | 0.376 V | ss_cold | schematic |
 | loop delay at VH, ss_cold (offset_td_rise_limit) | at most 107.2 ns | 105.1 ns | Cr slope | extracted core |
@@ -391,7 +392,14 @@ Every analog block is at transistor level, tapir_core is drawn and signed off on
 channel matching), and every row of signoff/tapir.toml runs on the extracted core. The real-number
 model agrees with the extracted transistors within 0.04% at every corner, the sequencer passes its
 self-checking bench over the model and its reset test, and it goes through the kit's stock OpenROAD
-flow with positive slack at the slow and fast corners. signoff/pending is empty. In short:
+flow with positive slack at the slow and fast corners. In short:
+
+- The Schmitt trigger's window leaves its 0.33 to 0.45 V range at the ends of the supply range
+  (0.304 V at ff_hot and 1.08 V, 0.455 V at ss_cold and 1.32 V), which the crossings found. Its
+  thresholds follow vdda as well as Vth, and three attempts at resizing the trigger did not bring
+  the spread within the bar (doc/failures.md). The row trigger_window_supply is printed as out of
+  reach and is the one item in signoff/pending, so signoff/tapir.toml ends `SIGNOFF OPEN`. The
+  ratio, count, duty and start-up rows are all met at those supplies.
 
 - The stretch row for jitter misses (0.056 to 0.141% against 0.05%). It is printed and gates
   nothing, so signoff does not count it as open, and it is written down here instead. The Schmitt

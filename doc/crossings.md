@@ -32,6 +32,7 @@ picks some of the benches.
 |---|---|---|
 | tapir_bias | bias | one |
 | split-path controller | splitpath | one |
+| Schmitt trigger with its real load | window | one (DC sweeps) |
 | channel | offset | one (12 pF and Cr together) |
 | whole IP, start-up | startup | supply settled (ramp 0) and ramped in 1 us (ramp 1u), each with the logic supply settled and ramping with it |
 | whole IP, conversion | convert | Cs of 12 and 14 pF |
@@ -43,12 +44,15 @@ controller's input inverter in the Schmitt trigger's slot) and the rest from the
 runs of 2026-12-25: `make crossings JOBS=8` (17:10 to 17:30 UTC) for bias, splitpath, offset and
 startup, and `make crossings JOBS=5 CROSSING_BENCHES=convert` (17:37 to 17:50 UTC) for convert,
 whose first run there had used a host clock that crashed ngspice and was not kept
-(doc/failures.md). The offset bench crashed at ss_cold_1v32 in the first of these runs; its
+(doc/failures.md). The offset bench crashed at ss_cold_1v32 in the first of these runs. Its
 figures there are from `signoff sim crossings/tapir.toml offset --corner ss_cold_1v32` with the
-deck's analog edge counter (17:37 UTC), which only decides when the run ends. Each cell gives the
+deck's analog edge counter (17:37 UTC), which only decides when the run ends. The window bench
+joined the list later and ran on the same circuit with `make crossings CROSSING_BENCHES=window
+JOBS=4` (22:48 UTC). Each cell gives the
 worst figure of that crossing over the bench's points, with the point where it occurs, and the duty
 cells give the range. The start-up cells take the worst of all four start-ups (supply settled or
-ramped, logic supply settled or ramping). Every row is met at all four crossings.
+ramped, logic supply settled or ramping). Every row is met at all four crossings except the
+Schmitt trigger's window, which misses at two of them.
 
 | Bench | Row | Limit | ss_cold_1v32 | ff_hot_1v08 | ss_bcs_hot_1v08 | ff_wcs_cold_1v32 |
 |---|---|---|---|---|---|---|
@@ -58,6 +62,9 @@ ramped, logic supply settled or ramping). Every row is met at all four crossings
 | splitpath | splitpath_gap_max | at most 10 ns | 3.16 | 4.64 | 5.71 | 2.78 |
 | offset | offset_td_rise_limit | at most 107.2 ns | 56.1 | 56.2 | 65.0 | 43.6 |
 | offset | offset_td_fall_limit | at most 63.8 ns | 47.8 | 59.7 | 58.9 | 46.3 |
+| window | trigger_window | 0.33 to 0.45 V | 0.455, missed | 0.304, missed | 0.331 | 0.426 |
+| window | trigger_low_headroom | at least 0.28 V | 0.424 | 0.383 | 0.360 | 0.446 |
+| window | trigger_high_headroom | at least 0.28 V | 0.440 | 0.393 | 0.389 | 0.448 |
 | startup | startup, startup_logic_ramp | at most 20 us | 12.7 (ramp 1u) | 8.37 (ramp 1u) | 7.25 (ramp 1u) | 15.0 (ramp 1u) |
 | startup | bias_startup, bias_startup_logic_ramp | at most 10 us | 2.55 (ramp 1u) | 3.15 (ramp 1u) | 5.3 (ramp 1u) | 2.65 (ramp 1u) |
 | convert | ratio_error | at most 1 % | 0.0674 (14p) | 0.102 (12p) | 0.426 (14p) | 0.0637 (14p) |
@@ -66,7 +73,15 @@ ramped, logic supply settled or ramping). Every row is met at all four crossings
 | convert | function | at most 1 % | 0.104 (14p) | 0.147 (12p) | 0.390 (14p) | 0.0694 (12p) |
 | convert | convert_gap | at least 2 ns | 3.84 (14p) | 5.51 (12p) | 7.12 (14p) | 3.21 (14p) |
 
-The closest are the ratio error of 0.43% and the count error of 0.39% at ss_bcs_hot_1v08 and
+The trigger's window leaves its range at ss_cold_1v32 (0.455 V) and ff_hot_1v08 (0.304 V). Its
+thresholds follow the supply as well as Vth, and at the CI corners the slow corner has the low
+supply, so the two cancel there and add at these crossings. Three attempts at resizing the trigger
+did not bring the spread within the bar (doc/failures.md). The case is kept as the row
+trigger_window_supply at 1.08 and 1.32 V on each CI corner, listed in signoff/pending. The
+headroom rows hold with 80 mV or more to spare, and the benches that run the whole IP meet every
+row at both crossings.
+
+The closest of the met rows are the ratio error of 0.43% and the count error of 0.39% at ss_bcs_hot_1v08 and
 14 pF, where the oscillator runs fastest, so the loop offset is the largest share of the period,
 and Cr (11.7 pF) lies farthest from Cs. Next come the split-path bench's gap of 2.49 ns at
 ff_wcs_cold_1v32 against its floor of 2 ns (its cell is a schematic, unchanged), and the start-up

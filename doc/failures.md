@@ -169,6 +169,33 @@ ss_cold figures came out the same as before (11.05 us start-up, 3.05 us bias set
 supply). At the crossing the bias settles in 5.3 us, and 5.2 to 5.4 us with the share set anywhere
 from 50 to 90%.
 
+**Schmitt window out of its range at two crossings.** The window bench, run at the four crossings
+after it was written (`make crossings CROSSING_BENCHES=window`, 2026-12-25, 22:48 UTC), gives
+0.304 V at ff transistors, 85 C and 1.08 V and 0.455 V at ss transistors, -20 C and 1.32 V, against
+0.33 to 0.45 V. The six-transistor trigger's thresholds sit near fixed fractions of the supply (VH
+at 0.64 to 0.67 of vdda and VL at 0.31 to 0.36, alike at both supplies), so the window grows by
+about 22% from 1.08 to 1.32 V. On top of that it follows Vth, by 21% from ff and hot to ss and
+cold. At the CI corners the two cancel (0.369 to 0.383 V), because the slow corner has the low
+supply, but the bar allows only 36% from end to end. Three attempts were made, each the window deck
+at the three CI corners and the four crossings with the trigger's devices resized (2026-12-25):
+
+1. MN3 and MP3, the feedback devices, at W of 1 to 6 um each, 36 sizes. The spread (largest over
+   smallest window) falls as the feedback grows stronger, but stays 1.377 or more, and there the
+   window sits at 0.41 to 0.57 V.
+2. Each device pair at a quarter, half or twice its length with W/L kept. Short feedback devices
+   bring the spread to 1.436, at a sixteenth of the area that the mismatch repair gave them.
+3. Short feedback devices (an eighth or a quarter of L) at 1 to 2.5 times W, with the input devices
+   at one or two times their length, 12 sizes. The best spread is 1.370, with the window at 0.40
+   to 0.55 V.
+
+No sizing was found that keeps the window inside the bar over the supply range, so the circuit is
+unchanged. A window that holds over the supply would need thresholds taken from the bias rather
+than from vdda (a comparator pair, or the trigger on a regulated rail), which changes the
+architecture. The case is kept as the row trigger_window_supply (ss_cold, tt and ff_hot at 1.08 and
+1.32 V), printed as out of reach and listed in signoff/pending. It costs little at the crossings:
+the ratio, count, duty and start-up rows are all met there, and the frequency at ff, 85 C and
+1.08 V is 236 kHz (doc/crossings.md).
+
 ## Ratio sigma and the Schmitt delay
 
 **Buffered feedback moved the window.** With the feedback gates of MN3 and MP3 driven through two
