@@ -48,7 +48,7 @@ whose first run there had used a host clock that crashed ngspice and was not kep
 figures there are from `signoff sim crossings/tapir.toml offset --corner ss_cold_1v32` with the
 deck's analog edge counter (17:37 UTC), which only decides when the run ends. The window bench
 joined the list later and ran on the same circuit with `make crossings CROSSING_BENCHES=window
-JOBS=4` (22:48 UTC). Each cell gives the
+JOBS=4` (22:47 UTC). Each cell gives the
 worst figure of that crossing over the bench's points, with the point where it occurs, and the duty
 cells give the range. The start-up cells take the worst of all four start-ups (supply settled or
 ramped, logic supply settled or ramping). Every row is met at all four crossings except the

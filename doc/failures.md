@@ -170,14 +170,15 @@ supply). At the crossing the bias settles in 5.3 us, and 5.2 to 5.4 us with the 
 from 50 to 90%.
 
 **Schmitt window out of its range at two crossings.** The window bench, run at the four crossings
-after it was written (`make crossings CROSSING_BENCHES=window`, 2026-12-25, 22:48 UTC), gives
+after it was written (`make crossings CROSSING_BENCHES=window`, 2026-12-25, 22:47 UTC), gives
 0.304 V at ff transistors, 85 C and 1.08 V and 0.455 V at ss transistors, -20 C and 1.32 V, against
 0.33 to 0.45 V. The six-transistor trigger's thresholds sit near fixed fractions of the supply (VH
 at 0.64 to 0.67 of vdda and VL at 0.31 to 0.36, alike at both supplies), so the window grows by
 about 22% from 1.08 to 1.32 V. On top of that it follows Vth, by 21% from ff and hot to ss and
 cold. At the CI corners the two cancel (0.369 to 0.383 V), because the slow corner has the low
 supply, but the bar allows only 36% from end to end. Three attempts were made, each the window deck
-at the three CI corners and the four crossings with the trigger's devices resized (2026-12-25):
+at the three CI corners and the four crossings with the trigger's devices resized (2026-12-25,
+records with every size and figure in doc/attempts):
 
 1. MN3 and MP3, the feedback devices, at W of 1 to 6 um each, 36 sizes. The spread (largest over
    smallest window) falls as the feedback grows stronger, but stays 1.377 or more, and there the
