@@ -40,10 +40,12 @@ draws nothing in power-down.
 
 The datasheet (doc/datasheet.md) gives every row at every corner, the plots, the model, the
 sequencer and how to use the ratio. The figures below come from the CI run on a clean clone of
-commit 349c131 (`CI=true HOME=$(mktemp -d) bash .ci/run`, 2026-12-25, 21:49 to 22:16 UTC, 8
-cores), which ended `SIGNOFF PASS` for both configurations; later commits change only documents.
-The runs at fd2b8e3 (20:44 to 21:07 UTC) and 1800b55 (21:11 to 21:39 UTC) gave the same
-values.csv to the last digit.
+commit a838115 (`CI=true HOME=$(mktemp -d) bash .ci/run`, 2026-12-25, 23:24 to 23:52 UTC, 8
+cores), which ended `SIGNOFF PASS` for signoff/core.toml and `SIGNOFF OPEN` for
+signoff/tapir.toml, whose one open item is the row trigger_window_supply (see Status). Later
+commits change only documents. The runs at 349c131 (21:49 to 22:16 UTC) and ce01030 (22:54 to
+23:22 UTC) gave the same values.csv to the last digit, apart from the row that 349c131 did not
+have yet.
 Every bench of signoff/tapir.toml that runs the whole IP simulates
 tapir_core as extracted from its layout (capacitance only) with tapir_bias, Cr, the kit buffers and
 the routes outside the core from their schematics with estimated wire loads, marked "extracted
@@ -87,8 +89,8 @@ over the corners and points that each row names is given.
 
 In that run signoff/core.toml ended `SIGNOFF PASS`: the kit's DRC has no violation, LVS matches
 102 devices and 12 ports, the core is 120 x 100 um (12000 um2), and the planted layout fault is
-caught by LVS. signoff/tapir.toml ended `SIGNOFF PASS` too: all 29 spec items met and all three of
-its planted faults caught (startup 36.0 us against 20, trigger_window 0.588 V against 0.45,
+caught by LVS. signoff/tapir.toml ended `SIGNOFF OPEN`: 29 of its 30 spec items met, the open one
+being trigger_window_supply, and all three of its planted faults caught (startup 36.0 us against 20, trigger_window 0.588 V against 0.45,
 sequencer_bench 12 failed checks against 0).
 
 The two loop-delay rows hold the delay at ss_cold at the first circuit's figures, which were taken
@@ -147,33 +149,33 @@ samples are other draws than the schematic's, and its first 30 seeds, the CI's, 
 ### CPU
 
 Each deck but the window deck ends with ngspice's `rusage time`, so every run's log holds its own
-analysis CPU time. These are the sums from the CI run above (commit 349c131, 2026-12-25, 8 cores, nothing else
+analysis CPU time. These are the sums from the CI run above (commit a838115, 2026-12-25, 8 cores, nothing else
 running on the machine). The agreement bench runs two decks a run (the offset deck, about 190 s,
 and its own edge-time deck, about 120 s).
 
 | Bench | Runs | CPU, all runs | CPU, one run (mean) |
 |---|---|---|---|
-| convert | 9 | 51.0 min | 340 s |
-| agreement | 6 | 30.9 min | 309 s |
-| startup | 9 | 24.6 min | 164 s |
-| mismatch | 30 | 21.9 min | 44 s (at most 49 s) |
-| startup under the planted fault startup_cap_vdda | 6 | 8.4 min | 84 s |
-| supply | 2 | 8.3 min | 248 s |
+| convert | 9 | 51.2 min | 342 s |
+| agreement | 6 | 30.6 min | 306 s |
+| startup | 9 | 24.0 min | 160 s |
+| mismatch | 30 | 21.1 min | 42 s (at most 44 s) |
+| startup under the planted fault startup_cap_vdda | 6 | 8.7 min | 87 s |
+| supply | 2 | 8.1 min | 243 s |
 | current | 2 | 6.7 min | 202 s |
-| core (signoff/core.toml) | 3 | 4.9 min | 99 s |
-| jitter | 3 | 4.3 min | 87 s |
-| splitpath | 3 | 0.7 min | 14 s |
+| core (signoff/core.toml) | 3 | 5.2 min | 104 s |
+| jitter | 3 | 4.5 min | 90 s |
+| splitpath | 3 | 0.8 min | 16 s |
 | bias | 3 | 0.2 min | 4 s |
-| window, and under the planted fault schmitt_feedback_wide | 6 | not in the total | 4 s of wall time for three corners |
-| total ngspice | 82 | 161.8 min | |
+| window at the three corners and at 1.08 and 1.32 V, and under the planted fault schmitt_feedback_wide | 12 | not in the total | about 1 s of wall time a run |
+| total ngspice | 82 | 161.1 min | |
 
-The flow took 162 CPU seconds, and the sequencer bench and the linearity sweep a few seconds each.
-The whole CI run, timed with `/usr/bin/time -v` around `.ci/run`, took 166.2 CPU minutes (user
-9886 s and system 87 s, every tool included) and 27 minutes on 8 cores, within the 180 that let a
-2-core machine finish within CI's 120 minutes. The run at 1800b55 took 170.9 CPU minutes for the
-same work, so about 5 minutes of spread between runs should be allowed for. Against the previous CI run's 156.3 minutes of
+The flow took 168 CPU seconds, and the sequencer bench and the linearity sweep a few seconds each.
+The whole CI run, timed with `/usr/bin/time -v` around `.ci/run`, took 165.6 CPU minutes (user
+9852 s and system 87 s, every tool included) and 27 minutes on 8 cores, within the 180 that let a
+2-core machine finish within CI's 120 minutes. Earlier runs of the same work took 166.2 (349c131)
+and 170.9 CPU minutes (1800b55), so about 5 minutes of spread between runs should be allowed for. Against the previous CI run's 156.3 minutes of
 ngspice, the agreement bench adds 31 minutes and replaces the offset bench (10.5), and the current
-bench counts two periods a channel instead of eight (6.7 minutes, was 14.5). A conversion (340 s)
+bench counts two periods a channel instead of eight (6.7 minutes, was 14.5). A conversion (342 s)
 stays above the plan's 120 s, because n = 8 and the sequencer's 320-cycle wait fix its length.
 
 ## Design
@@ -389,7 +391,8 @@ Four planted faults are in, each a patch that signoff applies to a copy of the p
 ## Status
 
 Every analog block is at transistor level, tapir_core is drawn and signed off on its own (DRC, LVS,
-channel matching), and every row of signoff/tapir.toml runs on the extracted core. The real-number
+channel matching), and every bench of signoff/tapir.toml that runs the whole IP simulates the
+extracted core. The real-number
 model agrees with the extracted transistors within 0.04% at every corner, the sequencer passes its
 self-checking bench over the model and its reset test, and it goes through the kit's stock OpenROAD
 flow with positive slack at the slow and fast corners. In short:
@@ -400,9 +403,8 @@ flow with positive slack at the slow and fast corners. In short:
   the spread within the bar (doc/failures.md). The row trigger_window_supply is printed as out of
   reach and is the one item in signoff/pending, so signoff/tapir.toml ends `SIGNOFF OPEN`. The
   ratio, count, duty and start-up rows are all met at those supplies.
-
 - The stretch row for jitter misses (0.056 to 0.141% against 0.05%). It is printed and gates
   nothing, so signoff does not count it as open, and it is written down here instead. The Schmitt
   trigger's input noise through its slow crossing dominates.
-- A conversion takes 340 CPU seconds against the plan's 120 s; the whole CI run takes 166 to 171 of
+- A conversion takes 342 CPU seconds against the plan's 120 s; the whole CI run takes 166 to 171 of
   its 180 CPU minutes (see CPU).

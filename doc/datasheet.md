@@ -110,7 +110,7 @@ rows run the real-number model in Icarus, and the agreement rows compare the mod
 extracted transistors. Rows without a limit print the model's parameters.
 
 <!-- characteristics: written by doc/table.py -->
-From the CI run of commit 349c131 on a clean clone (CI=true, empty HOME, 2026-12-25, 21:49 to 22:16 UTC, 8 cores), which ended SIGNOFF PASS for both configurations; later commits change only documents.
+From the CI run of commit a838115 on a clean clone (CI=true, empty HOME, 2026-12-25, 23:24 to 23:52 UTC, 8 cores), which ended SIGNOFF PASS for core and SIGNOFF OPEN for tapir, whose one open item is trigger_window_supply; later commits change only documents.
 
 | Row | Description | Limit | Unit | tt | ss_cold | ff_hot | Netlist |
 |---|---|---|---|---|---|---|---|
@@ -140,6 +140,7 @@ From the CI run of commit 349c131 on a clean clone (CI=true, empty HOME, 2026-12
 | startup_logic_ramp | start-up time with vdda and the logic supply ramped together in 1 us, en rising with the logic supply | at most 20 | us | 10.42 | 11.02 | 9.59 | extracted |
 | bias_startup_logic_ramp | bias settling time with vdda and the logic supply ramped together in 1 us | at most 10 | us | 2.75 | 3.05 | 2.9 | extracted |
 | trigger_window | static window VH - VL of the Schmitt trigger with its real load | 0.33 to 0.45 | V | 0.383 | 0.369 | 0.3725 | schematic |
+| trigger_window_supply | static window VH - VL of the Schmitt trigger with its real load, at both ends of the supply range | 0.33 to 0.45 | V | 0.345 to 0.4195 | 0.369 to 0.4555 | 0.3045 to 0.3725 | schematic |
 | trigger_low_headroom | static lower threshold VL, above the NMOS sink's headroom | at least 0.28 | V | 0.3998 | 0.3353 | 0.4778 | schematic |
 | trigger_high_headroom | vdda - VH, above the PMOS source's headroom | at least 0.28 | V | 0.4173 | 0.3758 | 0.4698 | schematic |
 | offset_vh | static upper threshold of the Schmitt trigger with its real load | none (printed) | V | 0.7827 | 0.7042 | 0.8502 | extracted |
