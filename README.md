@@ -398,7 +398,8 @@ self-checking bench over the model and its reset test, and it goes through the k
 flow with positive slack at the slow and fast corners. In short:
 
 - The Schmitt trigger's window leaves its 0.33 to 0.45 V range at the ends of the supply range
-  (0.304 V at ff_hot and 1.08 V, 0.455 V at ss_cold and 1.32 V), which the crossings found. Its
+  (0.304 V at ff_hot and 1.08 V, 0.455 V at ss_cold and 1.32 V, schematic, in the CI run of
+  a838115 as in the crossings run of 22:47 UTC), which the crossings found. Its
   thresholds follow vdda as well as Vth, and three attempts at resizing the trigger did not bring
   the spread within the bar (doc/failures.md). The row trigger_window_supply is printed as out of
   reach and is the one item in signoff/pending, so signoff/tapir.toml ends `SIGNOFF OPEN`. The

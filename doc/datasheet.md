@@ -81,7 +81,8 @@ The benches run at three corners: tt (1.20 V, 27 C), ss_cold (ss devices, worst-
 The crossings of supply, temperature and passives against the transistors are in
 doc/crossings.md. Every ratio, count, duty and start-up row holds at all four of them. The Schmitt
 trigger's window follows the supply as well as Vth, and at ff with 1.08 V (0.304 V) and at ss with
-1.32 V (0.455 V) it leaves the 0.33 to 0.45 V range of its design. This row,
+1.32 V (0.455 V) it leaves the 0.33 to 0.45 V range of its design (window bench on the trigger's
+schematic, in the CI run named under Electrical characteristics). This row,
 trigger_window_supply, is open (see doc/failures.md).
 
 ## Conversion sequence

@@ -197,6 +197,12 @@ architecture. The case is kept as the row trigger_window_supply (ss_cold, tt and
 the ratio, count, duty and start-up rows are all met there, and the frequency at ff, 85 C and
 1.08 V is 236 kHz (doc/crossings.md).
 
+**Out-of-reach records given as sentences.** The first version of the row trigger_window_supply
+wrote its three attempts as sentences in out_of_reach. signoff takes each entry as the path of a
+record file, so the clean-clone CI run of ce01030 (2026-12-25, 22:54 to 23:22 UTC) printed "there is
+no file" as an error on the row, which stayed open. The attempts are now files in doc/attempts,
+and the row names them (run of a838115).
+
 ## Ratio sigma and the Schmitt delay
 
 **Buffered feedback moved the window.** With the feedback gates of MN3 and MP3 driven through two

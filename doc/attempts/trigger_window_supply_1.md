@@ -8,8 +8,9 @@ MP3 set how far each threshold moves from the middle, so their strength was swep
 Run on 2026-12-25 (22:49 to 22:51 UTC): the window deck (benches/window.sp, the trigger with its split-path
 load, DC sweeps up and down) as signoff wrote it for the CI corners tt, ss_cold and ff_hot and the
 four crossings of crossings/tapir.toml, with the W of MN3 (L 2.73 um) and MP3 (L 1.03 um) of
-tapir_schmitt replaced, in ngspice 45 with the kit's models. Windows in V; the last two columns
-are the smallest VL and the smallest vdda - VH over the seven points.
+tapir_schmitt replaced, in ngspice 45 with the kit's models. All on the trigger's schematic.
+Windows in V. The last two columns are the smallest VL and the smallest vdda - VH over the seven
+points.
 
 | MN3 W (um) | MP3 W (um) | tt | smallest | largest | spread | VL | vdda - VH |
 |---|---|---|---|---|---|---|---|

@@ -6,7 +6,7 @@ changes: the feedback devices MN3 and MP3, the input devices MN1 and MP1, or the
 MN2 and MP2.
 
 Run on 2026-12-25 (22:51 UTC) with the same decks and points as attempt 1 (the window deck at tt,
-ss_cold, ff_hot and the four crossings, the trigger's W and L replaced, ngspice 45). Windows in V.
+ss_cold, ff_hot and the four crossings, the trigger's W and L replaced, ngspice 45). All on the trigger's schematic. Windows in V.
 
 | Devices scaled | Length scale | tt | smallest | largest | spread | VL | vdda - VH |
 |---|---|---|---|---|---|---|---|

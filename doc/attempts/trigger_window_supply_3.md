@@ -6,7 +6,7 @@ shorter than 0.13 um), at 1, 1.5 or 2.5 times the W that keeps their W/L, with t
 MN1 and MP1 at once or twice their length for the same W/L.
 
 Run on 2026-12-25 (22:51 to 22:52 UTC) with the same decks and points as attempts 1 and 2 (the window deck
-at tt, ss_cold, ff_hot and the four crossings, ngspice 45). Windows in V.
+at tt, ss_cold, ff_hot and the four crossings, ngspice 45). All on the trigger's schematic. Windows in V.
 
 | Feedback length | Feedback W/L | Input length | tt | smallest | largest | spread | VL | vdda - VH |
 |---|---|---|---|---|---|---|---|---|
