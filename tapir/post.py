@@ -487,7 +487,27 @@ def noise_spectrum(path):
         raise WaveformError(f"{path}: {error}") from None
     if data.shape[1] < 2 or len(data) < 10 or not np.all(np.diff(data[:, 0]) > 0):
         raise WaveformError(f"{path} holds no spectrum")
+    if not (np.all(np.isfinite(data[:, :2])) and np.all(data[:, :2] > 0)):
+        raise WaveformError(f"{path} holds a frequency or density that is not positive")
     return data[:, 0], data[:, 1] ** 2
+
+
+# Grid steps per period of the correlation term cos(2 pi f T)
+GRID_PER_PERIOD = 40
+
+
+def uniform_spectrum(frequency, density, period):
+    """The density on a uniform grid of step 1 / (GRID_PER_PERIOD T), interpolated in log-log.
+
+    ngspice writes the spectrum at a fixed number of points a decade, which above a few hundred
+    kilohertz is coarser than one cycle of cos(2 pi f T), so the correlation term would alias.
+    """
+    step = 1 / (GRID_PER_PERIOD * period)
+    grid = np.arange(frequency[0], frequency[-1], step)
+    if len(grid) < 2:
+        raise WaveformError("the noise spectrum spans less than two grid steps")
+    values = np.exp(np.interp(np.log(grid), np.log(frequency), np.log(density)))
+    return grid, values
 
 
 def crossing_variance(frequency, density, decide, weight=None):
@@ -513,7 +533,7 @@ def jitter(folder):
         if name not in values or not values[name] > 0:
             raise WaveformError(f"jitter.txt gives no positive {name}")
     period, rise, fall = values["period_s"], values["slope_rise"], values["slope_fall"]
-    spectra = {kind: noise_spectrum(folder / f"jitter_{kind}.txt") for kind in ("high", "low")}
+    spectra = {kind: uniform_spectrum(*noise_spectrum(folder / f"jitter_{kind}.txt"), period) for kind in ("high", "low")}
 
     def ends_and_middle(ends, middle):
         """Variance of a period that begins and ends on an `ends` crossing, from the thresholds."""
