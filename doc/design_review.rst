@@ -1,13 +1,12 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it. They worked
-concrete cases through it (headroom, range, start-up and stability at the worst corner, the
-sequencer's mode changes, the CPU time of the longest run) and reported only faults they could show.
-The plan carries every fix below. A second reading of the plan added cases S1 to S4, which were
-checked against the circuit and logic as built. Cases R8 to R12 came from reading the first
-circuit's netlists, waveforms and sign-off run against the plan for the corners, the layout and the
-model.
+The plan was reviewed before any design work. Concrete cases were worked through it (headroom,
+range, start-up and stability at the worst corner, the sequencer's mode changes, the CPU time of the
+longest run), and only faults that a failing case could show were kept. The plan carries every fix
+below. A second reading of the plan added cases S1 to S4, which were checked against the circuit and
+logic as built. Cases R8 to R12 came from reading the first circuit's netlists, waveforms and
+sign-off run against the plan for the corners, the layout and the model.
 
 .. list-table::
    :header-rows: 1
