@@ -1,8 +1,10 @@
-// Conversion sequencer of the tapir converter. A start wakes the bias and the reference
-// oscillator together, waits 320 clock cycles, times n reference periods and then n sense periods,
-// powers the IP down and raises done (or error). Each oscillator is also sampled on the falling
-// clock edge, which tells the half cycle an edge came in, so the counts step by half a clock
-// cycle as a counter on each edge would, while all control stays on the rising edge.
+// Conversion sequencer of the tapir converter. A start wakes the bias and the reference oscillator
+// together, waits 320 clock cycles, then times the windows of a small table in turn: half the
+// reference periods, the n sense periods and the other half of the reference periods, so a linear
+// drift of the supply cancels in the ratio. Every window after the first restarts its oscillator,
+// skips the edge that ends the charge from 0 V, and adds its half clock cycles to the count that
+// its table entry names. Each oscillator is also sampled on the falling clock edge, which tells the
+// half cycle an edge came in, while all control stays on the rising edge.
 
 `timescale 1ns / 1ps
 
@@ -32,12 +34,44 @@ module tapir_sequencer (
         OFF,
         IDLE,
         WAKE,
-        REF_ARM,
-        REF_COUNT,
-        SENSE_SKIP,
-        SENSE_ARM,
-        SENSE_COUNT
+        SKIP,
+        ARM,
+        COUNT
     } state_t;
+
+    // Window table
+    // The odd period of an odd n goes to the first reference window, so n = 1 leaves the second
+    // one empty and ends after the sense window without a special case.
+    typedef enum logic [1:0] {
+        FIRST_HALF,
+        ALL,
+        SECOND_HALF
+    } share_t;
+
+    typedef struct packed {
+        logic   sense_channel;
+        share_t share;
+        logic   to_sense;
+    } window_t;
+
+    localparam int WINDOWS = 3;
+
+    function automatic window_t window_entry(input logic [1:0] index);
+        case (index)
+            //                 channel  periods      count
+            2'd0:    return {1'b0,    FIRST_HALF,  1'b0};
+            2'd1:    return {1'b1,    ALL,         1'b1};
+            default: return {1'b0,    SECOND_HALF, 1'b0};
+        endcase
+    endfunction
+
+    function automatic logic [7:0] window_periods(input share_t share, input logic [7:0] total);
+        case (share)
+            FIRST_HALF:  return total - (total >> 1);
+            SECOND_HALF: return total >> 1;
+            default:     return total;
+        endcase
+    endfunction
 
     // Reset synchroniser
     logic [1:0] reset_sync;
@@ -110,11 +144,17 @@ module tapir_sequencer (
     logic        edge_seen;
     logic [7:0]  periods;
     logic [7:0]  periods_left;
+    logic [1:0]  window;
     logic [20:0] tally;
-    logic [20:0] tally_ref;
+    logic [20:0] total_ref;
+    logic [20:0] total_sense;
     logic        finished;
     logic        failed;
 
+    window_t     opening;
+    window_t     current;
+    window_t     following;
+    logic        last_window;
     logic        watching;
     logic        window_open;
     logic        short_period;
@@ -122,9 +162,12 @@ module tapir_sequencer (
     logic        fault;
     logic [20:0] tally_end;
 
-    assign watching     = (state == REF_ARM) || (state == REF_COUNT) || (state == SENSE_SKIP) ||
-                          (state == SENSE_ARM) || (state == SENSE_COUNT);
-    assign window_open  = (state == REF_COUNT) || (state == SENSE_COUNT);
+    assign opening      = window_entry(2'd0);
+    assign current      = window_entry(window);
+    assign following    = window_entry(window + 2'd1);
+    assign last_window  = (window == 2'(WINDOWS - 1)) || (window_periods(following.share, periods) == 8'd0);
+    assign watching     = (state == ARM) || (state == COUNT) || (state == SKIP);
+    assign window_open  = (state == COUNT);
     assign short_period = osc_rise && edge_seen && (since_edge < 12'(MIN_PERIOD - 1));
     assign timed_out    = !osc_rise && (since_edge == 12'(TIMEOUT_CYCLES - 1));
     assign fault        = watching && (short_period || timed_out);
@@ -138,8 +181,10 @@ module tapir_sequencer (
             edge_seen    <= 1'b0;
             periods      <= '0;
             periods_left <= '0;
+            window       <= '0;
             tally        <= '0;
-            tally_ref    <= '0;
+            total_ref    <= '0;
+            total_sense  <= '0;
             finished     <= 1'b0;
             failed       <= 1'b0;
             en           <= 1'b0;
@@ -189,60 +234,69 @@ module tapir_sequencer (
                             finished    <= 1'b0;
                             count_ref   <= '0;
                             count_sense <= '0;
+                            total_ref   <= '0;
+                            total_sense <= '0;
                             periods     <= n;
+                            window      <= '0;
                             if (n == 8'd0) begin
                                 state  <= OFF;
                                 failed <= 1'b1;
                             end else begin
-                                state   <= WAKE;
-                                failed  <= 1'b0;
-                                en      <= 1'b1;
-                                run_ref <= 1'b1;
+                                state     <= WAKE;
+                                failed    <= 1'b0;
+                                en        <= 1'b1;
+                                run_ref   <= !opening.sense_channel;
+                                run_sense <= opening.sense_channel;
                             end
                         end
                     end
 
+                    // The first window follows the wake, by which time the charge from 0 V is long over
                     WAKE: begin
                         timer <= timer + 9'd1;
                         if (timer == 9'(WAKE_CYCLES - 1)) begin
-                            state      <= REF_ARM;
+                            state      <= ARM;
                             since_edge <= '0;
                             edge_seen  <= 1'b0;
                         end
                     end
 
-                    REF_ARM, SENSE_ARM: begin
+                    // First edge after a restart ends the charge from 0 V
+                    SKIP: begin
+                        if (osc_rise) state <= ARM;
+                    end
+
+                    ARM: begin
                         if (osc_rise) begin
-                            if (state == REF_ARM) state <= REF_COUNT;
-                            else                  state <= SENSE_COUNT;
-                            tally        <= 21'(osc_early);
-                            periods_left <= periods;
+                            state        <= COUNT;
+                            tally        <= (current.to_sense ? total_sense : total_ref) + 21'(osc_early);
+                            periods_left <= window_periods(current.share, periods);
                         end
                     end
 
-                    // First sense edge ends the charge from 0 V
-                    SENSE_SKIP: begin
-                        if (osc_rise) state <= SENSE_ARM;
-                    end
-
-                    REF_COUNT, SENSE_COUNT: begin
+                    COUNT: begin
                         if (osc_rise) begin
                             periods_left <= periods_left - 8'd1;
-                            if (periods_left == 8'd1 && state == REF_COUNT) begin
-                                state      <= SENSE_SKIP;
-                                tally_ref  <= tally_end;
-                                run_ref    <= 1'b0;
-                                run_sense  <= 1'b1;
-                                since_edge <= '0;
-                                edge_seen  <= 1'b0;
-                            end else if (periods_left == 8'd1) begin
-                                state       <= OFF;
-                                timer       <= '0;
-                                finished    <= 1'b1;
-                                count_ref   <= tally_ref;
-                                count_sense <= tally_end;
-                                en          <= 1'b0;
-                                run_sense   <= 1'b0;
+                            if (periods_left == 8'd1) begin
+                                if (current.to_sense) total_sense <= tally_end;
+                                else                  total_ref   <= tally_end;
+                                if (last_window) begin
+                                    state       <= OFF;
+                                    timer       <= '0;
+                                    finished    <= 1'b1;
+                                    count_ref   <= current.to_sense ? total_ref : tally_end;
+                                    count_sense <= current.to_sense ? tally_end : total_sense;
+                                    en          <= 1'b0;
+                                    run_ref     <= 1'b0;
+                                    run_sense   <= 1'b0;
+                                end else begin
+                                    state      <= SKIP;
+                                    window     <= window + 2'd1;
+                                    run_ref    <= !following.sense_channel;
+                                    run_sense  <= following.sense_channel;
+                                    since_edge <= '0;
+                                    edge_seen  <= 1'b0;
+                                end
                             end
                         end
                     end

@@ -33,7 +33,7 @@ module tapir_sequencer_model_tb;
 
     // Model periods
     // The latest full period of each channel. Both channels have settled well before a count
-    // ends, so the last period stands for all n that were counted.
+    // ends, so the last period stands for all n that were counted, in both reference windows.
     realtime last_rise [2] = '{-1.0, -1.0};
     realtime period [2] = '{0.0, 0.0};
 
@@ -62,21 +62,31 @@ module tapir_sequencer_model_tb;
         return 2.0 * periods * period / CLOCK_PERIOD;
     endfunction
 
+    // Each window that adds to a count can move it by up to a half cycle either way
     task automatic check_count(input string name, input int count, input int periods,
-                               input realtime period);
+                               input realtime period, input int windows);
         real expected = expected_count(periods, period);
         $display("%s %0d, expected %.2f", name, count, expected);
-        check(period > 0 && count >= expected - 1.0 && count <= expected + 1.0,
+        check(period > 0 && count >= expected - windows && count <= expected + windows,
               $sformatf("%s %0d, expected %.2f (%0d periods of %.3f ns)", name, count, expected,
                         periods, period));
     endtask
 
-    // Wake and status monitors
+    // Wake, window and status monitors
+    // The windows of a conversion in the order they ran, r for reference and s for sense
     int      wakes = 0;
     realtime sense_start = 0.0;
+    string   order = "", last_order = "";
 
     always @(posedge en) wakes++;
     always @(posedge run_sense) sense_start = $realtime;
+    always @(posedge run_ref) order = {order, "r"};
+    always @(posedge run_sense) order = {order, "s"};
+
+    always @(negedge en) begin
+        last_order = order;
+        order      = "";
+    end
 
     // Stimulus helpers
     task automatic pulse_start();
@@ -102,9 +112,12 @@ module tapir_sequencer_model_tb;
     endtask
 
     task automatic check_conversion(input string what);
+        string windows = "rsr";
+        if (n < 2) windows = "rs";
         check(done && !error, {what, ": done without error"});
-        check_count({what, ": count_ref"}, count_ref, n, period[0]);
-        check_count({what, ": count_sense"}, count_sense, n, period[1]);
+        check(last_order == windows, $sformatf("%s: windows in the order %s", what, last_order));
+        check_count({what, ": count_ref"}, count_ref, n, period[0], (n < 2) ? 1 : 2);
+        check_count({what, ": count_sense"}, count_sense, n, period[1], 1);
     endtask
 
     // Watchdog
@@ -181,7 +194,7 @@ module tapir_sequencer_model_tb;
         check_powered_down("shorted sensor");
         model.short_sensor(1'b0);
 
-        // Start while busy, in the wake and in the sense count
+        // Start while busy, in the first reference window and in the sense count
         wakes_before = wakes;
         pulse_start();
         #(30us);

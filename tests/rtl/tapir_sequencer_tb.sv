@@ -33,25 +33,30 @@ module tapir_sequencer_tb;
 
     // Oscillator models
     // Each output stays low while its run input is low and rises first after the charge from 0 V.
-    // The first high half is stretched, so a count that starts on the first edge is caught.
-    // A stopped model never rises.
-    realtime ref_period = 5000.0, sense_period = 5400.0;
+    // The first high half is stretched, so a count that starts on the first edge is caught, and
+    // the reference runs at another period after its restart, so the split of n shows in
+    // count_ref. A stopped model never rises.
+    realtime ref_period = 5000.0, ref_period_late = 5600.0, sense_period = 5400.0;
     realtime ref_first = 3001.3, sense_first = 3203.7;
     realtime first_stretch = 400.0;
-    bit      ref_stopped = 1'b0, sense_stopped = 1'b0;
+    bit      ref_stopped = 1'b0, ref_late_stopped = 1'b0, sense_stopped = 1'b0;
     logic    ref_wave = 1'b0, sense_wave = 1'b0;
+    int      ref_starts = 0;
 
     always begin
         @(posedge run_ref);
+        ref_starts++;
         begin : ref_running
+            realtime period;
+            period = (ref_starts > 1) ? ref_period_late : ref_period;
             #(ref_first);
             ref_wave = 1'b1;
             #(first_stretch);
             forever begin
                 ref_wave = 1'b1;
-                #(ref_period / 2);
+                #(period / 2);
                 ref_wave = 1'b0;
-                #(ref_period / 2);
+                #(period / 2);
             end
         end
         ref_wave = 1'b0;
@@ -77,8 +82,39 @@ module tapir_sequencer_tb;
 
     always @(negedge run_sense) disable sense_running;
 
-    assign osc_ref   = run_ref & ref_wave & !ref_stopped;
+    assign osc_ref   = run_ref & ref_wave & !ref_stopped & !(ref_late_stopped && ref_starts > 1);
     assign osc_sense = run_sense & sense_wave & !sense_stopped;
+
+    // Edge and window records of the latest conversion
+    // Window 0 is the first reference window, 1 the sense window and 2 the second reference one.
+    localparam int EDGES = 64;
+
+    realtime edge_time [3][EDGES];
+    int      edge_total [3] = '{0, 0, 0};
+    realtime en_rise = 0.0;
+    string   order = "", last_order = "";
+
+    always @(posedge en) begin
+        en_rise = $realtime;
+        for (int window = 0; window < 3; window++) edge_total[window] = 0;
+    end
+
+    always @(negedge en) begin
+        last_order = order;
+        order      = "";
+        ref_starts = 0;
+    end
+
+    always @(posedge run_ref) order = {order, "r"};
+    always @(posedge run_sense) order = {order, "s"};
+
+    task automatic record(input int window);
+        if (edge_total[window] < EDGES) edge_time[window][edge_total[window]] = $realtime;
+        edge_total[window]++;
+    endtask
+
+    always @(posedge osc_ref) record(ref_starts > 1 ? 2 : 0);
+    always @(posedge osc_sense) record(1);
 
     // Unknown outputs
     // Icarus 13 reports $isunknown as true for some known vectors wider than 32 bits, so the
@@ -138,13 +174,72 @@ module tapir_sequencer_tb;
         @(negedge clk);
     endtask
 
-    function automatic bit near(input int count, input real expected);
-        return (count >= expected - 1.0) && (count <= expected + 1.0);
+    function automatic bit near(input int count, input real expected, input int windows = 1);
+        return (count >= expected - windows) && (count <= expected + windows);
     endfunction
 
     function automatic real expected_count(input int periods, input realtime period);
         return periods * period / COUNT_STEP;
     endfunction
+
+    // Reference count from the model's periods: the first window takes the odd period
+    function automatic real expected_ref(input int periods);
+        return expected_count(periods - periods / 2, ref_period) + expected_count(periods / 2, ref_period_late);
+    endfunction
+
+    function automatic int ref_windows(input int periods);
+        return (periods > 1) ? 2 : 1;
+    endfunction
+
+    // Expected counts from the recorded edges
+    // The sequencer counts half clock cycles, so a window from edge a to edge b gives the number
+    // of clock edges of either sense between them. The first reference window arms on the first
+    // edge after the 320-cycle wake, and every later window skips the first edge after its restart.
+    localparam realtime WAKE_TIME = 320 * CLOCK_PERIOD;
+    localparam realtime ARM_MARGIN = 4 * CLOCK_PERIOD;
+
+    function automatic int half_cycles(input realtime moment);
+        return int'($floor(moment / COUNT_STEP));
+    endfunction
+
+    function automatic int window_count(input int window, input int first, input int periods);
+        return half_cycles(edge_time[window][first + periods]) - half_cycles(edge_time[window][first]);
+    endfunction
+
+    int ref_expected, sense_expected;
+
+    task automatic check_windows(input string what);
+        int first = n - n / 2;
+        int second = n / 2;
+        int arming = 0;
+        string windows = "rsr";
+        if (second == 0) windows = "rs";
+        while (arming < edge_total[0] && edge_time[0][arming] < en_rise + WAKE_TIME) arming++;
+
+        check(last_order == windows, $sformatf("%s: windows in the order %s", what, last_order));
+        check(arming == edge_total[0] || edge_time[0][arming] > en_rise + WAKE_TIME + ARM_MARGIN,
+              $sformatf("%s: a reference edge lies too near the end of the wake", what));
+        check(edge_total[0] == arming + first + 1,
+              $sformatf("%s: %0d reference edges in the first window, %0d expected", what, edge_total[0],
+                        arming + first + 1));
+        check(edge_total[1] == n + 2,
+              $sformatf("%s: %0d sense edges, %0d expected", what, edge_total[1], n + 2));
+        check(edge_total[2] == (second ? second + 2 : 0),
+              $sformatf("%s: %0d reference edges in the second window, %0d expected", what, edge_total[2],
+                        second ? second + 2 : 0));
+        if (edge_total[0] == arming + first + 1 && edge_total[1] == n + 2
+            && edge_total[2] == (second ? second + 2 : 0)) begin
+            ref_expected   = window_count(0, arming, first) + (second ? window_count(2, 1, second) : 0);
+            sense_expected = window_count(1, 1, n);
+        end else begin
+            ref_expected   = -1;
+            sense_expected = -1;
+        end
+        check(count_ref == ref_expected,
+              $sformatf("%s: count_ref %0d, expected %0d", what, count_ref, ref_expected));
+        check(count_sense == sense_expected,
+              $sformatf("%s: count_sense %0d, expected %0d", what, count_sense, sense_expected));
+    endtask
 
     // Watchdog
     initial begin
@@ -177,34 +272,71 @@ module tapir_sequencer_tb;
         wait_result(finished, ended);
         plain_time = ended - started;
         check(finished && done && !error, "n = 8 conversion ends with done");
-        check(near(count_ref, expected_count(8, ref_period)),
-              $sformatf("count_ref %0d, expected %.1f", count_ref, expected_count(8, ref_period)));
+        check(near(count_ref, expected_ref(8), 2),
+              $sformatf("count_ref %0d, expected %.1f", count_ref, expected_ref(8)));
         check(near(count_sense, expected_count(8, sense_period)),
               $sformatf("count_sense %0d, expected %.1f", count_sense, expected_count(8, sense_period)));
+        check_windows("n = 8");
         check(!en && !run_ref && !run_sense && !busy, "IP powered down after done");
 
-        // Half-cycle resolution over eight phases of the sense edges
+        // Half-cycle resolution over eight phases of the sense edges and of the reference's
+        // restart
         for (int phase = 0; phase < 8; phase++) begin
             sense_first = 3203.7 + phase * CLOCK_PERIOD / 8;
+            ref_period_late = 5600.0 + phase * CLOCK_PERIOD / 8;
             pulse_start();
             wait_result(finished, ended);
             check(finished && done && near(count_sense, expected_count(8, sense_period)),
                   $sformatf("phase %0d: count_sense %0d, expected %.1f", phase, count_sense,
                             expected_count(8, sense_period)));
+            check_windows($sformatf("phase %0d", phase));
         end
         sense_first = 3203.7;
+        ref_period_late = 5600.0;
 
-        // Longer periods at n = 3
+        // Odd n with longer periods: two reference periods before the sense window, one after
         n = 3;
         ref_period = 7311.0;
+        ref_period_late = 6511.0;
         sense_period = 6047.0;
         pulse_start();
         wait_result(finished, ended);
-        check(finished && done && near(count_ref, expected_count(3, ref_period))
+        check(finished && done && near(count_ref, expected_ref(3), 2)
               && near(count_sense, expected_count(3, sense_period)),
-              $sformatf("n = 3 pair %0d %0d", count_ref, count_sense));
+              $sformatf("n = 3 pair %0d %0d, expected %.1f %.1f", count_ref, count_sense, expected_ref(3),
+                        expected_count(3, sense_period)));
+        check_windows("n = 3");
+
+        n = 7;
+        pulse_start();
+        wait_result(finished, ended);
+        check(finished && done && near(count_ref, expected_ref(7), 2),
+              $sformatf("n = 7: count_ref %0d, expected %.1f", count_ref, expected_ref(7)));
+        check_windows("n = 7");
         ref_period = 5000.0;
+        ref_period_late = 5600.0;
         sense_period = 5400.0;
+
+        // n = 1: one reference window, so the conversion ends after the sense window
+        n = 1;
+        started = $realtime;
+        pulse_start();
+        wait_result(finished, ended);
+        check(finished && done && !error, "n = 1 conversion ends with done");
+        check(near(count_ref, expected_ref(1), ref_windows(1))
+              && near(count_sense, expected_count(1, sense_period)),
+              $sformatf("n = 1 pair %0d %0d, expected %.1f %.1f", count_ref, count_sense, expected_ref(1),
+                        expected_count(1, sense_period)));
+        check(ended - started < plain_time - 8 * ref_period,
+              $sformatf("n = 1 conversion took %0t", ended - started));
+        check_windows("n = 1");
+
+        n = 2;
+        pulse_start();
+        wait_result(finished, ended);
+        check(finished && done && near(count_ref, expected_ref(2), 2),
+              $sformatf("n = 2: count_ref %0d, expected %.1f", count_ref, expected_ref(2)));
+        check_windows("n = 2");
         n = 8;
 
         // n = 0
@@ -225,12 +357,19 @@ module tapir_sequencer_tb;
         check(count_ref == 0 && count_sense == 0 && !en && !run_sense, "timeout powers down with zero counts");
         sense_stopped = 1'b0;
 
-        // Stopped reference oscillator
+        // Stopped reference oscillator, from the start and after its restart
         ref_stopped = 1'b1;
         pulse_start();
         wait_result(finished, ended);
         check(finished && error && !done, "stopped reference oscillator raises error");
         ref_stopped = 1'b0;
+
+        ref_late_stopped = 1'b1;
+        pulse_start();
+        wait_result(finished, ended);
+        check(finished && error && !done && count_ref == 0 && count_sense == 0 && last_order == "rsr",
+              "reference stopped in its second window raises error with zero counts");
+        ref_late_stopped = 1'b0;
 
         // Short sense period (9.6 cycles)
         sense_period = 600.0;
@@ -244,6 +383,7 @@ module tapir_sequencer_tb;
         wait_result(finished, ended);
         check(finished && done && !error && near(count_sense, expected_count(8, sense_period)),
               $sformatf("17.6-cycle period gives count_sense %0d", count_sense));
+        check_windows("17.6-cycle period");
         sense_period = 5400.0;
 
         // Start while busy
@@ -259,8 +399,9 @@ module tapir_sequencer_tb;
         check(finished && done && en_rises == rises_before + 1, "start while busy is ignored");
         check(ended - started > plain_time - sense_period && ended - started < plain_time + sense_period,
               "conversion time unchanged by a start while busy");
-        check(near(count_ref, expected_count(8, ref_period)) && near(count_sense, expected_count(8, sense_period)),
+        check(near(count_ref, expected_ref(8), 2) && near(count_sense, expected_count(8, sense_period)),
               "counts unchanged by a start while busy");
+        check_windows("start while busy");
 
         // Start held high through the end of a conversion
         rises_before = en_rises;
@@ -279,7 +420,8 @@ module tapir_sequencer_tb;
         check(busy && !done, "start in the cycle after done is accepted");
         wait_result(finished, ended);
         check(finished && done && en_rises == rises_before + 1
-              && near(count_ref, expected_count(8, ref_period)), "back-to-back conversion completes");
+              && near(count_ref, expected_ref(8), 2), "back-to-back conversion completes");
+        check_windows("back-to-back");
 
         // One-cycle reset mid-conversion, then start at once
         pulse_start();
@@ -303,6 +445,7 @@ module tapir_sequencer_tb;
         pulse_start();
         wait_result(finished, ended);
         check(finished && done && near(count_sense, expected_count(8, sense_period)), "conversion after reset");
+        check_windows("after reset");
 
         // Monitors
         check(short_off_times == 0, $sformatf("%0d wakes after less than 32 cycles off", short_off_times));
