@@ -35,7 +35,7 @@ save v(vdda) v(osc_ref) v(osc_sense) v(run_ref) v(run_sense) v(en) v(done) v(err
 + v(xdut.xcore.x_ref_chg_p) v(xdut.xcore.x_ref_chg_n) v(xdut.xcore.x_ref_dis_p) v(xdut.xcore.x_ref_dis_n)
 + v(xdut.xcore.x_sense_chg_p) v(xdut.xcore.x_sense_chg_n) v(xdut.xcore.x_sense_dis_p) v(xdut.xcore.x_sense_dis_n)
 
-* A conversion at ss_cold and 14 pF lasts about 150 us, so the run stops once done rises.
+* A conversion at ss_cold and 14 pF lasts about 160 us, so the run stops once done rises.
 stop when v(done) > 0.6
 tran 20n 200u
 write convert.raw

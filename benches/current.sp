@@ -16,7 +16,9 @@ vrst rst_n 0 pwl(0 0 0.3u 0 0.301u {vddd})
 vstart start 0 pwl(0 0 3u 0 3.001u {vddd})
 
 * Two periods a channel are enough here: the reference channel runs through the 20 us wake, and
-* the post fails unless done rose 20 us before the last 10 us, the power-down window.
+* the post fails unless done rose 20 us before the last 10 us, the power-down window. The
+* reference's restart after the sense window puts done at 66 to 70 us (model, every corner), so the
+* run lasts 115 us.
 xhost vddd 0 clk rst_n start osc_ref osc_sense en run_ref run_sense busy done error tapir_host
 + vlogic={vddd} periods=2
 xdut vdda 0 en run_ref run_sense sense osc_ref osc_sense tapir_top
@@ -25,7 +27,7 @@ xsensor sense 0 tapir_sensor c={cs}
 .control
 set num_threads=1
 save v(vdda) i(vdda) v(run_ref) v(run_sense) v(done) v(error) v(osc_ref) v(sense)
-tran 20n 100u
+tran 20n 115u
 write current.raw
 rusage time
 .endc

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from tapir.waveform import WaveformError, crossings, read_raw, worst
+from tapir.waveform import WaveformError, crossings, read_raw, value_at, worst
 
 GATE_MARGIN = 0.3
 CHANNELS = ("ref", "sense")
@@ -35,6 +35,50 @@ def counted_edges(time, osc, run, threshold, periods):
     if len(inside) < periods + 1:
         raise WaveformError(f"only {len(inside)} rising edges while run was high, {periods + 1} needed")
     return inside[-(periods + 1):]
+
+
+def window_periods(periods):
+    """Periods of each count window of a conversion, by channel, in the order they run.
+
+    The reference channel is counted in two windows around the sense window, the first taking the
+    odd period of an odd n. At n = 1 the second one is empty and is left out.
+    """
+    second = periods // 2
+    return {"ref": [periods - second] + ([second] if second else []), "sense": [periods]}
+
+
+def pulses(time, signal, threshold):
+    """(rise, fall) of each pulse of a signal; one still high at the end falls with the run."""
+    rises = crossings(time, signal, threshold, rising=True)
+    falls = crossings(time, signal, threshold, rising=False)
+    found = []
+    for rise in rises:
+        after = falls[falls > rise]
+        found.append((rise, after[0] if len(after) else time[-1]))
+    return found
+
+
+def counted_windows(time, osc, run, threshold, windows, skipped=None):
+    """The rising edges that the sequencer counted in each window of one channel.
+
+    Each pulse of run is one window, and its counted edges are the last n_w + 1 before run falls.
+    A fixed enable sequence gives skipped, the edges that each window must have before its count.
+    """
+    found = pulses(time, run, threshold)
+    if len(found) != len(windows):
+        raise WaveformError(f"run rose {len(found)} times, {len(windows)} windows expected")
+    rising = crossings(time, osc, threshold, rising=True)
+    counted = []
+    for (start, end), periods in zip(found, windows):
+        inside = rising[(rising > start) & (rising < end)]
+        if len(inside) < periods + 1:
+            raise WaveformError(f"only {len(inside)} rising edges in the window from {start:.4g} s, "
+                                f"{periods + 1} needed")
+        if skipped is not None and len(inside) != periods + 1 + skipped:
+            raise WaveformError(f"{len(inside)} rising edges in the window from {start:.4g} s, "
+                                f"{periods + 1 + skipped} expected")
+        counted.append(inside[-(periods + 1):])
+    return counted
 
 
 def edges_of(time, signal, threshold):
@@ -121,8 +165,10 @@ def convert(folder):
     if traces["v(done)"][-1] < threshold or traces["v(error)"][-1] > threshold:
         raise WaveformError("the conversion did not end with done and without error")
 
-    counted = {channel: counted_edges(time, traces[f"v(osc_{channel})"], traces[f"v(run_{channel})"], threshold, periods) for channel in CHANNELS}
-    period = {channel: (edges_[-1] - edges_[0]) / periods for channel, edges_ in counted.items()}
+    windows = window_periods(periods)
+    counted = {channel: counted_windows(time, traces[f"v(osc_{channel})"], traces[f"v(run_{channel})"], threshold,
+                                        windows[channel]) for channel in CHANNELS}
+    period = {channel: sum(edges_[-1] - edges_[0] for edges_ in found) / periods for channel, found in counted.items()}
     expected = capacitors["cs"] / capacitors["cr"]
     ratio = period["sense"] / period["ref"]
 
@@ -145,7 +191,7 @@ def convert(folder):
         "count_error_pct": abs(counts["sense"] / counts["ref"] / expected - 1) * 100,
     }
     for channel in CHANNELS:
-        shares = duties(time, traces[f"v(osc_{channel})"], counted[channel], threshold)
+        shares = np.concatenate([duties(time, traces[f"v(osc_{channel})"], edges_, threshold) for edges_ in counted[channel]])
         figures[f"duty_{channel}_pct"] = worst(shares, 50.0)
 
     found = []
@@ -205,6 +251,87 @@ def supply(folder):
         ratios[end] = running_ratio(time, traces, f"_{end}", threshold, settle_ref=ONE_PERIOD_SETTLE_REF, least=1)
     return {"ratio_low": ratios["low"], "ratio_high": ratios["high"],
             "ratio_change_pct": abs(ratios["high"] / ratios["low"] - 1) * 100}
+
+
+# Drift bench: a steady copy and a moving one, run by one fixed enable sequence in the sequencer's
+# order. The moving copy's vdda drifts over the counted windows, or steps as the sense window opens.
+DRIFT_COPIES = ("steady", "moving")
+DRIFT_PERIODS = 8
+MOVES_MV = {"drift": -10.0, "step": -5.0}
+HALF_CYCLE = 31.25e-9
+
+
+def fixed_windows(time, traces, suffix, threshold, periods):
+    """Counted edges of each window of one copy run by a fixed enable sequence.
+
+    Every window skips exactly one rising edge: the first reference window the one that ends the
+    charge from 0 V after en, the others the one after their restart.
+    """
+    windows = window_periods(periods)
+    return {channel: counted_windows(time, traces[f"v(osc_{channel}{suffix})"], traces[f"v(run_{channel}{suffix})"],
+                                     threshold, windows[channel], skipped=1) for channel in CHANNELS}
+
+
+def half_cycles(edges_):
+    """Half cycles of a 16 MHz clock, both edges counted, between the first and last edge."""
+    return int(np.floor(edges_[-1] / HALF_CYCLE) - np.floor(edges_[0] / HALF_CYCLE))
+
+
+def supply_change(time, vdda, start, end):
+    """Change of a supply between two moments, in millivolts."""
+    return (value_at(time, vdda, end) - value_at(time, vdda, start)) * 1e3
+
+
+def drift_case():
+    """'step' or 'drift', from the deck parameter stepped that the run was given."""
+    stepped = os.environ.get("SIGNOFF_STEPPED")
+    try:
+        value = float(stepped)
+    except (TypeError, ValueError):
+        raise WaveformError(f"the run gives stepped = {stepped}, 0 or 1 needed") from None
+    if value not in (0.0, 1.0):
+        raise WaveformError(f"the run gives stepped = {stepped}, 0 or 1 needed")
+    return "step" if value else "drift"
+
+
+def drift(folder):
+    case = drift_case()
+    names = [f"v({signal}_{copy})" for copy in DRIFT_COPIES for signal in ("vdda", "osc_ref", "osc_sense", "run_ref", "run_sense")]
+    time, traces = read_raw(folder / "drift.raw", names)
+    threshold = float(np.median(traces["v(vdda_steady)"])) / 2
+    ratio, counts, first_window, counted = {}, {}, {}, {}
+    for copy in DRIFT_COPIES:
+        counted[copy] = fixed_windows(time, traces, f"_{copy}", threshold, DRIFT_PERIODS)
+        durations = {channel: sum(edges_[-1] - edges_[0] for edges_ in found) for channel, found in counted[copy].items()}
+        ratio[copy] = durations["sense"] / durations["ref"]
+        first = counted[copy]["ref"][0]
+        first_window[copy] = (durations["sense"] / DRIFT_PERIODS) / ((first[-1] - first[0]) / (len(first) - 1))
+        tally = {channel: sum(half_cycles(edges_) for edges_ in found) for channel, found in counted[copy].items()}
+        counts[copy] = tally["sense"] / tally["ref"]
+
+    # The drift must span the counted windows, and the step must come between the first two.
+    windows = counted["moving"]
+    if case == "drift":
+        start, end = windows["ref"][0][0], windows["ref"][-1][-1]
+    else:
+        start, end = windows["ref"][0][-1], windows["sense"][0][0]
+    moved = supply_change(time, traces["v(vdda_moving)"], start, end)
+    whole = supply_change(time, traces["v(vdda_moving)"], windows["ref"][0][0], windows["ref"][-1][-1])
+    if abs(moved / MOVES_MV[case] - 1) > 0.05 or abs(whole / MOVES_MV[case] - 1) > 0.05:
+        raise WaveformError(f"vdda moved {moved:.2f} mV where the {case} was expected ({MOVES_MV[case]} mV), "
+                            f"{whole:.2f} mV over the counted windows")
+
+    def change(figures):
+        return (figures["moving"] / figures["steady"] - 1) * 100
+
+    figures = {"ratio_steady": ratio["steady"], "ratio_moving": ratio["moving"], f"{case}_mv": moved}
+    if case == "drift":
+        figures |= {"ratio_change_pct": abs(change(ratio)), "ratio_shift_pct": change(ratio),
+                    "count_change_pct": change(counts), "first_window_change_pct": change(first_window)}
+    else:
+        figures |= {"step_ratio_change_pct": change(ratio), "step_count_change_pct": change(counts),
+                    "step_first_window_change_pct": change(first_window)}
+    return figures
 
 
 def settled_from(values, tolerance):
@@ -562,7 +689,7 @@ def core(folder):
 
 
 BENCHES = {"convert": convert, "mismatch": mismatch, "supply": supply, "startup": startup, "current": current,
-           "offset": offset, "core": core, "jitter": jitter}
+           "offset": offset, "core": core, "jitter": jitter, "drift": drift}
 
 
 def print_figures(figures):

@@ -124,7 +124,8 @@ transistors' edge-time ratio within 0.040% at every corner at 12 and 14 pF, and 
 from a straight line over 12 to 14 pF by 0.0057% at most (`make linearity`; doc/datasheet.md).
 
 The reference oscillator runs at about 190 to 205 kHz at the CI corners with Cr at its corner
-value. At n = 8 the counts are about 1120 to 1510, so the quantisation of the ratio is under 0.18%.
+value. At n = 8 the counts are about 1120 to 1510. The reference count is taken in two windows, so
+the quantisation of the ratio is up to 2/count_ref + 1/count_sense, under 0.25%.
 
 The jitter row is an estimate from .noise, since ngspice has no periodic noise analysis. The
 Schmitt trigger's input-referred spectrum near each trip is now weighted by a box-car average over
@@ -308,11 +309,26 @@ vdda, so no level shifter is needed.
 | en, run_ref, run_sense | output | to the analog IP |
 | busy | output | high from an accepted start, and during the 32-cycle off time after a conversion or a reset |
 | done, error | output | rise when the off time ends and hold until the next start |
-| count_ref[20:0], count_sense[20:0] | output | counts over n periods, in half clock cycles (32 a microsecond) |
+| count_ref[20:0], count_sense[20:0] | output | counts over n periods, in half clock cycles (32 a microsecond); count_ref is the sum of its two windows |
 
-A conversion raises en and run_ref together, waits 320 cycles (20 us), counts n reference periods,
-switches to the sense channel, ignores its first rising edge (the charge from 0 V) and counts n sense
-periods. The ratio is count_sense / count_ref. The sequencer raises error with both counts at zero
+A conversion raises en and run_ref together and waits 320 cycles (20 us). It then counts three
+windows in turn: the reference channel over the first half of n periods, the sense channel over n
+periods, and the reference channel over the rest. count_ref is the sum of the two reference
+windows. Each window after a channel switch ignores the first rising edge (the end of the charge
+from 0 V) and counts from the next one.
+
+| n | First reference window | Sense window | Second reference window |
+|---|---|---|---|
+| 8 | 4 periods | 8 periods | 4 periods |
+| 7 | 4 periods | 7 periods | 3 periods |
+| 1 | 1 period | 1 period | none |
+
+The reference windows sit on either side of the sense window, so a linear drift of the supply during
+a conversion moves both counts alike and cancels in the ratio. It cancels to first order, and only
+where the two reference windows last equally and the two restarts are alike. The first window takes
+the odd period of an odd n, so that n = 1 keeps its single reference window with the same rule. An
+odd n then leaves about 1/n of the drift's effect, and at n = 1 the drift does not cancel at all.
+The ratio is count_sense / count_ref. The sequencer raises error with both counts at zero
 when n is 0, when 4096 cycles pass without an oscillator edge, or when a period is shorter than 16
 cycles (an open sensor). en stays low for at least 32 cycles between conversions and after a reset,
 so the start-up coupling capacitor of the bias is empty before the next wake. A host must wait for
@@ -348,8 +364,9 @@ file into figures.
 | flow | a command (flow/run.py): the kit's stock OpenROAD flow on the sequencer, then OpenSTA at the slow and fast corners with a 5% derate | setup_slack_ns, hold_slack_ns, route_violations |
 | core (signoff/core.toml) | tapir_core alone, extracted, from tapir_bias, both channels in turn on equal 13 pF loads behind equal routes | period_ratio_error_pct |
 
-A few definitions need stating. The ratio error is taken over the same n periods that the sequencer
-counts, the last n + 1 rising edges before run falls. A path gate counts as conducting once it is
+A few definitions need stating. The ratio error is taken over the same periods that the sequencer
+counts. In each window these are the periods between the last n_w + 1 rising edges before its run
+falls, and the reference period is the sum of both reference windows' durations over n. A path gate counts as conducting once it is
 0.3 V from its off rail, and a transmission gate conducts while either half does, so the gap is the
 time from the last of the four gates of one path turning off to the first of the other turning on.
 The start-up time runs from the start of the en edge to the end of the first reference period within
@@ -373,9 +390,12 @@ the ramp's bend near the threshold, and the charge printed beside it is the step
 Outside signoff, pytest runs the measurement code on synthetic waveforms (a square wave of known
 period and duty, a swapped edge, a truncated raw file, worst values in both orders), holds every
 cap_cmim in the netlists to 5625 um2 (the kit's largest MIM device, rule MIM.g), and runs the
-sequencer's Icarus smoke testbench on square-wave oscillators (counts at n = 8 and n = 3,
-half-cycle resolution, n = 0, stopped and fast oscillators, a start while busy, a start in the cycle
-after done, and a one-cycle reset followed by a start). It also holds the real-number model to its
+sequencer's Icarus smoke testbench on square-wave oscillators (counts at n = 8, 7, 3, 2 and 1,
+each equal to the clock edges between the edges that the window order names, with the reference
+at another period after its restart so that the split shows in count_ref; half-cycle resolution,
+n = 0, stopped and fast oscillators, a reference that stops after its restart, a start while busy,
+a start in the cycle after done, and a one-cycle reset followed by a start). The convert bench's
+measurement is checked end to end on a synthetic conversion written as ngspice writes its raw file. It also holds the real-number model to its
 closed-form period, runs the sequencer bench's runner, and tests the agreement bench's deck
 preparation, the jitter weighting, the linearity arithmetic and the flow script's parsing.
 
@@ -386,7 +406,7 @@ Four planted faults are in, each a patch that signoff applies to a copy of the p
 | startup_cap_vdda | the bias's start-up coupling capacitor on vdda instead of the buffered en | startup |
 | schmitt_feedback_wide | the Schmitt trigger's feedback device MN3 entered with w=31u for 3.1u, so VH and the window (a model parameter) move | trigger_window, on the window bench (DC sweeps, about a second a corner) |
 | source_finger_crossed | one via of the layout's common-centroid PMOS source row on the other channel's track | lvs in signoff/core.toml |
-| sequencer_period_short | the sequencer takes its arming edge as the first counted period, so both counts stop one period early | sequencer_bench |
+| sequencer_period_short | the sequencer takes each window's arming edge as its first counted period, so every window stops one period early | sequencer_bench |
 
 ## Status
 

@@ -89,10 +89,15 @@ trigger_window_supply, is open (see doc/failures.md).
 
 A rising edge on start raises en and run_ref together, so the first charge of Cr overlaps the bias
 start-up. The sequencer waits 320 cycles (20 us), then counts from the next rising edge of osc_ref
-over n periods, on both clock edges. It then drops run_ref, raises run_sense, ignores the sense
-channel's first rising edge (the end of the charge from 0 V) and counts n sense periods the same
-way. Both counts are latched, en and run_sense fall, and done rises 32 cycles later. The ratio is
-count_sense / count_ref. A conversion at n = 8 takes about 115 us, and at n = 64 about 680 us.
+over the first half of n periods, on both clock edges (the odd period of an odd n goes to this
+window). It then drops run_ref, raises run_sense, ignores the sense channel's first rising edge
+(the end of the charge from 0 V) and counts n sense periods the same way. It then switches back to
+the reference channel, again ignores its first rising edge and counts the remaining periods, which
+add to count_ref. Both counts are latched, en and the run line fall, and done rises 32 cycles
+later. The ratio is count_sense / count_ref. The two reference windows sit on either side of the
+sense window, so a supply that drifts linearly during a conversion moves both counts alike and the
+drift cancels in the ratio. At n = 1 there is only one reference window, and the drift then does
+not cancel. A conversion at n = 8 takes about 125 us, and at n = 64 about 690 us.
 
 ![Conversion at tt](datasheet_timing.png)
 
@@ -218,7 +223,8 @@ through the end points is +0.0026% at tt, +0.0057% at ss_cold and +0.0032% at ff
 
 The sequencer's self-checking testbench (tests/rtl/tapir_sequencer_model_tb.sv) runs the RTL
 around the model with the tt parameters, a 16 MHz clock and n = 64. Every count must equal the
-number of half clock cycles in n of the model's periods, within one count. In the CI run above all
+number of half clock cycles in n of the model's periods, within one count for each window that
+adds to it (two for count_ref), and the windows must run in the order reference, sense, reference. In the CI run above all
 43 checks passed (sequencer_bench 0) and no output was unknown after reset (sequencer_unknowns 0).
 
 | Case | Expected | Result |
