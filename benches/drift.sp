@@ -51,6 +51,11 @@ cload_ref_moving osc_ref_moving_in 0 3f
 xin_sense_moving osc_sense_moving_in osc_sense_moving vddd 0 sg13g2_buf_1
 cload_sense_moving osc_sense_moving_in 0 3f
 
+* The transient tolerance is twice that of the other benches (trtol=2 against [spice]'s 1), as in
+* the mismatch deck. At tt the drift run's ratio change went from 0.0036% to 0.0022% and its CPU
+* time from 817 to 577 seconds.
+.options trtol=2
+
 .control
 set num_threads=1
 save v(vdda_steady) v(vdda_moving)

@@ -147,6 +147,34 @@ core, extracted, 100 seeds give 0.636% with a bound of 0.721% (`make mismatch100
 16:58 to 17:08 UTC). A seed's draws land on devices in netlist order, so the extracted core's
 samples are other draws than the schematic's, and its first 30 seeds, the CI's, give 0.784%.
 
+### Supply drift
+
+The period follows vdda at about 0.073% a millivolt, so the count order decides what a supply that
+moves during a conversion does to the ratio. The drift bench runs two copies of the IP with the
+sequencer's windows at n = 8 and compares the moving copy's edge-time ratio with the steady
+copy's. These runs are on the extracted core at tt and 13 pF
+(`signoff sim signoff/tapir.toml drift --corner tt --at cs=13p --at stepped=0,1`, 2026-12-26,
+04:14 to 04:25 UTC):
+
+| Case | Edge-time ratio | Count ratio | First reference window alone |
+|---|---|---|---|
+| vdda drifting down 10 mV over the counted windows | +0.0022% (at most 0.05%) | +0.077% | -0.282% |
+| vdda stepping down 5 mV as the sense window starts | -0.185% | -0.232% | -0.372% |
+
+The last column takes the sense window against the first reference window alone, which is what
+a single reference window before the sense window would see. The split order cancels the linear
+drift to 0.0022%, under a hundredth of that. The cancellation is only to first order, and it needs
+both reference windows to last equally and the two restarts to be alike. The switch times are
+fixed on the steady copy's edges, so in the moving copy the switch back to the reference comes
+0.42 us after its last sense edge against 0.28 us after its last reference edge. Its two restarts
+then differ by 0.11 us, which moves the sense window's centre 0.03 us off the middle of the two
+reference windows' centres, about 0.0002% at the period's slope. The rest is second order in the
+drift or the simulation's own noise, which these runs do not tell apart. With the other benches'
+transient tolerance (trtol=1 against the deck's 2) the same drift gives 0.0036%. A step is not
+cancelled, only halved, because it reaches the sense window and the second reference window but
+not the first. The count ratio carries the quantisation of two conversions (about 0.08% rms at
+n = 8), so its change is printed without a bar.
+
 ### CPU
 
 Each deck but the window deck ends with ngspice's `rusage time`, so every run's log holds its own
@@ -178,6 +206,13 @@ and 170.9 CPU minutes (1800b55), so about 5 minutes of spread between runs shoul
 ngspice, the agreement bench adds 31 minutes and replaces the offset bench (10.5), and the current
 bench counts two periods a channel instead of eight (6.7 minutes, was 14.5). A conversion (342 s)
 stays above the plan's 120 s, because n = 8 and the sequencer's 320-cycle wait fix its length.
+
+The split count order and the drift bench came after that run, and were timed on one machine on
+2026-12-26 with other simulations running beside them. A conversion at tt and 13 pF took 359 CPU
+seconds, against 305 s for commit 8b2a7e4 (one reference window) on the same machine the same
+night, because the reference's restart adds about 10 us to a conversion. The current bench took
+209 s, and the drift bench 567 s (stepped = 0) and 527 s (stepped = 1). Nine conversions and the
+drift bench then add about 8 and 18 CPU minutes to CI.
 
 ## Design
 
@@ -355,6 +390,7 @@ file into figures.
 | startup | whole IP from en, supply settled or ramped in 1 us (logic supply settled or ramping too), and a second wake 2 us after a power-down | time_us, bias_us, bias_kick_pct |
 | supply | two copies of the IP at 1.08 and 1.32 V, fixed enable sequence, one settled period of each channel | ratio_change_pct |
 | current | a conversion at n = 2 by the sequencer in d_cosim: reference oscillator running, then power-down with the node near VH | active_ua, powerdown_na |
+| drift | two copies of the IP at tt and 13 pF, one fixed enable sequence in the sequencer's order at n = 8 (4 + 8 + 4 periods, each window from its second rising edge), one copy on a steady vdda and one whose vdda drifts down 10 mV from the first counted edge to the last (stepped = 0) or steps down 5 mV as the sense window starts (stepped = 1) | ratio_change_pct from the edge times of the counted windows; count_change_pct, step_ratio_change_pct and step_count_change_pct, printed |
 | jitter | .noise on the timing current, and the Schmitt trigger's input noise near each threshold weighted by its crossing (see Jitter estimate) | period_rms_pct (an estimate) |
 | bias | tapir_bias with both mirrors | loop_gain, startup_na, ibias_ua |
 | splitpath | split-path controller driving its switch | gap_min_ns, gap_max_ns |
@@ -428,4 +464,8 @@ flow with positive slack at the slow and fast corners. In short:
   nothing, so signoff does not count it as open, and it is written down here instead. The Schmitt
   trigger's input noise through its slow crossing dominates.
 - A conversion takes 342 CPU seconds against the plan's 120 s; the whole CI run takes 166 to 171 of
-  its 180 CPU minutes (see CPU).
+  its 180 CPU minutes (see CPU). The split count order and the drift bench add about 26 more (8 in
+  the conversions and 18 in the drift bench, timed on 2026-12-26 but not yet in a CI run), which
+  would bring the run to about 192 minutes here and past the 210 that a 2-core machine allows on
+  the machine that took 207.5 for a838115. The drift bench alone is far above the few minutes
+  that the plan gave it, because two whole copies over a conversion cost about 9 minutes a run.

@@ -311,3 +311,12 @@ fault startup_cap_vdda, written against the old grid, no longer applied and the 
 faults check stopped on it. The patch now cuts the wire from the buffered enable short of C1 and
 puts a vdda label on C1's top plate, which gives the same netlist as the old slip
 (`XC1 vdda s cap_cmim`).
+
+**The drift bench cost far more than planned.** The drift deck was first written with three copies
+of the IP in one run (steady, drifting and stepped supply), each counted over 4 + 8 + 4 periods at
+tt. It did not finish within signoff's 30 minutes (2026-12-26, trtol=1), while the same deck with
+two copies took 862 CPU seconds. A Schmitt trip costs about 1200 time points, every time point
+solves every copy, and once the supplies differ the copies trip at different moments, so a run's
+CPU grows about as the square of its copies. The bench now runs two copies twice (drift, then
+step, chosen by the parameter stepped) at trtol=2 as the mismatch deck does, 567 and 527 CPU
+seconds. That is still well above the few minutes that the plan allowed.

@@ -45,23 +45,28 @@ The longest path is the half-cycle one from the falling-edge synchroniser stages
 
 ## Results
 
-From `taskset -c 6,7 /usr/bin/time make flow` on 2026-12-25, with `NUM_CORES=2`:
+From `/usr/bin/time -v make flow` on 2026-12-26 (03:20 to 03:23 UTC), with `NUM_CORES=2`, on the
+sequencer that counts its reference periods in two windows around the sense window:
 
 | Figure | Value |
 |--------|-------|
-| Worst setup slack (slow corner) | 30.016 ns |
-| Setup slack, fast corner | 30.622 ns |
-| Worst hold slack (fast corner) | 0.114 ns |
-| Hold slack, slow corner | 0.337 ns |
+| Worst setup slack (slow corner) | 30.072 ns |
+| Setup slack, fast corner | 30.649 ns |
+| Worst hold slack (fast corner) | 0.111 ns |
+| Hold slack, slow corner | 0.334 ns |
 | Detailed-routing violations | 0 |
-| Cells, fill excluded | 874 (153 registers) |
-| Cell area | 15,406 um² |
-| Core utilization | 69% |
-| Die | 186.2 um × 186.2 um |
-| CPU time (user + sys) | 161 s (151 + 10.2) |
-| Wall time | 126 s |
+| Cells, fill excluded | 1354 (174 registers) |
+| Cell area | 21,092 um² |
+| Core utilization | 66% |
+| Die | 215.1 um × 215.1 um |
+| CPU time (user + sys) | 258 s (242 + 16) |
+| Wall time | 172 s |
 
-Detailed routing takes about 96 s of that CPU time and global routing 21 s, so the bench adds under 3 CPU minutes to CI. An earlier run, before ABC was given the clock period, gave the same figures.
+Detailed routing takes about 176 s of that CPU time and global routing 26 s, so the bench adds
+about 4 CPU minutes to CI. The sequencer that counted each channel in one window took 874 cells
+(153 registers, 15,406 um²) on a 186.2 um die and 161 CPU seconds, with the same slack to within
+0.06 ns. The second window adds a register for the sense total, the window index, the table's
+period split and the adder that carries count_ref on from its first window.
 
 ## Caveats
 
