@@ -58,10 +58,10 @@ module tapir_sequencer (
 
     function automatic window_t window_entry(input logic [1:0] index);
         case (index)
-            //                 channel  periods      count
-            2'd0:    return {1'b0,    FIRST_HALF,  1'b0};
-            2'd1:    return {1'b1,    ALL,         1'b1};
-            default: return {1'b0,    SECOND_HALF, 1'b0};
+            // sense channel, share of n, adds to count_sense
+            2'd0:    return {1'b0, FIRST_HALF, 1'b0};
+            2'd1:    return {1'b1, ALL, 1'b1};
+            default: return {1'b0, SECOND_HALF, 1'b0};
         endcase
     endfunction
 
@@ -251,7 +251,7 @@ module tapir_sequencer (
                         end
                     end
 
-                    // The first window follows the wake, by which time the charge from 0 V is long over
+                    // The first window arms at the end of the wake, long after the charge from 0 V
                     WAKE: begin
                         timer <= timer + 9'd1;
                         if (timer == 9'(WAKE_CYCLES - 1)) begin

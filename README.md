@@ -431,7 +431,8 @@ each equal to the clock edges between the edges that the window order names, wit
 at another period after its restart so that the split shows in count_ref; half-cycle resolution,
 n = 0, stopped and fast oscillators, a reference that stops after its restart, a start while busy,
 a start in the cycle after done, and a one-cycle reset followed by a start). The convert bench's
-measurement is checked end to end on a synthetic conversion written as ngspice writes its raw file. It also holds the real-number model to its
+measurement is checked end to end on a synthetic conversion written as ngspice writes its raw file,
+and the drift bench's on a steady and a moving synthetic copy. It also holds the real-number model to its
 closed-form period, runs the sequencer bench's runner, and tests the agreement bench's deck
 preparation, the jitter weighting, the linearity arithmetic and the flow script's parsing.
 
