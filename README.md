@@ -124,7 +124,8 @@ transistors' edge-time ratio within 0.040% at every corner at 12 and 14 pF, and 
 from a straight line over 12 to 14 pF by 0.0057% at most (`make linearity`; doc/datasheet.md).
 
 The reference oscillator runs at about 190 to 205 kHz at the CI corners with Cr at its corner
-value. At n = 8 the counts are about 1120 to 1510, so the quantisation of the ratio is under 0.18%.
+value. At n = 8 the counts are about 1120 to 1510. The reference count is taken in two windows, so
+the quantisation of the ratio is up to 2/count_ref + 1/count_sense, under 0.25%.
 
 The jitter row is an estimate from .noise, since ngspice has no periodic noise analysis. The
 Schmitt trigger's input-referred spectrum near each trip is now weighted by a box-car average over
@@ -145,6 +146,34 @@ which about 0.52% is the triggers' and 0.42% the mirrors' by the same split, and
 core, extracted, 100 seeds give 0.636% with a bound of 0.721% (`make mismatch100`, 2026-12-25,
 16:58 to 17:08 UTC). A seed's draws land on devices in netlist order, so the extracted core's
 samples are other draws than the schematic's, and its first 30 seeds, the CI's, give 0.784%.
+
+### Supply drift
+
+The period follows vdda at about 0.073% a millivolt, so the count order decides what a supply that
+moves during a conversion does to the ratio. The drift bench runs two copies of the IP with the
+sequencer's windows at n = 8 and compares the moving copy's edge-time ratio with the steady
+copy's. These runs are on the extracted core at tt and 13 pF
+(`signoff sim signoff/tapir.toml drift --corner tt --at cs=13p --at stepped=0,1`, 2026-12-26,
+04:14 to 04:25 UTC):
+
+| Case | Edge-time ratio | Count ratio | First reference window alone |
+|---|---|---|---|
+| vdda drifting down 10 mV over the counted windows | +0.0022% (at most 0.05%) | +0.077% | -0.282% |
+| vdda stepping down 5 mV as the sense window starts | -0.185% | -0.232% | -0.372% |
+
+The last column takes the sense window against the first reference window alone, which is what
+a single reference window before the sense window would see. The split order cancels the linear
+drift to 0.0022%, under a hundredth of that. The cancellation is only to first order, and it needs
+both reference windows to last equally and the two restarts to be alike. The switch times are
+fixed on the steady copy's edges, so in the moving copy the switch back to the reference comes
+0.42 us after its last sense edge against 0.28 us after its last reference edge. Its two restarts
+then differ by 0.11 us, which moves the sense window's centre 0.03 us off the middle of the two
+reference windows' centres, about 0.0002% at the period's slope. The rest is second order in the
+drift or the simulation's own noise, which these runs do not tell apart. With the other benches'
+transient tolerance (trtol=1 against the deck's 2) the same drift gives 0.0036%. A step is not
+cancelled, only halved, because it reaches the sense window and the second reference window but
+not the first. The count ratio carries the quantisation of two conversions (about 0.08% rms at
+n = 8), so its change is printed without a bar.
 
 ### CPU
 
@@ -177,6 +206,13 @@ and 170.9 CPU minutes (1800b55), so about 5 minutes of spread between runs shoul
 ngspice, the agreement bench adds 31 minutes and replaces the offset bench (10.5), and the current
 bench counts two periods a channel instead of eight (6.7 minutes, was 14.5). A conversion (342 s)
 stays above the plan's 120 s, because n = 8 and the sequencer's 320-cycle wait fix its length.
+
+The split count order and the drift bench came after that run, and were timed on one machine on
+2026-12-26 with other simulations running beside them. A conversion at tt and 13 pF took 359 CPU
+seconds, against 305 s for commit 8b2a7e4 (one reference window) on the same machine the same
+night, because the reference's restart adds about 10 us to a conversion. The current bench took
+209 s, and the drift bench 567 s (stepped = 0) and 527 s (stepped = 1). Nine conversions and the
+drift bench then add about 8 and 18 CPU minutes to CI.
 
 ## Design
 
@@ -308,11 +344,26 @@ vdda, so no level shifter is needed.
 | en, run_ref, run_sense | output | to the analog IP |
 | busy | output | high from an accepted start, and during the 32-cycle off time after a conversion or a reset |
 | done, error | output | rise when the off time ends and hold until the next start |
-| count_ref[20:0], count_sense[20:0] | output | counts over n periods, in half clock cycles (32 a microsecond) |
+| count_ref[20:0], count_sense[20:0] | output | counts over n periods, in half clock cycles (32 a microsecond); count_ref is the sum of its two windows |
 
-A conversion raises en and run_ref together, waits 320 cycles (20 us), counts n reference periods,
-switches to the sense channel, ignores its first rising edge (the charge from 0 V) and counts n sense
-periods. The ratio is count_sense / count_ref. The sequencer raises error with both counts at zero
+A conversion raises en and run_ref together and waits 320 cycles (20 us). It then counts three
+windows in turn: the reference channel over the first half of n periods, the sense channel over n
+periods, and the reference channel over the rest. count_ref is the sum of the two reference
+windows. Each window after a channel switch ignores the first rising edge (the end of the charge
+from 0 V) and counts from the next one.
+
+| n | First reference window | Sense window | Second reference window |
+|---|---|---|---|
+| 8 | 4 periods | 8 periods | 4 periods |
+| 7 | 4 periods | 7 periods | 3 periods |
+| 1 | 1 period | 1 period | none |
+
+The reference windows sit on either side of the sense window, so a linear drift of the supply during
+a conversion moves both counts alike and cancels in the ratio. It cancels to first order, and only
+where the two reference windows last equally and the two restarts are alike. The first window takes
+the odd period of an odd n, so that n = 1 keeps its single reference window with the same rule. An
+odd n then leaves about 1/n of the drift's effect, and at n = 1 the drift does not cancel at all.
+The ratio is count_sense / count_ref. The sequencer raises error with both counts at zero
 when n is 0, when 4096 cycles pass without an oscillator edge, or when a period is shorter than 16
 cycles (an open sensor). en stays low for at least 32 cycles between conversions and after a reset,
 so the start-up coupling capacitor of the bias is empty before the next wake. A host must wait for
@@ -339,6 +390,7 @@ file into figures.
 | startup | whole IP from en, supply settled or ramped in 1 us (logic supply settled or ramping too), and a second wake 2 us after a power-down | time_us, bias_us, bias_kick_pct |
 | supply | two copies of the IP at 1.08 and 1.32 V, fixed enable sequence, one settled period of each channel | ratio_change_pct |
 | current | a conversion at n = 2 by the sequencer in d_cosim: reference oscillator running, then power-down with the node near VH | active_ua, powerdown_na |
+| drift | two copies of the IP at tt and 13 pF, one fixed enable sequence in the sequencer's order at n = 8 (4 + 8 + 4 periods, each window from its second rising edge), one copy on a steady vdda and one whose vdda drifts down 10 mV from the first counted edge to the last (stepped = 0) or steps down 5 mV as the sense window starts (stepped = 1) | ratio_change_pct from the edge times of the counted windows; count_change_pct, step_ratio_change_pct and step_count_change_pct, printed |
 | jitter | .noise on the timing current, and the Schmitt trigger's input noise near each threshold weighted by its crossing (see Jitter estimate) | period_rms_pct (an estimate) |
 | bias | tapir_bias with both mirrors | loop_gain, startup_na, ibias_ua |
 | splitpath | split-path controller driving its switch | gap_min_ns, gap_max_ns |
@@ -348,8 +400,9 @@ file into figures.
 | flow | a command (flow/run.py): the kit's stock OpenROAD flow on the sequencer, then OpenSTA at the slow and fast corners with a 5% derate | setup_slack_ns, hold_slack_ns, route_violations |
 | core (signoff/core.toml) | tapir_core alone, extracted, from tapir_bias, both channels in turn on equal 13 pF loads behind equal routes | period_ratio_error_pct |
 
-A few definitions need stating. The ratio error is taken over the same n periods that the sequencer
-counts, the last n + 1 rising edges before run falls. A path gate counts as conducting once it is
+A few definitions need stating. The ratio error is taken over the same periods that the sequencer
+counts. In each window these are the periods between the last n_w + 1 rising edges before its run
+falls, and the reference period is the sum of both reference windows' durations over n. A path gate counts as conducting once it is
 0.3 V from its off rail, and a transmission gate conducts while either half does, so the gap is the
 time from the last of the four gates of one path turning off to the first of the other turning on.
 The start-up time runs from the start of the en edge to the end of the first reference period within
@@ -373,9 +426,13 @@ the ramp's bend near the threshold, and the charge printed beside it is the step
 Outside signoff, pytest runs the measurement code on synthetic waveforms (a square wave of known
 period and duty, a swapped edge, a truncated raw file, worst values in both orders), holds every
 cap_cmim in the netlists to 5625 um2 (the kit's largest MIM device, rule MIM.g), and runs the
-sequencer's Icarus smoke testbench on square-wave oscillators (counts at n = 8 and n = 3,
-half-cycle resolution, n = 0, stopped and fast oscillators, a start while busy, a start in the cycle
-after done, and a one-cycle reset followed by a start). It also holds the real-number model to its
+sequencer's Icarus smoke testbench on square-wave oscillators (counts at n = 8, 7, 3, 2 and 1,
+each equal to the clock edges between the edges that the window order names, with the reference
+at another period after its restart so that the split shows in count_ref; half-cycle resolution,
+n = 0, stopped and fast oscillators, a reference that stops after its restart, a start while busy,
+a start in the cycle after done, and a one-cycle reset followed by a start). The convert bench's
+measurement is checked end to end on a synthetic conversion written as ngspice writes its raw file,
+and the drift bench's on a steady and a moving synthetic copy. It also holds the real-number model to its
 closed-form period, runs the sequencer bench's runner, and tests the agreement bench's deck
 preparation, the jitter weighting, the linearity arithmetic and the flow script's parsing.
 
@@ -386,7 +443,7 @@ Four planted faults are in, each a patch that signoff applies to a copy of the p
 | startup_cap_vdda | the bias's start-up coupling capacitor on vdda instead of the buffered en | startup |
 | schmitt_feedback_wide | the Schmitt trigger's feedback device MN3 entered with w=31u for 3.1u, so VH and the window (a model parameter) move | trigger_window, on the window bench (DC sweeps, about a second a corner) |
 | source_finger_crossed | one via of the layout's common-centroid PMOS source row on the other channel's track | lvs in signoff/core.toml |
-| sequencer_period_short | the sequencer takes its arming edge as the first counted period, so both counts stop one period early | sequencer_bench |
+| sequencer_period_short | the sequencer takes each window's arming edge as its first counted period, so every window stops one period early | sequencer_bench |
 
 ## Status
 
@@ -408,4 +465,8 @@ flow with positive slack at the slow and fast corners. In short:
   nothing, so signoff does not count it as open, and it is written down here instead. The Schmitt
   trigger's input noise through its slow crossing dominates.
 - A conversion takes 342 CPU seconds against the plan's 120 s; the whole CI run takes 166 to 171 of
-  its 180 CPU minutes (see CPU).
+  its 180 CPU minutes (see CPU). The split count order and the drift bench add about 26 more (8 in
+  the conversions and 18 in the drift bench, timed on 2026-12-26 but not yet in a CI run), which
+  would bring the run to about 192 minutes here and past the 210 that a 2-core machine allows on
+  the machine that took 207.5 for a838115. The drift bench alone is far above the few minutes
+  that the plan gave it, because two whole copies over a conversion cost about 9 minutes a run.
