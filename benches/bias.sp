@@ -66,6 +66,9 @@ if ib > 1n
   end
   let tstart = (tlast - 1u)*1e6
   echo startup_us = $&tstart
+else
+  * A bias that never starts is given the whole run after en, a bound that it took at least that long
+  echo startup_us = 19
 end
 
 * open loop: diode current and follower current against vbp, 1 mV either side
