@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from tapir.waveform import WaveformError, crossings, read_raw, value_at, worst
+from tapir.waveform import WaveformError, count_from_bits, crossings, duty, read_raw, value_at, worst
 
 GATE_MARGIN = 0.3
 CHANNELS = ("ref", "sense")
@@ -94,13 +94,8 @@ def edges_of(time, signal, threshold):
 def duties(time, osc, rising, threshold):
     """High share of each period that starts at a rising edge, in percent."""
     falling = crossings(time, osc, threshold, rising=False)
-    shares = []
-    for start, end in zip(rising[:-1], rising[1:]):
-        inside = falling[(falling > start) & (falling < end)]
-        if len(inside) != 1:
-            raise WaveformError(f"{len(inside)} falling edges in the period from {start:.4g} s")
-        shares.append(100.0 * (inside[0] - start) / (end - start))
-    return np.array(shares)
+    falling = falling[(falling > rising[0]) & (falling < rising[-1])]
+    return 100.0 * duty(rising, falling)
 
 
 PATHS = {"charge": ("chg_p", "chg_n"), "discharge": ("dis_p", "dis_n")}
@@ -174,8 +169,7 @@ def convert(folder):
 
     counts = {}
     for letter, channel in (("r", "ref"), ("s", "sense")):
-        bits = [traces[f"v(xhost.c{letter}{bit})"][-1] > threshold for bit in range(COUNT_BITS)]
-        counts[channel] = sum(int(bit) << place for place, bit in enumerate(bits))
+        counts[channel] = count_from_bits([traces[f"v(xhost.c{letter}{bit})"][-1] for bit in range(COUNT_BITS)], threshold)
     if not counts["ref"] or not counts["sense"]:
         raise WaveformError(f"a latched count is zero: {counts}")
 

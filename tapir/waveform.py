@@ -170,16 +170,6 @@ def _check_alternating(rising, falling):
     return rising, falling
 
 
-def edges(time, values, level):
-    """Rising and falling crossings of level, which must alternate over at least two periods."""
-    rising = crossings(time, values, level, rising=True)
-    falling = crossings(time, values, level, rising=False)
-    _check_alternating(rising, falling)
-    if len(rising) < 3:
-        raise WaveformError(f"fewer than two periods: {len(rising)} rising edges")
-    return rising, falling
-
-
 def periods(rising):
     """Periods between successive rising edges."""
     rising = np.asarray(rising, dtype=float)

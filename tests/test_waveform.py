@@ -4,8 +4,8 @@ import numpy as np
 import pytest
 from spicelib import RawWrite, Trace
 
-from tapir.waveform import (WaveformError, count_from_bits, crossings, duty, edges, periods,
-                            read_raw, value_at, worst)
+from tapir.post import counted_windows, duties
+from tapir.waveform import WaveformError, count_from_bits, crossings, duty, read_raw, value_at, worst
 
 PERIOD = 5e-6
 DUTY = 0.47
@@ -52,29 +52,42 @@ def write_spicelib_raw(path, columns):
 WRITERS = {"ngspice": write_ngspice_raw, "spicelib": write_spicelib_raw}
 
 
+RUN_FROM = 0.1e-6
+
+
 @pytest.fixture(params=sorted(WRITERS))
 def raw_file(request, tmp_path):
     time, values = square_wave()
     path = tmp_path / f"square_{request.param}.raw"
-    WRITERS[request.param](path, {"time": time, "v(out)": values, "v(idle)": np.zeros_like(time)})
+    run = np.where(time > RUN_FROM, HIGH, 0.0)
+    WRITERS[request.param](path, {"time": time, "v(out)": values, "v(run)": run, "v(idle)": np.zeros_like(time)})
     return path
 
 
-# Known answers
+# Known answers, through the functions that the benches call
 
 def test_square_wave_recovered(raw_file):
-    time, traces = read_raw(raw_file, ["v(out)"])
-    rising, falling = edges(time, traces["v(out)"], LEVEL)
-    assert len(rising) == 20 and len(falling) == 20
-    assert rising[0] == pytest.approx(0.3e-6 + RAMP / 2, rel=1e-6)
-    assert periods(rising) == pytest.approx(np.full(19, PERIOD), rel=1e-3)
-    assert duty(rising, falling) == pytest.approx(np.full(19, DUTY), rel=1e-3)
+    time, traces = read_raw(raw_file, ["v(out)", "v(run)"])
+    (counted,) = counted_windows(time, traces["v(out)"], traces["v(run)"], LEVEL, [18])
+    assert len(counted) == 19
+    assert counted[-1] == pytest.approx(0.3e-6 + 19 * PERIOD + RAMP / 2, rel=1e-6)
+    assert (counted[-1] - counted[0]) / 18 == pytest.approx(PERIOD, rel=1e-6)
+    assert duties(time, traces["v(out)"], counted, LEVEL) == pytest.approx(np.full(18, 100 * DUTY), rel=1e-3)
 
 
 def test_inverted_wave_gives_the_low_share():
     time, values = square_wave()
-    rising, falling = edges(time, HIGH - values, LEVEL)
-    assert duty(rising, falling) == pytest.approx(np.full(19, 1 - DUTY), rel=1e-3)
+    inverted = HIGH - values
+    rising = crossings(time, inverted, LEVEL, rising=True)
+    assert duties(time, inverted, rising, LEVEL) == pytest.approx(np.full(len(rising) - 1, 100 * (1 - DUTY)), rel=1e-3)
+
+
+def test_counted_edges_are_the_last_before_run_falls():
+    time, values = square_wave()
+    run = np.where((time > RUN_FROM) & (time < 0.3e-6 + 12.5 * PERIOD), HIGH, 0.0)
+    (counted,) = counted_windows(time, values, run, LEVEL, [4])
+    assert counted[0] == pytest.approx(0.3e-6 + 8 * PERIOD + RAMP / 2, rel=1e-6)
+    assert counted[-1] == pytest.approx(0.3e-6 + 12 * PERIOD + RAMP / 2, rel=1e-6)
 
 
 def test_crossings_interpolate():
@@ -98,6 +111,7 @@ def test_count_from_bits_order():
 # Edge order
 
 def test_swapped_edge_caught():
+    # duty() is what the benches' duty measurement runs on the counted edges
     rising = np.array([0.0, 10.0, 20.0, 30.0])
     falling = np.array([4.0, 14.0, 24.0, 34.0])
     assert duty(rising, falling) == pytest.approx([0.4, 0.4, 0.4])
@@ -106,10 +120,11 @@ def test_swapped_edge_caught():
         duty(rising, falling)
 
 
-def test_fewer_than_two_periods_fails():
+def test_fewer_periods_than_counted_fails():
     time, values = square_wave(cycles=2)
-    with pytest.raises(WaveformError, match="two periods"):
-        edges(time, values, LEVEL)
+    run = np.where(time > RUN_FROM, HIGH, 0.0)
+    with pytest.raises(WaveformError, match="only 2 rising edges"):
+        counted_windows(time, values, run, LEVEL, [4])
 
 
 def test_time_running_backwards_fails():
