@@ -202,6 +202,13 @@ linearity: setup
 	$(call need,iverilog,install Icarus Verilog)
 	$(PYTHON) -m tapir.linearity --out build/linearity
 
+# The same figure on transistors, from the convert runs of a sign-off run; outside CI
+.PHONY: linearity-transistors
+SPEC ?= build/signoff/tapir/spec
+
+linearity-transistors: setup
+	$(PYTHON) -m tapir.linearity --transistors $(SPEC)
+
 # Datasheet plots and its table of characteristics, from a sign-off run's build folder and the
 # model's linearity sweep; outside CI. RUN names the run in the datasheet.
 RUN_BUILD ?= build

@@ -1,19 +1,31 @@
-tapir offset: loop delay, turn step and ramps of one channel on the sensor and one on Cr
+tapir offset: loop delay, turn step and ramps of the sense channel on two sensor loads
 .include ../spice/tapir_top.spice
 .include sensor.spice
 
-.param vdd=1.2 vddd=1.2 cs=12p
+.param vdd=1.2 vddd=1.2
+.param c_low=10p c_high=16p
 
 * Two copies of the IP, each on its own bias because a shared bias line would carry one channel's
-* edges into the other. One runs its reference channel on Cr, the other its sense channel on the
-* sensor (12 pF unless the agreement bench sets cs), so both loads see the same current.
+* edges into the other. Each runs its sense channel on a sensor, at two loads that lie at least
+* 1.5 pF from 12 and 14 pF and from Cr at every corner, so the model is checked at loads it was
+* not fitted at.
 vdda vdda 0 {vdd}
-* run waits 10 us for the bias to settle, because Cp comes from a small difference of two slopes.
 ven en 0 pwl(0 0 0.1u 0 0.11u {vdd})
-vrun run 0 pwl(0 0 10u 0 10.01u {vdd})
-xdut_cr vdda 0 en run 0 idle_sense osc_cr idle_cr tapir_top
-xdut_cs vdda 0 en 0 run sense idle_cs osc_cs tapir_top
-xsensor sense 0 tapir_sensor c={cs}
+* The high load's run waits 7 us for the bias, which settles to 1 mV within 5.3 us at every
+* corner and crossing, and its first charge takes 6 us more before the first ramp that is fitted.
+* The low load starts 9.5 us later, because each picofarad adds 1.4 to 1.7 us to the first charge
+* and three periods. Both channels then reach their fourth rising edge within a half period of
+* each other, so neither makes a turn that goes unused.
+vrun_high run_high 0 pwl(0 0 7u 0 7.01u {vdd})
+vrun_low run_low 0 pwl(0 0 16.5u 0 16.51u {vdd})
+xdut_low vdda 0 en 0 run_low sense_low idle_low osc_low tapir_top
+xsensor_low sense_low 0 tapir_sensor c={c_low}
+xdut_high vdda 0 en 0 run_high sense_high idle_high osc_high tapir_top
+xsensor_high sense_high 0 tapir_sensor c={c_high}
+
+* Pad capacitance at mid-window, read by the AC analysis below on a copy of the sense pin's pad
+* alone on net pad_probe. A deck without a pad on the sense pins leaves the net empty and reads 0.
+vpad pad_probe 0 dc 0 ac 1
 
 * Each channel's fourth rising edge ends the run, which leaves two whole turns of each kind after
 * the first charge from 0 V. The turns, not the ramps, take most of the time points. Each
@@ -23,17 +35,17 @@ xsensor sense 0 tapir_sensor c={cs}
 * the smaller count in units of vdd, passes 3.75 during the later channel's fourth edge. An
 * XSPICE counter in its place made ngspice 45 crash in the DC sweeps below at one crossing (ss,
 * -20 C, 1.32 V).
-cedge_cr osc_cr edge_cr 1f
-vedge_cr edge_cr 0 0
-bcount_cr 0 count_cr i=1000*max(i(vedge_cr), 0)
-ccount_cr count_cr 0 1p
-rcount_cr count_cr 0 1e12
-cedge_cs osc_cs edge_cs 1f
-vedge_cs edge_cs 0 0
-bcount_cs 0 count_cs i=1000*max(i(vedge_cs), 0)
-ccount_cs count_cs 0 1p
-rcount_cs count_cs 0 1e12
-bdone done 0 v=min(v(count_cr), v(count_cs))/{vdd}
+cedge_low osc_low edge_low 1f
+vedge_low edge_low 0 0
+bcount_low 0 count_low i=1000*max(i(vedge_low), 0)
+ccount_low count_low 0 1p
+rcount_low count_low 0 1e12
+cedge_high osc_high edge_high 1f
+vedge_high edge_high 0 0
+bcount_high 0 count_high i=1000*max(i(vedge_high), 0)
+ccount_high count_high 0 1p
+rcount_high count_high 0 1e12
+bdone done 0 v=min(v(count_low), v(count_high))/{vdd}
 
 * Schmitt trigger with its real load, swept slowly for VH and VL
 v_sweep sweep 0 0
@@ -44,35 +56,50 @@ x_load vdda 0 phase_test vdda load1 load2 load3 load4 load5 load6 tapir_splitpat
 set num_threads=1
 option itl2=500
 * Gates by their schematic and their extracted (flat) names: ngspice saves the ones that exist
-save v(vdda) v(sweep) v(phase_test) v(done) v(osc_cr) v(osc_cs) v(en) v(run) v(xdut_cr.vbp) v(xdut_cr.vbn)
-+ v(xdut_cr.cref) v(xdut_cr.xcore.x_ref.chg_p) v(xdut_cr.xcore.x_ref.chg_n)
-+ v(xdut_cr.xcore.x_ref.dis_p) v(xdut_cr.xcore.x_ref.dis_n)
-+ v(sense) v(xsensor.plate) v(xdut_cs.xcore.x_sense.chg_p) v(xdut_cs.xcore.x_sense.chg_n)
-+ v(xdut_cs.xcore.x_sense.dis_p) v(xdut_cs.xcore.x_sense.dis_n)
-+ v(xdut_cr.xcore.x_ref_chg_p) v(xdut_cr.xcore.x_ref_chg_n) v(xdut_cr.xcore.x_ref_dis_p) v(xdut_cr.xcore.x_ref_dis_n)
-+ v(xdut_cs.xcore.x_sense_chg_p) v(xdut_cs.xcore.x_sense_chg_n) v(xdut_cs.xcore.x_sense_dis_p) v(xdut_cs.xcore.x_sense_dis_n)
+save v(vdda) v(sweep) v(phase_test) v(done) v(osc_low) v(osc_high) v(en) v(run_high)
++ v(xdut_high.vbp) v(xdut_high.vbn) i(vpad)
++ v(sense_low) v(xsensor_low.plate) v(xdut_low.xcore.x_sense.chg_p) v(xdut_low.xcore.x_sense.chg_n)
++ v(xdut_low.xcore.x_sense.dis_p) v(xdut_low.xcore.x_sense.dis_n)
++ v(sense_high) v(xsensor_high.plate) v(xdut_high.xcore.x_sense.chg_p) v(xdut_high.xcore.x_sense.chg_n)
++ v(xdut_high.xcore.x_sense.dis_p) v(xdut_high.xcore.x_sense.dis_n)
++ v(xdut_low.xcore.x_sense_chg_p) v(xdut_low.xcore.x_sense_chg_n) v(xdut_low.xcore.x_sense_dis_p) v(xdut_low.xcore.x_sense_dis_n)
++ v(xdut_high.xcore.x_sense_chg_p) v(xdut_high.xcore.x_sense_chg_n) v(xdut_high.xcore.x_sense_dis_p) v(xdut_high.xcore.x_sense_dis_n)
 
 * Thresholds from slow sweeps both ways
-dc v_sweep 0.1 1.1 0.5m
+* Each point solves both copies of the IP too, so the sweeps span only 0.2 to 1.05 V, which holds
+* VL and VH at every corner and crossing (0.33 to 0.88 V). Their 0.5 mV steps stay, because the
+* loop delay counts from the threshold crossing, and 0.25 mV is 2 ns at the 16 pF slope.
+dc v_sweep 0.2 1.05 0.5m
 let half = v(vdda)[0]/2
 meas dc vh_sweep find v(sweep) when v(phase_test)=$&half fall=1
 set vh_text = $&vh_sweep
-dc v_sweep 1.1 0.1 -0.5m
+dc v_sweep 1.05 0.2 -0.5m
 let half = v(vdda)[0]/2
 meas dc vl_sweep find v(sweep) when v(phase_test)=$&half rise=1
 echo "vh = $vh_text" > offset.txt
 echo "vl = $&vl_sweep" >> offset.txt
 
-* The bound is far beyond the slowest crossing's fourth edge, near 41 us.
+* Pad at 1 MHz, where its leakage conductance is negligible beside its susceptance
+let mid = ($vh_text + vl_sweep) / 2
+alter vpad dc = mid
+ac lin 1 1meg 1meg
+let c_pad_value = -imag(i(vpad)) / (2 * pi * 1meg)
+echo "c_pad = $&c_pad_value" >> offset.txt
+
+* The bound is far beyond the slowest crossing's fourth edge. Steps of up to 20 ns on the ramps
+* moved Cp by 0.3 fF and the slopes by under 1e-4 against 10 ns at tt, and took 1300 fewer time
+* points.
 stop when v(done) > 3.75
-tran 10n 60u
+tran 20n 70u
 write offset.raw
 
 * Loads as simulated
-let cr_value = @c.xdut_cr.xcr1.c1[capacitance] + @c.xdut_cr.xcr2.c1[capacitance]
-let cs_value = @c.xsensor.csensor[capacitance]
+let cr_value = @c.xdut_low.xcr1.c1[capacitance] + @c.xdut_low.xcr2.c1[capacitance]
+let c_low_value = @c.xsensor_low.csensor[capacitance]
+let c_high_value = @c.xsensor_high.csensor[capacitance]
 echo "cr = $&cr_value" >> offset.txt
-echo "cs = $&cs_value" >> offset.txt
+echo "c_low = $&c_low_value" >> offset.txt
+echo "c_high = $&c_high_value" >> offset.txt
 rusage time
 .endc
 .end

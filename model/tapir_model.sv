@@ -1,7 +1,8 @@
 // Real-number model of the tapir analog IP: bias start-up and the two relaxation oscillators.
 // Parameters are read from +params=FILE, which the agreement bench writes from its block
-// simulations at one corner. A bench sets the sensor with set_sensor(capacitance) and shorts it
-// with short_sensor(1). Either takes effect at the next rise of run_sense.
+// simulations at one corner on two sensor loads (10 and 16 pF) that no agreement row names. A
+// bench sets the sensor with set_sensor(capacitance) and shorts it with short_sensor(1). Either
+// takes effect at the next rise of run_sense.
 
 `timescale 1ns / 1fs
 
@@ -14,7 +15,7 @@ module tapir_model (
 );
 
     // Parameter file
-    localparam int COUNT = 25;
+    localparam int COUNT = 26;
 
     string names [COUNT];
     real   values [COUNT];
@@ -79,7 +80,7 @@ module tapir_model (
     endtask
 
     // Channel and sensor figures, SI units
-    real ip, in, vh, vl, cp_up, cp_down, cr, r_lead, c_a, c_b;
+    real ip, in, vh, vl, cp_up, cp_down, c_pad, cr, r_lead, c_a, c_b;
     real td_rise_a, td_rise_b, slope_rise_a, slope_rise_b;
     real td_fall_a, td_fall_b, slope_fall_a, slope_fall_b;
     real gap_high, gap_low;
@@ -92,7 +93,7 @@ module tapir_model (
     initial begin
         string path;
 
-        names = '{"ip", "in", "vh", "vl", "cp_up", "cp_down", "cr", "r_lead", "c_a", "c_b",
+        names = '{"ip", "in", "vh", "vl", "cp_up", "cp_down", "c_pad", "cr", "r_lead", "c_a", "c_b",
                   "td_rise_a", "td_rise_b", "slope_rise_a", "slope_rise_b",
                   "td_fall_a", "td_fall_b", "slope_fall_a", "slope_fall_b",
                   "gap_high", "gap_low", "dump_high_a", "dump_high_b", "dump_low_a", "dump_low_b",
@@ -100,37 +101,39 @@ module tapir_model (
         if (!$value$plusargs("params=%s", path)) $fatal(1, "tapir_model: no +params=FILE given");
         read_parameters(path);
 
-        // Each from the agreement bench's runs at one corner
-        ip           = value_of("ip");  // offset deck: charge ramps on the sensor and on Cr, at mid-window
+        // Each from the agreement bench's runs at one corner. Load a is the offset deck's 10 pF
+        // sensor and load b its 16 pF sensor, both on a sense channel behind the lead.
+        ip           = value_of("ip");  // offset deck: charge ramps on the two loads, at mid-window
         in           = value_of("in");  // offset deck: discharge ramps, the same way
         vh           = value_of("vh");  // offset deck: DC sweep up of the trigger with its real load
         vl           = value_of("vl");  // offset deck: DC sweep down
-        cp_up        = value_of("cp_up");  // offset deck: the two charge slopes at one current
-        cp_down      = value_of("cp_down");  // offset deck: the two discharge slopes
+        cp_up        = value_of("cp_up");  // offset deck: the two charge slopes at one current, less the pad
+        cp_down      = value_of("cp_down");  // offset deck: the two discharge slopes, less the pad
+        c_pad        = value_of("c_pad");  // offset deck: AC of the pad probe at mid-window, 0 without a pad
         cr           = value_of("cr");  // offset deck: the simulated cap_cmim pair
         r_lead       = value_of("r_lead");  // sensor model (benches/sensor.spice)
-        c_a          = value_of("c_a");  // offset deck: the sensor's value
-        c_b          = value_of("c_b");  // offset deck: Cr
-        td_rise_a    = value_of("td_rise_a");  // offset deck: VH crossing to charge path off, on the sensor
-        td_rise_b    = value_of("td_rise_b");  // offset deck: the same on Cr
-        slope_rise_a = value_of("slope_rise_a");  // offset deck: charge slope on the sensor
-        slope_rise_b = value_of("slope_rise_b");  // offset deck: charge slope on Cr
-        td_fall_a    = value_of("td_fall_a");  // offset deck: VL crossing to discharge path off, on the sensor
-        td_fall_b    = value_of("td_fall_b");  // offset deck: the same on Cr
-        slope_fall_a = value_of("slope_fall_a");  // offset deck: discharge slope on the sensor
-        slope_fall_b = value_of("slope_fall_b");  // offset deck: discharge slope on Cr
-        gap_high     = value_of("gap_high");  // offset deck: charge off to discharge on, on Cr
-        gap_low      = value_of("gap_low");  // offset deck: discharge off to charge on, on Cr
-        dump_high_a  = value_of("dump_high_a");  // offset deck: step after VH times C + Cp, on the sensor
-        dump_high_b  = value_of("dump_high_b");  // offset deck: the same on Cr
-        dump_low_a   = value_of("dump_low_a");  // offset deck: step after VL times C + Cp, on the sensor
-        dump_low_b   = value_of("dump_low_b");  // offset deck: the same on Cr
+        c_a          = value_of("c_a");  // offset deck: load a as simulated
+        c_b          = value_of("c_b");  // offset deck: load b as simulated
+        td_rise_a    = value_of("td_rise_a");  // offset deck: VH crossing to charge path off, on load a
+        td_rise_b    = value_of("td_rise_b");  // offset deck: the same on load b
+        slope_rise_a = value_of("slope_rise_a");  // offset deck: charge slope on load a
+        slope_rise_b = value_of("slope_rise_b");  // offset deck: charge slope on load b
+        td_fall_a    = value_of("td_fall_a");  // offset deck: VL crossing to discharge path off, on load a
+        td_fall_b    = value_of("td_fall_b");  // offset deck: the same on load b
+        slope_fall_a = value_of("slope_fall_a");  // offset deck: discharge slope on load a
+        slope_fall_b = value_of("slope_fall_b");  // offset deck: discharge slope on load b
+        gap_high     = value_of("gap_high");  // offset deck: charge off to discharge on, mean of both loads
+        gap_low      = value_of("gap_low");  // offset deck: discharge off to charge on, mean of both loads
+        dump_high_a  = value_of("dump_high_a");  // offset deck: step after VH times C + C_pad + Cp, on load a
+        dump_high_b  = value_of("dump_high_b");  // offset deck: the same on load b
+        dump_low_a   = value_of("dump_low_a");  // offset deck: step after VL times C + C_pad + Cp, on load a
+        dump_low_b   = value_of("dump_low_b");  // offset deck: the same on load b
         tau          = value_of("bias_settle") / $ln(100.0);  // agreement bench: en to both bias gate lines within 1 mV
 
         // Gaps must be positive, because an open sensor's dump can step the node past the far
         // threshold at once, and zero gaps would then loop in zero time.
         if (ip <= 0 || in <= 0 || cr <= 0 || vh <= vl || vl <= 0 || r_lead < 0 || tau <= 0 ||
-            cp_up < 0 || cp_down < 0 || gap_high <= 0 || gap_low <= 0 || c_a == c_b ||
+            cp_up < 0 || cp_down < 0 || c_pad < 0 || gap_high <= 0 || gap_low <= 0 || c_a == c_b ||
             slope_rise_a <= 0 || slope_rise_b <= 0 || slope_fall_a <= 0 || slope_fall_b <= 0 ||
             slope_rise_a == slope_rise_b || slope_fall_a == slope_fall_b)
             $fatal(1, "tapir_model: %s holds a value out of range", path);
@@ -233,18 +236,18 @@ module tapir_model (
         real    node = 0.0;
         real    since = 0.0;
         real    turn = 0.0;
-        real    load, lead;
+        real    load, lead, c_up, c_down;
 
         assign run = (k == 0) ? run_ref : run_sense;
 
-        // Node voltage at time t, from the state held at time since. The sink cannot pull the
-        // node below vssa, so the falling side stops at 0 V.
+        // Node voltage at time t, from the state held at time since, on C + C_pad + Cp. The sink
+        // cannot pull the node below vssa, so the falling side stops at 0 V.
         function automatic real node_at(input real t);
             real v;
             case (phase)
-                CHARGE, OVER_HIGH: v = node + ip / (load + cp_up) * bias_integral(since, t);
+                CHARGE, OVER_HIGH: v = node + ip / c_up * bias_integral(since, t);
                 DISCHARGE, OVER_LOW: begin
-                    v = node - in / (load + cp_down) * bias_integral(since, t);
+                    v = node - in / c_down * bias_integral(since, t);
                     if (v < 0) v = 0.0;
                 end
                 default: v = node;
@@ -255,9 +258,9 @@ module tapir_model (
         function automatic real next_event();
             case (phase)
                 CHARGE:
-                    return crossing(since, node - vh, ip / (load + cp_up), ip * lead);
+                    return crossing(since, node - vh, ip / c_up, ip * lead);
                 DISCHARGE:
-                    return crossing(since, vl - node, in / (load + cp_down), in * lead);
+                    return crossing(since, vl - node, in / c_down, in * lead);
                 OVER_HIGH, GAP_HIGH, OVER_LOW, GAP_LOW:
                     return turn;
                 default:
@@ -295,7 +298,7 @@ module tapir_model (
                 case (phase)
                     CHARGE: begin
                         osc   <= 1'b1;
-                        slope = ip * bias_share(now) / (load + cp_up);
+                        slope = ip * bias_share(now) / c_up;
                         turn  = now + delay_at(slope, slope_rise_a, slope_rise_b, td_rise_a, td_rise_b);
                         phase = OVER_HIGH;
                     end
@@ -304,13 +307,13 @@ module tapir_model (
                         phase = GAP_HIGH;
                     end
                     GAP_HIGH: begin
-                        node  = node - dump_at(load, dump_high_a, dump_high_b) / (load + cp_down);
+                        node  = node - dump_at(load, dump_high_a, dump_high_b) / c_down;
                         node  = (node > 0) ? node : 0.0;
                         phase = DISCHARGE;
                     end
                     DISCHARGE: begin
                         osc   <= 1'b0;
-                        slope = in * bias_share(now) / (load + cp_down);
+                        slope = in * bias_share(now) / c_down;
                         turn  = now + delay_at(slope, slope_fall_a, slope_fall_b, td_fall_a, td_fall_b);
                         phase = OVER_LOW;
                     end
@@ -319,7 +322,7 @@ module tapir_model (
                         phase = GAP_LOW;
                     end
                     GAP_LOW: begin
-                        node  = node + dump_at(load, dump_low_a, dump_low_b) / (load + cp_up);
+                        node  = node + dump_at(load, dump_low_a, dump_low_b) / c_up;
                         phase = CHARGE;
                     end
                     default: ;
@@ -332,8 +335,10 @@ module tapir_model (
                 node  = 0.0;
                 osc   <= 1'b0;
             end else if (phase == HELD) begin
-                load  = (k == 0) ? cr : sensor;
-                lead  = (k == 0) ? 0.0 : r_lead;
+                load   = (k == 0) ? cr : sensor;
+                c_up   = load + c_pad + cp_up;
+                c_down = load + c_pad + cp_down;
+                lead   = (k == 0) ? 0.0 : r_lead;
                 node  = 0.0;
                 phase = (k == 1 && sensor_shorted) ? SHORTED : CHARGE;
             end

@@ -1,13 +1,13 @@
 """Agreement of the real-number model with the transistors on f_ref / f_sense.
 
 Run by signoff as the command of bench agreement, once a corner and sensor value. It simulates the
-offset deck for the model's parameters and the agreement deck for the transistors' periods, both
-on the cells that signoff hands over, writes the parameter file, runs the model in Icarus and
-prints both ratios. `python3 -m tapir.agreement params RUN OUT [NOTE]` copies one run's parameter
-file into the model's folder.
+offset deck for the model's parameters, fitted on two loads that lie clear of the run's sensor and
+of Cr, and the agreement deck for the transistors' periods, both on the cells that signoff hands
+over. It writes the parameter file, runs the model in Icarus and prints both ratios.
+`python3 -m tapir.agreement params RUN OUT [NOTE]` copies one run's parameter file into the model's
+folder.
 """
 
-import math
 import os
 import re
 import subprocess
@@ -28,7 +28,12 @@ HEADER_PARAMETERS = ("vdd", "vddd", "cs")
 NGSPICE_ERRORS = re.compile(r"(?im)^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|"
                             r"unable to open|no such vector|is not a valid .* line")
 SIMULATION_MINUTES = 30
+PAD_PROBE = "pad_probe"
 
+
+# The fit loads must bracket the run's sensor and Cr at this distance or more, so the model is
+# compared with the transistors at loads that it was not fitted at.
+FIT_CLEARANCE = 1.5e-12
 
 # The bias counts as settled once both of its gate lines stay within this of their value at the
 # run edge, 1 to 2% of the mirror current at the output devices' gm/Id of 11.5 to 18 /V.
@@ -91,10 +96,65 @@ def deck(source, header, netlist, cs):
     return "\n".join([title, f'.include "{netlist}"', f'.include "{header}"', f".param cs={cs}", *rest]) + "\n"
 
 
-def simulate(folder, name, source, header, netlist, cs):
+def top_instances(lines):
+    """(nodes, cell) of each subcircuit instance outside any .subckt, and (nodes, kind) of other elements.
+
+    lines is a deck less its title line. Sources and the control block are left out.
+    """
+    joined = []
+    for line in lines:
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    depth, control, found = 0, False, []
+    for line in joined:
+        words = line.split("$")[0].split()
+        if not words or words[0].startswith("*"):
+            continue
+        head = words[0].lower()
+        if head == ".control":
+            control = True
+        elif head == ".endc":
+            control = False
+        elif head == ".subckt":
+            depth += 1
+        elif head.startswith(".ends"):
+            depth -= 1
+        elif not (depth or control or head[0] in ".vi"):
+            positional = [word.lower() for word in words[1:] if "=" not in word]
+            if head.startswith("x") and positional:
+                found.append((positional[:-1], positional[-1]))
+            elif positional:
+                found.append((positional, f"{head[0]} {positional[-1]}"))
+    return found
+
+
+def check_pads(decks):
+    """Every sensor pin in the decks must carry the same pad cells as the offset deck's pad probe.
+
+    The model adds the probe's capacitance to every load, so a pad on a sensor pin that the probe
+    lacks, or the other way round, would go uncounted or be counted twice.
+    """
+    def on(found, net):
+        return sorted(cell for nodes, cell in found if net in nodes and cell not in ("tapir_top", "tapir_sensor"))
+
+    found = {name: top_instances(text.splitlines()[1:]) for name, text in decks.items()}
+    probe = on(found["offset"], PAD_PROBE)
+    for name, instances in found.items():
+        pins = [nodes[0] for nodes, cell in instances if cell == "tapir_sensor"]
+        if not pins:
+            raise AgreementError(f"the {name} deck has no sensor")
+        for pin in pins:
+            if on(instances, pin) != probe:
+                raise AgreementError(f"the {name} deck's sensor pin {pin} carries {on(instances, pin) or 'no pad'}, "
+                                     f"the pad probe {probe or 'no pad'}")
+
+
+def simulate(folder, name, text):
     """One ngspice run in its own folder, which must finish clean."""
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / f"{name}.sp").write_text(deck(source, header, netlist, cs))
+    (folder / f"{name}.sp").write_text(text)
     try:
         done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
                               timeout=SIMULATION_MINUTES * 60)
@@ -114,12 +174,12 @@ def simulate(folder, name, source, header, netlist, cs):
 
 def bias_settle(folder):
     """Time from en until both bias gate lines stay within BIAS_SETTLED_V of their value at the run edge."""
-    names = ["v(vdda)", "v(en)", "v(run)", "v(xdut_cr.vbp)", "v(xdut_cr.vbn)"]
+    names = ["v(vdda)", "v(en)", "v(run_high)", "v(xdut_high.vbp)", "v(xdut_high.vbn)"]
     time, traces = read_raw(folder / "offset.raw", names)
     threshold = float(np.median(traces["v(vdda)"])) / 2
     enabled = crossings(time, traces["v(en)"], threshold, rising=True)
     # the run edge's start, ahead of the kick that the first charge gives the bias
-    running = crossings(time, traces["v(run)"], RUN_STARTS * 2 * threshold, rising=True)
+    running = crossings(time, traces["v(run_high)"], RUN_STARTS * 2 * threshold, rising=True)
     if not (len(enabled) and len(running)) or running[0] <= enabled[0]:
         raise AgreementError("the offset run has no en edge ahead of its run edge")
     latest = enabled[0]
@@ -131,26 +191,44 @@ def bias_settle(folder):
     return latest - enabled[0]
 
 
-def parameters(figures, settle, corner, cs):
+def fit_loads(figures):
+    """The offset run's two sensor loads in farads, and the names that its figures give them."""
+    loads = {end: figures[f"load_{end}_pf"] * 1e-12 for end in ("low", "high")}
+    try:
+        return loads, {end: post.load_name(load) for end, load in loads.items()}
+    except WaveformError as error:
+        raise AgreementError(f"offset run: {error}") from None
+
+
+def check_clearance(figures, cs):
+    """The fit loads must lie clear of the run's sensor and of Cr, on either side of both."""
+    loads, _ = fit_loads(figures)
+    for name, value in (("the run's sensor", cs), ("Cr", figures["cr_pf"] * 1e-12)):
+        if not loads["low"] + FIT_CLEARANCE <= value <= loads["high"] - FIT_CLEARANCE:
+            raise AgreementError(f"{name} at {value * 1e12:.3g} pF is not {FIT_CLEARANCE * 1e12:g} pF inside the "
+                                 f"fit loads {loads['low'] * 1e12:g} and {loads['high'] * 1e12:g} pF")
+
+
+def parameters(figures, settle, corner):
     """The model's parameter set, in SI units, from the offset run's figures."""
-    cr = figures["cr_pf"] * 1e-12
-    ip, current_in = figures["ip_ua"] * 1e-6, figures["in_ua"] * 1e-6
-    cp_up, cp_down = figures["cp_up_ff"] * 1e-15, figures["cp_down_ff"] * 1e-15
-    loads = {"a": figures["cs_pf"] * 1e-12, "b": cr}
-    names = {"a": "cs", "b": "cr"}
-    values = {"corner": corner, "ip": ip, "in": current_in, "vh": figures["vh_v"], "vl": figures["vl_v"],
-              "cp_up": cp_up, "cp_down": cp_down, "cr": cr, "r_lead": lead_resistance(),
-              "c_a": loads["a"], "c_b": loads["b"]}
-    for point, load in names.items():
-        values[f"td_rise_{point}"] = figures[f"td_rise_{load}_ns"] * 1e-9
-        values[f"slope_rise_{point}"] = figures[f"slope_up_{load}_mv_ns"] * 1e6
-        values[f"td_fall_{point}"] = figures[f"td_fall_{load}_ns"] * 1e-9
-        values[f"slope_fall_{point}"] = figures[f"slope_down_{load}_mv_ns"] * 1e6
-    values["gap_high"] = figures["gap_high_cr_ns"] * 1e-9
-    values["gap_low"] = figures["gap_low_cr_ns"] * 1e-9
-    for point, load in names.items():
-        values[f"dump_high_{point}"] = figures[f"dump_high_{load}_fc"] * 1e-15
-        values[f"dump_low_{point}"] = figures[f"dump_low_{load}_fc"] * 1e-15
+    loads, label = fit_loads(figures)
+    values = {"corner": corner, "ip": figures["ip_ua"] * 1e-6, "in": figures["in_ua"] * 1e-6,
+              "vh": figures["vh_v"], "vl": figures["vl_v"],
+              "cp_up": figures["cp_up_ff"] * 1e-15, "cp_down": figures["cp_down_ff"] * 1e-15,
+              "c_pad": figures["c_pad_ff"] * 1e-15, "cr": figures["cr_pf"] * 1e-12, "r_lead": lead_resistance(),
+              "c_a": loads["low"], "c_b": loads["high"]}
+    for point, end in (("a", "low"), ("b", "high")):
+        name = label[end]
+        values[f"td_rise_{point}"] = figures[f"td_rise_{name}_ns"] * 1e-9
+        values[f"slope_rise_{point}"] = figures[f"slope_up_{name}_mv_ns"] * 1e6
+        values[f"td_fall_{point}"] = figures[f"td_fall_{name}_ns"] * 1e-9
+        values[f"slope_fall_{point}"] = figures[f"slope_down_{name}_mv_ns"] * 1e6
+    # the controller's gap hardly moves with the load, so its mean serves every load
+    for kind in ("high", "low"):
+        values[f"gap_{kind}"] = float(np.mean([figures[f"gap_{kind}_{label[end]}_ns"] for end in ("low", "high")])) * 1e-9
+    for point, end in (("a", "low"), ("b", "high")):
+        values[f"dump_high_{point}"] = figures[f"dump_high_{label[end]}_fc"] * 1e-15
+        values[f"dump_low_{point}"] = figures[f"dump_low_{label[end]}_fc"] * 1e-15
     values["bias_settle"] = settle
     return values
 
@@ -179,18 +257,21 @@ def transistor_periods(folder):
 
 def agreement(folder, header, netlist, corner, cs_text):
     cs = si_value(cs_text)
-    simulate(folder / "offset", "offset", "benches/offset.sp", header, netlist, cs_text)
-    simulate(folder / "edges", "agreement", "benches/agreement.sp", header, netlist, cs_text)
+    decks = {name: deck(f"benches/{name}.sp", header, netlist, cs_text) for name in ("offset", "agreement")}
+    check_pads(decks)
+    simulate(folder / "offset", "offset", decks["offset"])
+    simulate(folder / "edges", "agreement", decks["agreement"])
 
     try:
         figures = post.offset(folder / "offset")
     except WaveformError as error:
         raise AgreementError(f"offset run: {error}") from None
-    if not math.isclose(figures["cs_pf"] * 1e-12, cs, rel_tol=1e-6):
-        raise AgreementError(f"the offset run's sensor is {figures['cs_pf']} pF, not {cs_text}")
-    values = parameters(figures, bias_settle(folder / "offset"), corner, cs)
+    check_clearance(figures, cs)
+    values = parameters(figures, bias_settle(folder / "offset"), corner)
+    loads = " and ".join(f"{figures[f'load_{end}_pf']:g} pF" for end in ("low", "high"))
     parameter_file = folder / f"tapir_{corner}.params"
-    parameter_file.write_text(parameter_text(values, f"the agreement bench's run at {corner}, cs = {cs_text}"))
+    parameter_file.write_text(parameter_text(values, f"the agreement bench's run at {corner}, cs = {cs_text}, "
+                                                     f"fitted on {loads}"))
 
     try:
         extracted = transistor_periods(folder / "edges")
@@ -208,7 +289,7 @@ def agreement(folder, header, netlist, corner, cs_text):
                "model_period_sense_ns": model["period_sense_ns"], "extracted_period_sense_ns": extracted["sense"] * 1e9,
                "extracted_period_spread_pct": max(extracted["ref_spread"], extracted["sense_spread"]) * 100,
                "bias_settle_us": values["bias_settle"] * 1e6}
-    printed |= {name: value for name, value in figures.items() if name not in ("cs_pf",)}
+    printed |= figures
     return printed
 
 

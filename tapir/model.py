@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 MODEL_SOURCES = [ROOT / "model" / "tapir_periods.sv", ROOT / "model" / "tapir_model.sv"]
 
 NAMES = (
-    "ip", "in", "vh", "vl", "cp_up", "cp_down", "cr", "r_lead", "c_a", "c_b",
+    "ip", "in", "vh", "vl", "cp_up", "cp_down", "c_pad", "cr", "r_lead", "c_a", "c_b",
     "td_rise_a", "td_rise_b", "slope_rise_a", "slope_rise_b",
     "td_fall_a", "td_fall_b", "slope_fall_a", "slope_fall_b",
     "gap_high", "gap_low", "dump_high_a", "dump_high_b", "dump_low_a", "dump_low_b",
@@ -64,8 +64,8 @@ def loop_delay(slope, slope_a, slope_b, delay_a, delay_b):
 def settled_period(params, capacitance, lead=0.0):
     """Period in seconds of a channel on capacitance behind lead ohms, with the bias settled."""
     p = params
-    c_up = capacitance + p["cp_up"]
-    c_down = capacitance + p["cp_down"]
+    c_up = capacitance + p["c_pad"] + p["cp_up"]
+    c_down = capacitance + p["c_pad"] + p["cp_down"]
     window = (p["vh"] - p["ip"] * lead) - (p["vl"] + p["in"] * lead)
     slope_up = p["ip"] / c_up
     slope_down = p["in"] / c_down

@@ -334,10 +334,10 @@ def current(folder):
             "powerdown_na": average(time, supply_current, quiet_from, time[-1]) * 1e9}
 
 
-# Offset bench: one channel on the sensor and one on Cr, each with its own bias
+# Offset bench: the sense channel of two copies of the IP, each on its own sensor load and bias
 OFFSET_LOADS = {
-    "cs": {"node": "v(sense)", "capacitor": "v(xsensor.plate)", "channel": "xdut_cs.xcore.x_sense"},
-    "cr": {"node": "v(xdut_cr.cref)", "capacitor": "v(xdut_cr.cref)", "channel": "xdut_cr.xcore.x_ref"},
+    "low": {"node": "v(sense_low)", "capacitor": "v(xsensor_low.plate)", "channel": "xdut_low.xcore.x_sense"},
+    "high": {"node": "v(sense_high)", "capacitor": "v(xsensor_high.plate)", "channel": "xdut_high.xcore.x_sense"},
 }
 
 # Each edge kicks the bias by about 1.5% for about a microsecond, so every ramp is fitted over the
@@ -402,15 +402,33 @@ def turn_figures(time, node, capacitor, found, slopes, thresholds):
     return results
 
 
+def load_name(capacitance):
+    """A fit load as the offset figures name it, 10p for 10 pF."""
+    picofarads = capacitance * 1e12
+    if not (picofarads > 0 and abs(picofarads - round(picofarads)) < 1e-3):
+        raise WaveformError(f"a fit load of {picofarads:g} pF is not a whole number of picofarads")
+    return f"{round(picofarads)}p"
+
+
 def offset(folder):
     values = read_values(folder / "offset.txt")
-    for name in ("vh", "vl", "cr", "cs"):
+    for name in ("vh", "vl", "cr", "c_low", "c_high", "c_pad"):
         if name not in values:
             raise WaveformError(f"offset.txt gives no {name}")
     if not 0 < values["vl"] < values["vh"]:
         raise WaveformError(f"thresholds out of order: VH {values['vh']} V, VL {values['vl']} V")
+    if not 0 < values["c_low"] < values["c_high"]:
+        raise WaveformError(f"fit loads out of order: {values['c_low']} F and {values['c_high']} F")
+    # a few attofarads either side of zero without a pad
+    if values["c_pad"] < -1e-18:
+        raise WaveformError(f"negative pad capacitance {values['c_pad']} F")
+    c_pad = values["c_pad"] if values["c_pad"] > 0 else 0.0
     thresholds = values["vh"], values["vl"]
-    capacitance = {"cs": values["cs"], "cr": values["cr"]}
+    label = {end: load_name(values[f"c_{end}"]) for end in OFFSET_LOADS}
+    if label["low"] == label["high"]:
+        raise WaveformError(f"both fit loads are {label['low']}")
+    # each sense pin carries its pad, so the node's known load is the sensor and the pad
+    capacitance = {end: values[f"c_{end}"] + c_pad for end in OFFSET_LOADS}
     names = ["v(vdda)"]
     for load in OFFSET_LOADS.values():
         names += [load["node"], load["capacitor"]] + [f"v({load['channel']}.{gate})" for gate in ("chg_p", "chg_n", "dis_p", "dis_n")]
@@ -419,50 +437,53 @@ def offset(folder):
 
     # Turns, and the ramps between them, counted from the turn that ends the first charge
     found = {}
-    for name, load in OFFSET_LOADS.items():
+    for end, load in OFFSET_LOADS.items():
         gates = {gate: traces[f"v({load['channel']}.{gate})"] for gate in ("chg_p", "chg_n", "dis_p", "dis_n")}
-        found[name] = turns(path_events(time, gates, vdda))
-        if len(found[name]) < 4 or found[name][0][0] != "high":
-            raise WaveformError(f"{len(found[name])} turns on the {name} load, 4 or more needed from the first high one")
-    ramps = min(len(found[name]) for name in OFFSET_LOADS) - 1
+        found[end] = turns(path_events(time, gates, vdda))
+        if len(found[end]) < 4 or found[end][0][0] != "high":
+            raise WaveformError(f"{len(found[end])} turns on the {label[end]} load, 4 or more needed from the first high one")
+    ramps = min(len(found[end]) for end in OFFSET_LOADS) - 1
 
-    slopes = {name: [] for name in OFFSET_LOADS}
+    slopes = {end: [] for end in OFFSET_LOADS}
     for index in range(ramps):
-        length = min(found[name][index + 1][1] - found[name][index][2] for name in OFFSET_LOADS)
-        for name in OFFSET_LOADS:
-            start = found[name][index][2]
-            slopes[name].append(line_slope(time, traces[OFFSET_LOADS[name]["capacitor"]],
-                                           start + SLOPE_WINDOW[0] * length, start + SLOPE_WINDOW[1] * length))
+        length = min(found[end][index + 1][1] - found[end][index][2] for end in OFFSET_LOADS)
+        for end in OFFSET_LOADS:
+            start = found[end][index][2]
+            slopes[end].append(line_slope(time, traces[OFFSET_LOADS[end]["capacitor"]],
+                                          start + SLOPE_WINDOW[0] * length, start + SLOPE_WINDOW[1] * length))
 
-    figures = {"vh_v": values["vh"], "vl_v": values["vl"], "cs_pf": values["cs"] * 1e12, "cr_pf": values["cr"] * 1e12}
+    figures = {"vh_v": values["vh"], "vl_v": values["vl"], "cr_pf": values["cr"] * 1e12,
+               "load_low_pf": values["c_low"] * 1e12, "load_high_pf": values["c_high"] * 1e12,
+               "c_pad_ff": c_pad * 1e15}
 
     # Ip, In and Cp from the two loads, which carry the same current
     # Cp is taken for each direction, because the node's load changes with the Schmitt trigger's
-    # state and with the path that is connected.
+    # state and with the path that is connected. It leaves out the pad, which is a known load.
     parasitic, current, ramp = {}, {}, {}
     for direction, sign in (("up", 1), ("down", -1)):
-        ramp[direction] = {name: sign * np.mean([slope for slope in slopes[name] if sign * slope > 0]) for name in OFFSET_LOADS}
-        small, large = ramp[direction]["cs"], ramp[direction]["cr"]
-        if abs(small / large - 1) < 1e-3:
+        ramp[direction] = {end: sign * np.mean([slope for slope in slopes[end] if sign * slope > 0]) for end in OFFSET_LOADS}
+        fast, slow = ramp[direction]["low"], ramp[direction]["high"]
+        if abs(fast / slow - 1) < 1e-3:
             raise WaveformError(f"the two loads ramp {direction} at the same slope, so Cp cannot be told apart")
-        parasitic[direction] = (large * capacitance["cr"] - small * capacitance["cs"]) / (small - large)
-        current[direction] = small * (capacitance["cs"] + parasitic[direction])
+        parasitic[direction] = (slow * capacitance["high"] - fast * capacitance["low"]) / (fast - slow)
+        current[direction] = fast * (capacitance["low"] + parasitic[direction])
     figures.update({"ip_ua": current["up"] * 1e6, "in_ua": current["down"] * 1e6,
                     "cp_up_ff": parasitic["up"] * 1e15, "cp_down_ff": parasitic["down"] * 1e15})
     for direction in ("up", "down"):
-        for name in OFFSET_LOADS:
-            figures[f"slope_{direction}_{name}_mv_ns"] = ramp[direction][name] * 1e-6
+        for end in OFFSET_LOADS:
+            figures[f"slope_{direction}_{label[end]}_mv_ns"] = ramp[direction][end] * 1e-6
 
-    for name, load in OFFSET_LOADS.items():
-        measured = turn_figures(time, traces[load["node"]], traces[load["capacitor"]], found[name][:ramps + 1],
-                                slopes[name], thresholds)
+    for end, load in OFFSET_LOADS.items():
+        measured = turn_figures(time, traces[load["node"]], traces[load["capacitor"]], found[end][:ramps + 1],
+                                slopes[end], thresholds)
 
         def mean(kind, key):
             picked = [turn[key] for turn in measured if turn["kind"] == kind]
             if not picked:
-                raise WaveformError(f"no whole {kind} turn on the {name} load")
+                raise WaveformError(f"no whole {kind} turn on the {label[end]} load")
             return float(np.mean(picked))
 
+        name = label[end]
         figures[f"td_rise_{name}_ns"] = mean("high", "delay") * 1e9
         figures[f"td_fall_{name}_ns"] = mean("low", "delay") * 1e9
         figures[f"gap_high_{name}_ns"] = mean("high", "gap") * 1e9
@@ -470,9 +491,9 @@ def offset(folder):
         # the charge behind each step, with the Cp of the new ramp's direction
         for kind, direction in (("high", "down"), ("low", "up")):
             figures[f"step_{kind}_{name}_mv"] = mean(kind, "step") * 1e3
-            figures[f"dump_{kind}_{name}_fc"] = mean(kind, "step") * (capacitance[name] + parasitic[direction]) * 1e15
-    figures["td_rise_ns"] = max(figures["td_rise_cs_ns"], figures["td_rise_cr_ns"])
-    figures["td_fall_ns"] = max(figures["td_fall_cs_ns"], figures["td_fall_cr_ns"])
+            figures[f"dump_{kind}_{name}_fc"] = mean(kind, "step") * (capacitance[end] + parasitic[direction]) * 1e15
+    figures["td_rise_ns"] = max(figures[f"td_rise_{label[end]}_ns"] for end in OFFSET_LOADS)
+    figures["td_fall_ns"] = max(figures[f"td_fall_{label[end]}_ns"] for end in OFFSET_LOADS)
     return figures
 
 

@@ -44,40 +44,120 @@ def test_every_deck_reads_signoffs_cells_and_corner(tmp_path):
 
 
 FIGURES = {
-    "vh_v": 0.78, "vl_v": 0.40, "cs_pf": 12.0, "cr_pf": 13.0, "ip_ua": 2.0, "in_ua": 2.01,
-    "cp_up_ff": 195.0, "cp_down_ff": 286.0,
-    "td_rise_cs_ns": 51.0, "td_rise_cr_ns": 53.0, "td_fall_cs_ns": 49.0, "td_fall_cr_ns": 51.0,
-    "slope_up_cs_mv_ns": 0.163, "slope_up_cr_mv_ns": 0.150, "slope_down_cs_mv_ns": 0.164, "slope_down_cr_mv_ns": 0.151,
-    "gap_high_cr_ns": 4.8, "gap_low_cr_ns": 4.6,
-    "dump_high_cs_fc": 179.0, "dump_high_cr_fc": 178.0, "dump_low_cs_fc": 248.0, "dump_low_cr_fc": 249.0,
+    "vh_v": 0.78, "vl_v": 0.40, "load_low_pf": 10.0, "load_high_pf": 16.0, "cr_pf": 13.0, "c_pad_ff": 280.0,
+    "ip_ua": 2.0, "in_ua": 2.01, "cp_up_ff": 195.0, "cp_down_ff": 286.0,
+    "td_rise_10p_ns": 49.0, "td_rise_16p_ns": 55.0, "td_fall_10p_ns": 47.0, "td_fall_16p_ns": 53.0,
+    "slope_up_10p_mv_ns": 0.193, "slope_up_16p_mv_ns": 0.121, "slope_down_10p_mv_ns": 0.194, "slope_down_16p_mv_ns": 0.122,
+    "gap_high_10p_ns": 4.7, "gap_high_16p_ns": 4.9, "gap_low_10p_ns": 4.5, "gap_low_16p_ns": 4.6,
+    "dump_high_10p_fc": 179.0, "dump_high_16p_fc": 176.0, "dump_low_10p_fc": 248.0, "dump_low_16p_fc": 251.0,
 }
 
 
 def test_parameter_file_reads_back_in_si_units(tmp_path):
-    values = agreement.parameters(FIGURES, 3.1e-6, "tt", 12e-12)
+    values = agreement.parameters(FIGURES, 3.1e-6, "tt")
     path = tmp_path / "tapir_tt.params"
     path.write_text(agreement.parameter_text(values, "a test"))
     params = read_params(path)
     assert params["corner"] == "tt"
     assert params["ip"] == pytest.approx(2.0e-6)
     assert params["cr"] == pytest.approx(13e-12)
-    assert params["c_a"] == pytest.approx(12e-12)
-    assert params["slope_rise_a"] == pytest.approx(0.163e6)
-    assert params["td_fall_b"] == pytest.approx(51e-9)
-    assert params["dump_low_b"] == pytest.approx(249e-15)
+    assert params["c_pad"] == pytest.approx(0.28e-12)
+    assert params["c_a"] == pytest.approx(10e-12)
+    assert params["c_b"] == pytest.approx(16e-12)
+    assert params["slope_rise_a"] == pytest.approx(0.193e6)
+    assert params["slope_fall_b"] == pytest.approx(0.122e6)
+    assert params["td_rise_a"] == pytest.approx(49e-9)
+    assert params["td_fall_b"] == pytest.approx(53e-9)
+    assert params["gap_high"] == pytest.approx(4.8e-9)
+    assert params["gap_low"] == pytest.approx(4.55e-9)
+    assert params["dump_high_a"] == pytest.approx(179e-15)
+    assert params["dump_low_b"] == pytest.approx(251e-15)
     assert params["bias_settle"] == pytest.approx(3.1e-6)
+
+
+def test_parameters_need_every_figure_of_both_loads():
+    for name in ("td_rise_16p_ns", "dump_low_10p_fc", "c_pad_ff", "gap_high_10p_ns"):
+        with pytest.raises(KeyError):
+            agreement.parameters({key: value for key, value in FIGURES.items() if key != name}, 3.1e-6, "tt")
+
+
+@pytest.mark.parametrize("cs", [12e-12, 14e-12, 11.6e-12, 14.4e-12])
+def test_fit_loads_clear_of_the_run(cs):
+    agreement.check_clearance(FIGURES, cs)
+
+
+@pytest.mark.parametrize("cs", [11.4e-12, 14.6e-12, 9e-12, 17e-12])
+def test_fit_loads_too_near_the_run_are_refused(cs):
+    with pytest.raises(agreement.AgreementError):
+        agreement.check_clearance(FIGURES, cs)
+
+
+@pytest.mark.parametrize("cr", [11.3, 14.8])
+def test_fit_loads_too_near_cr_are_refused(cr):
+    with pytest.raises(agreement.AgreementError):
+        agreement.check_clearance({**FIGURES, "cr_pf": cr}, 13e-12)
+
+
+def test_fit_loads_must_be_whole_picofarads():
+    with pytest.raises(agreement.AgreementError):
+        agreement.parameters({**FIGURES, "load_low_pf": 10.4}, 3.1e-6, "tt")
 
 
 def test_copy_names_its_run(tmp_path):
     run = tmp_path / "tt_cs_12p"
     run.mkdir()
-    values = agreement.parameters(FIGURES, 3.1e-6, "tt", 12e-12)
+    values = agreement.parameters(FIGURES, 3.1e-6, "tt")
     (run / "tapir_tt.params").write_text(agreement.parameter_text(values, "a test"))
     target = tmp_path / "copy.params"
     agreement.copy_parameters(run, target, "a note")
     text = target.read_text().splitlines()
     assert "tt_cs_12p" in text[0] and "a note" in text[0]
     assert read_params(target)["ip"] == pytest.approx(2.0e-6)
+
+
+def project_decks(tmp_path):
+    return {name: agreement.deck(f"benches/{name}.sp", tmp_path / "header.spice", tmp_path / "cells.spice", "12p")
+            for name in ("offset", "agreement")}
+
+
+def test_the_project_decks_carry_matching_pads(tmp_path):
+    agreement.check_pads(project_decks(tmp_path))
+
+
+PAD_LINES = {
+    "low": "xpad_low sense_low iovdd 0 tapir_pad",
+    "high": "xpad_high sense_high iovdd 0 tapir_pad",
+    "probe": "xpad_probe pad_probe iovdd 0 tapir_pad",
+    "sense": "xpad sense iovdd 0 tapir_pad",
+}
+
+
+def with_pads(decks, offset_pads, agreement_pads):
+    def added(text, names):
+        lines = text.splitlines()
+        return "\n".join(lines[:2] + [PAD_LINES[name] for name in names] + lines[2:]) + "\n"
+    return {"offset": added(decks["offset"], offset_pads), "agreement": added(decks["agreement"], agreement_pads)}
+
+
+def test_pads_on_every_sensor_pin_and_the_probe_pass(tmp_path):
+    agreement.check_pads(with_pads(project_decks(tmp_path), ("low", "high", "probe"), ("sense",)))
+
+
+@pytest.mark.parametrize("offset_pads, agreement_pads", [
+    (("low", "high"), ("sense",)),
+    (("low", "high", "probe"), ()),
+    (("high", "probe"), ("sense",)),
+    (("probe",), ()),
+])
+def test_a_pad_missing_on_a_pin_or_the_probe_fails(tmp_path, offset_pads, agreement_pads):
+    with pytest.raises(agreement.AgreementError):
+        agreement.check_pads(with_pads(project_decks(tmp_path), offset_pads, agreement_pads))
+
+
+def test_instances_inside_subcircuits_and_the_control_block_are_skipped():
+    lines = [".subckt pad_wrap a b", "xinner a b tapir_pad", ".ends pad_wrap", "xsensor sense 0 tapir_sensor c=12p",
+             ".control", "tran 10n 1u sense", ".endc", "vsource sense 0 0"]
+    assert agreement.top_instances(lines) == [(["sense", "0"], "tapir_sensor")]
 
 
 def test_copy_needs_exactly_one_file(tmp_path):

@@ -44,6 +44,27 @@ def test_lead_resistance_shortens_the_period():
     assert without - with_lead == pytest.approx(5.30e-9, rel=0.01)
 
 
+def test_pad_loads_both_channels(image, tmp_path):
+    padded = tmp_path / "padded.params"
+    padded.write_text(TT.read_text().replace("c_pad 0\n", "c_pad 0.28e-12\n"))
+    params, bare = read_params(padded), read_params(TT)
+    assert params["c_pad"] == pytest.approx(0.28e-12)
+    figures = run_periods(image, padded, 13e-12)
+    assert figures["period_ref_ns"] == pytest.approx(settled_period(params, params["cr"]) * 1e9, rel=1e-9)
+    assert figures["period_sense_ns"] == pytest.approx(settled_period(params, 13e-12, params["r_lead"]) * 1e9, rel=1e-9)
+    # 0.28 pF over the 0.383 V window at 1.99 and 2.01 uA adds about 107 ns to each period
+    for capacitance in (params["cr"], 13e-12):
+        added = settled_period(params, capacitance) - settled_period(bare, capacitance)
+        assert added == pytest.approx(0.28e-12 * 0.383 * (1 / 1.988e-6 + 1 / 2.010e-6), rel=0.03)
+
+
+def test_negative_pad_is_refused(image, tmp_path):
+    path = tmp_path / "negative.params"
+    path.write_text(TT.read_text().replace("c_pad 0\n", "c_pad -1e-13\n"))
+    with pytest.raises(ModelError):
+        run_periods(image, path, 13e-12)
+
+
 def broken_copies(tmp_path):
     text = TT.read_text()
     cases = {
