@@ -13,11 +13,11 @@ vdda vdda 0 {vdd}
 ven en 0 pwl(0 0 0.1u 0 0.11u {vdd})
 * The high load's run waits 7 us for the bias, which settles to 1 mV within 5.3 us at every
 * corner and crossing, and its first charge takes 6 us more before the first ramp that is fitted.
-* The low load starts 9.5 us later, because each picofarad adds 1.4 to 1.7 us to the first charge
-* and three periods. Both channels then reach their fourth rising edge within a half period of
-* each other, so neither makes a turn that goes unused.
+* The low load starts 8.3 us later, because each picofarad adds 1.2 to 1.5 us to the first charge
+* and the two and a half periods after it. Both channels then end their last turn within about a
+* microsecond of each other.
 vrun_high run_high 0 pwl(0 0 7u 0 7.01u {vdd})
-vrun_low run_low 0 pwl(0 0 16.5u 0 16.51u {vdd})
+vrun_low run_low 0 pwl(0 0 15.3u 0 15.31u {vdd})
 xdut_low vdda 0 en 0 run_low sense_low idle_low osc_low tapir_top
 xsensor_low sense_low 0 tapir_sensor c={c_low}
 xdut_high vdda 0 en 0 run_high sense_high idle_high osc_high tapir_top
@@ -27,25 +27,27 @@ xsensor_high sense_high 0 tapir_sensor c={c_high}
 * alone on net pad_probe. A deck without a pad on the sense pins leaves the net empty and reads 0.
 vpad pad_probe 0 dc 0 ac 1
 
-* Each channel's fourth rising edge ends the run, which leaves two whole turns of each kind after
-* the first charge from 0 V. The turns, not the ramps, take most of the time points. Each
-* oscillator output drives 1 fF into a 0 V source, and the positive part of that current, scaled
-* by 1000, charges a 1 pF counter, so every rising edge adds its swing (vdd) to the count. The
-* power-up adds about 0.4 before the first edge (tt, ff_hot and ss at -20 C and 1.32 V), so done,
-* the smaller count in units of vdd, passes 3.75 during the later channel's fourth edge. An
-* XSPICE counter in its place made ngspice 45 crash in the DC sweeps below at one crossing (ss,
-* -20 C, 1.32 V).
+* The turn at VL after each channel's third rising edge is the last that the figures use, so the
+* run stops once both channels have made it. The turns, not the ramps, take most of the time
+* points. Each oscillator output drives 1 fF into a 0 V source, and the negative part of that
+* current, scaled by 1000, charges a 1 pF counter, so every falling edge adds its swing (vdd) to
+* the count. done is the smaller count in units of vdd, 50 ns late, so it passes 2.9 about 0.1 us
+* after the later channel's third falling edge, once the charge path is back on. An XSPICE
+* counter in its place made ngspice 45 crash in the DC sweeps below at one crossing (ss, -20 C,
+* 1.32 V).
 cedge_low osc_low edge_low 1f
 vedge_low edge_low 0 0
-bcount_low 0 count_low i=1000*max(i(vedge_low), 0)
+bcount_low 0 count_low i=1000*max(-i(vedge_low), 0)
 ccount_low count_low 0 1p
 rcount_low count_low 0 1e12
 cedge_high osc_high edge_high 1f
 vedge_high edge_high 0 0
-bcount_high 0 count_high i=1000*max(i(vedge_high), 0)
+bcount_high 0 count_high i=1000*max(-i(vedge_high), 0)
 ccount_high count_high 0 1p
 rcount_high count_high 0 1e12
-bdone done 0 v=min(v(count_low), v(count_high))/{vdd}
+bcounted counted 0 v=min(v(count_low), v(count_high))/{vdd}
+rdone counted done 50k
+cdone done 0 1p
 
 * Schmitt trigger with its real load, swept slowly for VH and VL
 v_sweep sweep 0 0
@@ -66,14 +68,14 @@ save v(vdda) v(sweep) v(phase_test) v(done) v(osc_low) v(osc_high) v(en) v(run_h
 + v(xdut_high.xcore.x_sense_chg_p) v(xdut_high.xcore.x_sense_chg_n) v(xdut_high.xcore.x_sense_dis_p) v(xdut_high.xcore.x_sense_dis_n)
 
 * Thresholds from slow sweeps both ways
-* Each point solves both copies of the IP too, so the sweeps span only 0.2 to 1.05 V, which holds
-* VL and VH at every corner and crossing (0.33 to 0.88 V). Their 0.5 mV steps stay, because the
-* loop delay counts from the threshold crossing, and 0.25 mV is 2 ns at the 16 pF slope.
-dc v_sweep 0.2 1.05 0.5m
+* The loop delay counts from the threshold crossing, and 0.25 mV is 2 ns at the 16 pF slope, so the
+* steps stay at 0.5 mV. A sweep from 0.2 V in place of 0.1 V fell back on source stepping at tt
+* and cost twice the iterations.
+dc v_sweep 0.1 1.1 0.5m
 let half = v(vdda)[0]/2
 meas dc vh_sweep find v(sweep) when v(phase_test)=$&half fall=1
 set vh_text = $&vh_sweep
-dc v_sweep 1.05 0.2 -0.5m
+dc v_sweep 1.1 0.1 -0.5m
 let half = v(vdda)[0]/2
 meas dc vl_sweep find v(sweep) when v(phase_test)=$&half rise=1
 echo "vh = $vh_text" > offset.txt
@@ -86,11 +88,9 @@ ac lin 1 1meg 1meg
 let c_pad_value = -imag(i(vpad)) / (2 * pi * 1meg)
 echo "c_pad = $&c_pad_value" >> offset.txt
 
-* The bound is far beyond the slowest crossing's fourth edge. Steps of up to 20 ns on the ramps
-* moved Cp by 0.3 fF and the slopes by under 1e-4 against 10 ns at tt, and took 1300 fewer time
-* points.
-stop when v(done) > 3.75
-tran 20n 70u
+* The bound is far beyond the slowest crossing's last turn.
+stop when v(done) > 2.9
+tran 10n 70u
 write offset.raw
 
 * Loads as simulated

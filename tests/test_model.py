@@ -30,10 +30,10 @@ def test_periods_match_the_closed_form(image, corner):
 
 
 def test_tt_reference_period_by_hand():
-    # 13.286 pF over 0.383 V plus 7.95 mV of overshoot at 2.012 uA is 2.582 us down, less the
-    # dump; the whole period comes to 5074.92 ns.
+    # 13.290 pF over 0.383 V plus 7.95 mV of overshoot at 2.010 uA is 2.584 us down, less the
+    # dump; the whole period comes to 5075.01 ns.
     params = read_params(TT)
-    assert settled_period(params, params["cr"]) == pytest.approx(5074.92e-9, rel=1e-6)
+    assert settled_period(params, params["cr"]) == pytest.approx(5075.008e-9, rel=1e-6)
 
 
 def test_lead_resistance_shortens_the_period():
@@ -52,7 +52,8 @@ def test_pad_loads_both_channels(image, tmp_path):
     figures = run_periods(image, padded, 13e-12)
     assert figures["period_ref_ns"] == pytest.approx(settled_period(params, params["cr"]) * 1e9, rel=1e-9)
     assert figures["period_sense_ns"] == pytest.approx(settled_period(params, 13e-12, params["r_lead"]) * 1e9, rel=1e-9)
-    # 0.28 pF over the 0.383 V window at 1.99 and 2.01 uA adds about 107 ns to each period
+    # 0.28 pF over the 0.383 V window at 1.99 and 2.01 uA adds about 107 ns to each period, and
+    # the overshoot on the slower ramps a little more
     for capacitance in (params["cr"], 13e-12):
         added = settled_period(params, capacitance) - settled_period(bare, capacitance)
         assert added == pytest.approx(0.28e-12 * 0.383 * (1 / 1.988e-6 + 1 / 2.010e-6), rel=0.03)
@@ -68,7 +69,7 @@ def test_negative_pad_is_refused(image, tmp_path):
 def broken_copies(tmp_path):
     text = TT.read_text()
     cases = {
-        "missing": text.replace("gap_low 4.59026e-9\n", ""),
+        "missing": text.replace("gap_low 4.59021e-9\n", ""),
         "unparsed": text.replace("vh 0.782745", "vh 0.782745 V"),
         "not_a_number": text.replace("vh 0.782745", "vh 0.78V"),
         "unknown": text + "vth 0.6\n",
