@@ -98,30 +98,58 @@ on the schematic with 2 fF estimated loads on every controller line. The core as
 the trigger's output with 18.1 fF of wire and missed both bars (118.5 and 67.0 ns). The controller's
 input inverter now sits in the trigger's slot, so the trigger drives 7.4 fF and the inverter the
 long line, and both rows are met with 2.1 and 1.8 ns to spare (doc/failures.md, doc/layout.md).
+Since the model is fitted on 10 and 16 pF, the rows take the longer delay of those two loads. At
+ss_cold the 16 pF ramp (0.131 mV/ns) is slower than Cr's (0.146 mV/ns), so the rows read 110.6 and
+64.5 ns in the agreement runs of 2026-12-26 below and miss both bars, while the delay at Cr's slope by
+the model's own law is 104.9 and 62.1 ns (see Status).
 The ratio_sigma figure is a fresh draw: which device a seed's draws land on follows the order of
 the devices in the netlist, and the drawing changed it. 100 seeds on this core give 0.636% (see
 Mismatch).
 
-The agreement bench runs the offset deck for the model's parameters at each corner (extracted core,
-same run, 12 pF):
+The agreement bench runs the offset deck for the model's parameters at each corner. The deck runs
+the sense channel of two copies of the IP, each on its own bias, on sensors of 10 and 16 pF. Both
+loads lie at least 1.5 pF from the agreement rows' 12 and 14 pF and from Cr at every corner (11.71
+to 14.31 pF), and the model's delay, step and dump laws interpolate between them for 12 pF, 14 pF
+and Cr. So model_agreement holds the model to the transistors at loads that the fit never saw. The
+figures below come from `signoff sim signoff/tapir.toml agreement --corner CORNER --at cs=12p`
+(extracted core, commit 08a73af, 2026-12-26, 04:13 to 04:26 UTC), which also wrote the committed
+parameter files:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | VH / VL | 0.783 / 0.400 V | 0.704 / 0.335 V | 0.850 / 0.478 V |
-| Ip / In at mid-window | 1.988 / 2.012 uA | 2.120 / 2.124 uA | 1.779 / 1.802 uA |
-| Cp on the charge / discharge ramp | 195 / 286 fF | 167 / 248 fF | 225 / 305 fF |
-| t_d at VH, 12 pF / Cr | 51.4 / 52.8 ns | 96.5 / 105.1 ns | 50.6 / 50.1 ns |
-| t_d at VL, 12 pF / Cr | 49.7 / 51.0 ns | 58.5 / 62.0 ns | 55.7 / 55.1 ns |
-| t_gap after VH / VL | 4.79 / 4.59 ns | 5.51 / 5.38 ns | 4.61 / 4.40 ns |
-| step after VH / VL, Cr | 13.4 / 18.9 mV | 10.3 / 14.4 mV | 17.4 / 23.5 mV |
-| charge at the turn after VH / VL, Cr | 178 / 249 fC | 150 / 208 fC | 209 / 280 fC |
-| bias settling to 1% (en to both gate lines within 1 mV) | 3.13 us | 4.72 us | 3.30 us |
+| Ip / In at mid-window | 1.989 / 2.010 uA | 2.117 / 2.120 uA | 1.779 / 1.801 uA |
+| Cp on the charge / discharge ramp, pad left out | 202 / 288 fF | 151 / 233 fF | 218 / 328 fF |
+| pad capacitance at mid-window (no pad in the decks yet) | 0 | 0 | 0 |
+| t_d at VH, 10 / 16 pF | 48.3 / 56.5 ns | 88.0 / 110.6 ns | 47.6 / 55.7 ns |
+| t_d at VL, 10 / 16 pF | 46.8 / 54.8 ns | 54.9 / 64.5 ns | 52.3 / 61.6 ns |
+| t_gap after VH / VL, both loads | 4.79 / 4.59 ns | 5.51 / 5.38 ns | 4.61 / 4.40 ns |
+| step after VH / VL, 16 pF | 11.1 / 15.5 mV | 9.4 / 13.2 mV | 13.4 / 17.2 mV |
+| charge at the turn after VH / VL, 10 pF | 184 / 249 fC | 155 / 201 fC | 218 / 279 fC |
+| charge at the turn after VH / VL, 16 pF | 181 / 251 fC | 153 / 212 fC | 219 / 279 fC |
+| bias settling to 1% (en to both gate lines within 1 mV) | 3.06 us | 4.41 us | 3.30 us |
 
 Cp, taken from the ramps on two loads at the same current, holds the node's junctions and gates and
 whatever the mirror output adds while it settles after a turn, so it is larger than the wiring and
-gates alone and differs between the two ramps. The model on these parameters agrees with the
-transistors' edge-time ratio within 0.040% at every corner at 12 and 14 pF, and its ratio departs
-from a straight line over 12 to 14 pF by 0.0057% at most (`make linearity`; doc/datasheet.md).
+gates alone and differs between the two ramps. The pad on the sense pin is a known load in that fit
+(see Verification), so Cp leaves it out, and the model adds the pad's capacitance to Cr and to the
+sensor alike. The model agrees with the transistors' edge-time ratio as follows (same runs, and
+the runs at cs=14p beside them). The last column gives the parameter files fitted before on 12 pF
+and Cr, run against the same transistor ratios.
+
+| Corner | Cs | model f_ref/f_sense | transistors | difference (limit 0.3%) | fitted on 12 pF and Cr |
+|---|---|---|---|---|---|
+| tt | 12 pF | 0.921734 | 0.921855 | 0.013% | 0.006% |
+| tt | 14 pF | 1.07460 | 1.07465 | 0.005% | 0.011% |
+| ss_cold | 12 pF | 0.840955 | 0.841170 | 0.026% | 0.022% |
+| ss_cold | 14 pF | 0.977933 | 0.977521 | 0.042% | 0.042% |
+| ff_hot | 12 pF | 1.02353 | 1.02371 | 0.017% | 0.004% |
+| ff_hot | 14 pF | 1.19451 | 1.19464 | 0.011% | 0.076% |
+
+The model's ratio departs from a straight line over 12 to 14 pF by 0.0057% at most (`make
+linearity`, a model figure). The same figure on the transistors comes from the convert runs of a
+sign-off run (`make linearity-transistors SPEC=build/signoff/tapir/spec`), as the departure of the
+edge-time ratio at 13 pF from the line through 12 and 14 pF.
 
 The reference oscillator runs at about 190 to 205 kHz at the CI corners with Cr at its corner
 value. At n = 8 the counts are about 1120 to 1510, so the quantisation of the ratio is under 0.18%.
@@ -152,6 +180,13 @@ Each deck but the window deck ends with ngspice's `rusage time`, so every run's 
 analysis CPU time. These are the sums from the CI run above (commit a838115, 2026-12-25, 8 cores, nothing else
 running on the machine). The agreement bench runs two decks a run (the offset deck, about 190 s,
 and its own edge-time deck, about 120 s).
+
+Since the refit on 10 and 16 pF, the offset deck stops after the last turn that its figures use.
+In the agreement runs of 2026-12-26 (commit 08a73af, about five other simulations running on the
+machine) it took 157 to 172 CPU seconds and the edge-time deck 90 to 113 s, so one agreement run
+took 248 to 285 s, 262 s on average. Run side by side at tt, the offset deck took 117000 Newton
+iterations and 160.6 CPU seconds against 121900 and 170.2 s for the deck on 12 pF and Cr that it
+replaces.
 
 | Bench | Runs | CPU, all runs | CPU, one run (mean) |
 |---|---|---|---|
@@ -342,7 +377,7 @@ file into figures.
 | jitter | .noise on the timing current, and the Schmitt trigger's input noise near each threshold weighted by its crossing (see Jitter estimate) | period_rms_pct (an estimate) |
 | bias | tapir_bias with both mirrors | loop_gain, startup_na, ibias_ua |
 | splitpath | split-path controller driving its switch | gap_min_ns, gap_max_ns |
-| agreement | a command (tapir/agreement.py) at 12 and 14 pF: the offset deck (two copies of the IP, each on its own bias, one running its reference channel on Cr and one its sense channel on the sensor, to each channel's fourth rising edge, and the trigger's static thresholds from DC sweeps with its real load), then its own edge-time deck (the same two channels, two periods each), then the model in Icarus on the parameters the offset deck gave | ratio_difference_pct, model_ratio, extracted_ratio; VH, VL, Ip, In, Cp on each ramp, and at each load the delay, gap, step and dumped charge at both turns |
+| agreement | a command (tapir/agreement.py) at 12 and 14 pF: the offset deck (two copies of the IP, each on its own bias, each running its sense channel on a sensor, 10 and 16 pF, to each channel's fourth rising edge, the trigger's static thresholds from DC sweeps with its real load, and the pad's capacitance from an AC analysis), then its own edge-time deck (one copy's reference channel on Cr and the other's sense channel on the sensor at the run's own Cs, two periods each), then the model in Icarus on the parameters the offset deck gave | ratio_difference_pct, model_ratio, extracted_ratio; VH, VL, Ip, In, Cp on each ramp, the pad's capacitance, and at each load the delay, gap, step and dumped charge at both turns |
 | window | the Schmitt trigger with its real load, DC sweeps both ways | vh_v, vl_v, window_v, headroom_high_v |
 | sequencer | a command (tapir/sequencer.py): the sequencer's self-checking Icarus testbench around the real-number model with tt parameters, and its reset test | failures, unknown_outputs |
 | flow | a command (flow/run.py): the kit's stock OpenROAD flow on the sequencer, then OpenSTA at the slow and fast corners with a 5% derate | setup_slack_ns, hold_slack_ns, route_violations |
@@ -367,7 +402,12 @@ voltage: the new ramp's line, drawn through the node's next threshold crossing, 
 new path conducts, less the old ramp's line at the moment the old path stopped. It is counted
 positive along the new ramp, so a half period is exactly t_d + t_gap + (window + slope_old t_d -
 step) / slope_new. The step holds the mirror output's dump, the gates' injection, the bias kick and
-the ramp's bend near the threshold, and the charge printed beside it is the step times C + Cp. The jitter figure is an estimate from
+the ramp's bend near the threshold, and the charge printed beside it is the step times
+C + C_pad + Cp. C_pad is the capacitance of the sense pin's pad at mid-window, which an AC analysis
+reads on a copy of the pad alone on the deck's net pad_probe. Each fit load is the sensor and its
+pad, so Cp leaves the pad out and the model counts it once, on Cr and on the sensor alike. A deck
+without a pad reads 0, and the agreement bench stops if a sensor pin in either deck carries other
+pad cells than pad_probe does. The jitter figure is an estimate from
 .noise, because ngspice has no periodic noise analysis and its devices make no noise in a transient.
 
 Outside signoff, pytest runs the measurement code on synthetic waveforms (a square wave of known
@@ -393,7 +433,8 @@ Four planted faults are in, each a patch that signoff applies to a copy of the p
 Every analog block is at transistor level, tapir_core is drawn and signed off on its own (DRC, LVS,
 channel matching), and every bench of signoff/tapir.toml that runs the whole IP simulates the
 extracted core. The real-number
-model agrees with the extracted transistors within 0.04% at every corner, the sequencer passes its
+model, fitted on 10 and 16 pF, agrees with the extracted transistors within 0.042% at every corner
+at 12 and 14 pF (runs of 2026-12-26), the sequencer passes its
 self-checking bench over the model and its reset test, and it goes through the kit's stock OpenROAD
 flow with positive slack at the slow and fast corners. In short:
 
@@ -407,5 +448,8 @@ flow with positive slack at the slow and fast corners. In short:
 - The stretch row for jitter misses (0.056 to 0.141% against 0.05%). It is printed and gates
   nothing, so signoff does not count it as open, and it is written down here instead. The Schmitt
   trigger's input noise through its slow crossing dominates.
+- The loop-delay rows offset_td_rise_limit and offset_td_fall_limit read the 16 pF slope since the
+  refit and miss their bars at ss_cold (110.6 against 107.2 ns and 64.5 against 63.8 ns). The
+  trigger is unchanged, and at Cr's slope the delay is 104.9 and 62.1 ns by the model's law.
 - A conversion takes 342 CPU seconds against the plan's 120 s; the whole CI run takes 166 to 171 of
   its 180 CPU minutes (see CPU).

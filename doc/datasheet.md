@@ -183,36 +183,51 @@ From the CI run of commit a838115 on a clean clone (CI=true, empty HOME, 2026-12
 
 The real-number model (model/tapir_model.sv) runs the bias start-up and both oscillators as their
 equations around the sequencer's own RTL. Each half period is the ramp from the node's turning level
-to the next threshold at I / (C + Cp), plus the loop delay t_d at that ramp's slope (interpolated
-as slope to the power -1/3 between the two measured slopes), plus the gap, less the step that the
-reconnected mirror output's charge gives. The sensor's lead resistance moves both thresholds by
-I R_lead. The agreement bench measures every parameter at each corner on the extracted core
-(benches/offset.sp, run by the bench itself), writes them to a parameter file, runs the model in
-Icarus and compares its ratio with the transistors' edge-time ratio from its own deck
-(benches/agreement.sp, both channels on their own bias, two periods a channel). The files
-model/tapir_tt.params, tapir_ss_cold.params and tapir_ff_hot.params were copied from the
-bench's runs at 12 pF at commit 5cfe97e (`signoff sim`, same circuit), and the CI run named above wrote
-the same values.
+to the next threshold at I / (C + C_pad + Cp), plus the loop delay t_d at that ramp's slope
+(interpolated as slope to the power -1/3 between the two measured slopes), plus the gap, less the
+step that the reconnected mirror output's charge gives. The sensor's lead resistance moves both
+thresholds by I R_lead. C_pad is the pad's capacitance at mid-window, which the model adds to Cr and
+to the sensor alike, because the sense pin's pad has a matched copy on the Cr net.
 
-The agreement at each corner, from the CI run named in the table above (extracted core):
+The agreement bench measures every parameter at each corner on the extracted core with the offset
+deck (benches/offset.sp, run by the bench itself). The deck runs the sense channel on 10 and
+16 pF, loads that no agreement row names and that lie at least 1.5 pF from 12 and 14 pF and from Cr
+at every corner, and an AC analysis reads the pad's capacitance on a copy of the pad alone. The
+bench writes a parameter file, runs the model in Icarus and compares its ratio with the
+transistors' edge-time ratio from its own deck (benches/agreement.sp, the reference channel on Cr
+and the sense channel on the sensor, each on its own bias, two periods a channel). The delay, step
+and dump of 12 pF, 14 pF and Cr are interpolated between the two fit loads, so the comparison is
+made at loads that the fit never saw. The files model/tapir_tt.params, tapir_ss_cold.params and
+tapir_ff_hot.params were copied from the bench's runs at 12 pF (`signoff sim signoff/tapir.toml
+agreement --corner CORNER --at cs=12p`, extracted core, commit 08a73af, 2026-12-26, 04:13 to 04:26
+UTC). The decks carry no pad yet, so C_pad is 0 in them.
 
-| Corner | Cs | model f_ref/f_sense | transistors f_ref/f_sense | difference (limit 0.3%) |
-|---|---|---|---|---|
-| tt | 12 pF | 0.921799 | 0.921855 | 0.0061% |
-| tt | 14 pF | 1.07465 | 1.07465 | 0.00003% |
-| ss_cold | 12 pF | 0.840986 | 0.841170 | 0.022% |
-| ss_cold | 14 pF | 0.977912 | 0.977521 | 0.040% |
-| ff_hot | 12 pF | 1.02367 | 1.02371 | 0.0042% |
-| ff_hot | 14 pF | 1.19462 | 1.19464 | 0.0016% |
+The agreement at each corner, from those runs and the runs at 14 pF beside them (extracted core).
+The last column gives the parameter files fitted before at the run's own 12 pF and on Cr, against
+the same transistor ratios:
 
-The model's periods come within 1.7 ns of the transistors' (5223.8 against 5225.5 ns for the
-reference channel at ss_cold), although the loop delay alone is 4 x 50 to 100 ns of each period,
-because the model counts each delay twice and takes the dumped charge off the next ramp.
+| Corner | Cs | model f_ref/f_sense | transistors f_ref/f_sense | difference (limit 0.3%) | fitted on 12 pF and Cr |
+|---|---|---|---|---|---|
+| tt | 12 pF | 0.921734 | 0.921855 | 0.013% | 0.006% |
+| tt | 14 pF | 1.07460 | 1.07465 | 0.005% | 0.011% |
+| ss_cold | 12 pF | 0.840955 | 0.841170 | 0.026% | 0.022% |
+| ss_cold | 14 pF | 0.977933 | 0.977521 | 0.042% | 0.042% |
+| ff_hot | 12 pF | 1.02353 | 1.02371 | 0.017% | 0.004% |
+| ff_hot | 14 pF | 1.19451 | 1.19464 | 0.011% | 0.076% |
+
+The model's periods come within 1.3 ns of the transistors' (5224.3 against 5225.5 ns for the
+reference channel at ss_cold and 14 pF), although
+the loop delay alone is 4 x 50 to 110 ns of each period, because the model counts each delay twice
+and takes the dumped charge off the next ramp.
 
 `make linearity` sweeps the model over 21 sensor values from 12 to 14 pF at each corner
-(8 s, also run by `make check`). The largest departure of f_ref/f_sense from the straight line
-through the end points is +0.0026% at tt, +0.0057% at ss_cold and +0.0032% at ff_hot, each at
-12.9 pF (model parameters of the CI run above, 2026-12-25).
+(8 s, also run by `make check`). The largest departure of the model's f_ref/f_sense from the
+straight line through the end points is +0.0027% at tt, +0.0057% at ss_cold and +0.0026% at
+ff_hot, each at 12.9 pF (parameter files above). This is a model figure. The transistors' own figure
+comes from the convert runs of a sign-off run, `make linearity-transistors
+SPEC=build/signoff/tapir/spec`, as the departure of the edge-time ratio at 13 pF from the line
+through its values at 12 and 14 pF. Since Cs/Cr is itself a line in Cs, this is also the departure
+of the ratio error from a straight line, and it is what a two-point trim leaves.
 
 ## Sequencer
 

@@ -203,6 +203,36 @@ record file, so the clean-clone CI run of ce01030 (2026-12-25, 22:54 to 23:22 UT
 no file" as an error on the row, which stayed open. The attempts are now files in doc/attempts,
 and the row names them (run of a838115).
 
+**The refit on 10 and 16 pF cost more than the deck it replaced.** The offset deck moved from one
+channel on 12 pF and one on Cr to two sense channels on 10 and 16 pF, both behind the sensor's
+lead. Still run to each channel's fourth rising edge, it took 125700 Newton iterations at tt
+against 121900 (`rusage all`, 2026-12-26), because a turn at the 16 pF slope takes more time
+points than one at 13 pF. The figures use the turns only up to the one at VL after the third rising
+edge, since the turn at the fourth edge was never complete in the channel that ended the run. The
+deck now counts falling edges and stops 0.1 us after that turn in both channels, and the 10 pF
+channel starts 8.3 us after the 16 pF one, so both reach it together. At tt it then takes 117000
+iterations and 160.6 CPU seconds, against 121900 and 170.2 for the old deck run beside it.
+
+**Shorter DC sweeps fell back on source stepping.** Starting the trigger's sweeps at 0.2 V in
+place of 0.1 V, to save points, made the first operating point fail dynamic and true gmin
+stepping at tt and finish by source stepping, which doubled the sweeps' iterations (22200 against
+10900). Sweeping by 1 mV in place of 0.5 mV placed VH 0.25 mV lower, and since the loop delay
+counts from the crossing of VH, it moved the delay at 16 pF by 2.1 ns (the overshoot, delay times
+slope, stayed put). The sweeps run from 0.1 to 1.1 V by 0.5 mV as before.
+
+**The pad probe read nothing.** The first AC analysis of the pad probe printed "vector i(vpad) is
+not available" and wrote an empty c_pad, because the deck's save list left out the probe's branch
+current. It is now saved. The agreement bench stops on any ngspice error line, and the offset
+figures refuse a missing c_pad.
+
+**Loop-delay bars at ss_cold on the 16 pF slope.** offset_td_rise_limit and offset_td_fall_limit
+take the longer delay of the offset deck's two loads. At ss_cold the 16 pF ramp (0.131 mV/ns) is
+slower than Cr's (0.146 mV/ns), so the rows read 110.6 and 64.5 ns against bars of 107.2 and
+63.8 ns (agreement bench, ss_cold, cs = 12p, 2026-12-26, 04:17 UTC). The trigger is unchanged. The
+delay at Cr's slope by the model's law (slope to the power -1/3 through the two loads) is 104.9 and
+62.1 ns, in line with the 105.1 and 62.0 ns measured on Cr before the refit. The bars are left as
+they are, and the rows miss.
+
 ## Ratio sigma and the Schmitt delay
 
 **Buffered feedback moved the window.** With the feedback gates of MN3 and MP3 driven through two
