@@ -149,7 +149,10 @@ and Cr, run against the same transistor ratios.
 The model's ratio departs from a straight line over 12 to 14 pF by 0.0057% at most (`make
 linearity`, a model figure). The same figure on the transistors comes from the convert runs of a
 sign-off run (`make linearity-transistors SPEC=build/signoff/tapir/spec`), as the departure of the
-edge-time ratio at 13 pF from the line through 12 and 14 pF.
+edge-time ratio at 13 pF from the line through 12 and 14 pF. The convert runs of `signoff sim
+signoff/tapir.toml convert --corner tt,ss_cold,ff_hot --at cs=12p,13p,14p` (extracted core, commit
+08a73af, 2026-12-26, 04:26 to 04:53 UTC) give +0.0019% at tt, +0.0012% at ss_cold and +0.0043%
+at ff_hot. The periods are printed to six digits, so the figure is good to about 0.0003%.
 
 The reference oscillator runs at about 190 to 205 kHz at the CI corners with Cr at its corner
 value. At n = 8 the counts are about 1120 to 1510, so the quantisation of the ratio is under 0.18%.
@@ -407,7 +410,10 @@ C + C_pad + Cp. C_pad is the capacitance of the sense pin's pad at mid-window, w
 reads on a copy of the pad alone on the deck's net pad_probe. Each fit load is the sensor and its
 pad, so Cp leaves the pad out and the model counts it once, on Cr and on the sensor alike. A deck
 without a pad reads 0, and the agreement bench stops if a sensor pin in either deck carries other
-pad cells than pad_probe does. The jitter figure is an estimate from
+pad cells than pad_probe does. With a plain 0.28 pF capacitor standing in for the pad on both sense
+pins and on pad_probe, the offset deck at tt read 280 fF and gave Cp of 201.3 and 289.5 fF against
+201.6 and 288.2 fF without it (`signoff sim ... offset --corner tt` on a scratch copy of the deck,
+2026-12-26, 04:51 UTC). The jitter figure is an estimate from
 .noise, because ngspice has no periodic noise analysis and its devices make no noise in a transient.
 
 Outside signoff, pytest runs the measurement code on synthetic waveforms (a square wave of known
@@ -417,7 +423,8 @@ sequencer's Icarus smoke testbench on square-wave oscillators (counts at n = 8 a
 half-cycle resolution, n = 0, stopped and fast oscillators, a start while busy, a start in the cycle
 after done, and a one-cycle reset followed by a start). It also holds the real-number model to its
 closed-form period, runs the sequencer bench's runner, and tests the agreement bench's deck
-preparation, the jitter weighting, the linearity arithmetic and the flow script's parsing.
+preparation and pad check, the jitter weighting, the linearity arithmetic on the model and on a
+sign-off run's convert runs, and the flow script's parsing.
 
 Four planted faults are in, each a patch that signoff applies to a copy of the project:
 
