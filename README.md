@@ -380,7 +380,7 @@ file into figures.
 | jitter | .noise on the timing current, and the Schmitt trigger's input noise near each threshold weighted by its crossing (see Jitter estimate) | period_rms_pct (an estimate) |
 | bias | tapir_bias with both mirrors | loop_gain, startup_na, ibias_ua |
 | splitpath | split-path controller driving its switch | gap_min_ns, gap_max_ns |
-| agreement | a command (tapir/agreement.py) at 12 and 14 pF: the offset deck (two copies of the IP, each on its own bias, each running its sense channel on a sensor, 10 and 16 pF, to each channel's fourth rising edge, the trigger's static thresholds from DC sweeps with its real load, and the pad's capacitance from an AC analysis), then its own edge-time deck (one copy's reference channel on Cr and the other's sense channel on the sensor at the run's own Cs, two periods each), then the model in Icarus on the parameters the offset deck gave | ratio_difference_pct, model_ratio, extracted_ratio; VH, VL, Ip, In, Cp on each ramp, the pad's capacitance, and at each load the delay, gap, step and dumped charge at both turns |
+| agreement | a command (tapir/agreement.py) at 12 and 14 pF: the offset deck (two copies of the IP, each on its own bias, each running its sense channel on a sensor, 10 and 16 pF, to the turn at VL after each channel's third rising edge, the trigger's static thresholds from DC sweeps with its real load, and the pad's capacitance from an AC analysis), then its own edge-time deck (one copy's reference channel on Cr and the other's sense channel on the sensor at the run's own Cs, two periods each), then the model in Icarus on the parameters the offset deck gave | ratio_difference_pct, model_ratio, extracted_ratio; VH, VL, Ip, In, Cp on each ramp, the pad's capacitance, and at each load the delay, gap, step and dumped charge at both turns |
 | window | the Schmitt trigger with its real load, DC sweeps both ways | vh_v, vl_v, window_v, headroom_high_v |
 | sequencer | a command (tapir/sequencer.py): the sequencer's self-checking Icarus testbench around the real-number model with tt parameters, and its reset test | failures, unknown_outputs |
 | flow | a command (flow/run.py): the kit's stock OpenROAD flow on the sequencer, then OpenSTA at the slow and fast corners with a 5% derate | setup_slack_ns, hold_slack_ns, route_violations |
