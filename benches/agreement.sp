@@ -1,4 +1,4 @@
-tapir agreement: periods of the reference channel on Cr and of the sense channel on the sensor
+tapir agreement: periods and loop delays of the reference channel on Cr and of the sense channel on the sensor
 .include ../spice/tapir_top.spice
 .include sensor.spice
 
@@ -29,7 +29,12 @@ bdone done 0 v=min(v(count_cr), v(count_cs))/{vdd}
 
 .control
 set num_threads=1
-save v(vdda) v(osc_cr) v(osc_cs) v(done) v(count_cr) v(count_cs)
+* Gates by their schematic and their extracted (flat) names: ngspice saves the ones that exist
+save v(vdda) v(osc_cr) v(osc_cs) v(done) v(count_cr) v(count_cs) v(xdut_cr.cref) v(sense)
++ v(xdut_cr.xcore.x_ref.chg_p) v(xdut_cr.xcore.x_ref.chg_n) v(xdut_cr.xcore.x_ref.dis_p) v(xdut_cr.xcore.x_ref.dis_n)
++ v(xdut_cs.xcore.x_sense.chg_p) v(xdut_cs.xcore.x_sense.chg_n) v(xdut_cs.xcore.x_sense.dis_p) v(xdut_cs.xcore.x_sense.dis_n)
++ v(xdut_cr.xcore.x_ref_chg_p) v(xdut_cr.xcore.x_ref_chg_n) v(xdut_cr.xcore.x_ref_dis_p) v(xdut_cr.xcore.x_ref_dis_n)
++ v(xdut_cs.xcore.x_sense_chg_p) v(xdut_cs.xcore.x_sense_chg_n) v(xdut_cs.xcore.x_sense_dis_p) v(xdut_cs.xcore.x_sense_dis_n)
 stop when v(done) > 2.9
 tran 20n 60u
 write agreement.raw

@@ -255,6 +255,31 @@ def transistor_periods(folder):
     return periods
 
 
+# Channels of the edge-time deck: the trigger's input node and the core instance of each
+EDGE_CHANNELS = {
+    "cr": {"node": "v(xdut_cr.cref)", "channel": "xdut_cr.xcore.x_ref"},
+    "cs": {"node": "v(sense)", "channel": "xdut_cs.xcore.x_sense"},
+}
+GATES = ("chg_p", "chg_n", "dis_p", "dis_n")
+
+
+def edge_delays(folder, thresholds):
+    """Loop delay at each turn kind on Cr and on the run's sensor, and the longer of the two."""
+    names = ["v(vdda)"] + [load["node"] for load in EDGE_CHANNELS.values()]
+    names += [f"v({load['channel']}.{gate})" for load in EDGE_CHANNELS.values() for gate in GATES]
+    time, traces = read_raw(folder / "agreement.raw", names)
+    vdda = float(np.median(traces["v(vdda)"]))
+    figures = {}
+    for name, load in EDGE_CHANNELS.items():
+        gates = {gate: traces[f"v({load['channel']}.{gate})"] for gate in GATES}
+        delays = post.loop_delays(time, traces[load["node"]], gates, vdda, thresholds)
+        figures[f"td_rise_{name}_ns"] = delays["high"] * 1e9
+        figures[f"td_fall_{name}_ns"] = delays["low"] * 1e9
+    for edge in ("rise", "fall"):
+        figures[f"td_{edge}_ns"] = max(figures[f"td_{edge}_{name}_ns"] for name in EDGE_CHANNELS)
+    return figures
+
+
 def agreement(folder, header, netlist, corner, cs_text):
     cs = si_value(cs_text)
     decks = {name: deck(f"benches/{name}.sp", header, netlist, cs_text) for name in ("offset", "agreement")}
@@ -275,6 +300,7 @@ def agreement(folder, header, netlist, corner, cs_text):
 
     try:
         extracted = transistor_periods(folder / "edges")
+        delays = edge_delays(folder / "edges", (figures["vh_v"], figures["vl_v"]))
     except WaveformError as error:
         raise AgreementError(f"agreement run: {error}") from None
     try:
@@ -289,7 +315,7 @@ def agreement(folder, header, netlist, corner, cs_text):
                "model_period_sense_ns": model["period_sense_ns"], "extracted_period_sense_ns": extracted["sense"] * 1e9,
                "extracted_period_spread_pct": max(extracted["ref_spread"], extracted["sense_spread"]) * 100,
                "bias_settle_us": values["bias_settle"] * 1e6}
-    printed |= figures
+    printed |= figures | delays
     return printed
 
 

@@ -523,6 +523,27 @@ def turn_figures(time, node, capacitor, found, slopes, thresholds):
     return results
 
 
+def loop_delays(time, node, gates, vdda, thresholds):
+    """Mean delay from the node crossing VH (VL) to the charge (discharge) path off, by turn kind.
+
+    The turn that ends the first charge from 0 V is left out, as in turn_figures.
+    """
+    vh, vl = thresholds
+    found = turns(path_events(time, gates, vdda))
+    delays = {"high": [], "low": []}
+    for (_, _, previous_on), (kind, off, _) in zip(found, found[1:]):
+        level, rising = (vh, True) if kind == "high" else (vl, False)
+        before = crossings(time, node, level, rising=rising)
+        before = before[(before > previous_on) & (before < off)]
+        if not len(before):
+            raise WaveformError(f"no threshold crossing ahead of the turn at {off:.6g} s")
+        delays[kind].append(off - before[-1])
+    for kind, found_delays in delays.items():
+        if not found_delays:
+            raise WaveformError(f"no whole {kind} turn after the first charge")
+    return {kind: float(np.mean(found_delays)) for kind, found_delays in delays.items()}
+
+
 def load_name(capacitance):
     """A fit load as the offset figures name it, 10p for 10 pF."""
     picofarads = capacitance * 1e12
@@ -613,8 +634,6 @@ def offset(folder):
         for kind, direction in (("high", "down"), ("low", "up")):
             figures[f"step_{kind}_{name}_mv"] = mean(kind, "step") * 1e3
             figures[f"dump_{kind}_{name}_fc"] = mean(kind, "step") * (capacitance[end] + parasitic[direction]) * 1e15
-    figures["td_rise_ns"] = max(figures[f"td_rise_{label[end]}_ns"] for end in OFFSET_LOADS)
-    figures["td_fall_ns"] = max(figures[f"td_fall_{label[end]}_ns"] for end in OFFSET_LOADS)
     return figures
 
 

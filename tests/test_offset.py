@@ -5,6 +5,7 @@ import math
 import numpy as np
 import pytest
 
+from tapir.agreement import edge_delays
 from tapir.post import load_name, offset, path_events, turn_figures, turns
 from tapir.waveform import WaveformError
 from test_post import VDDA, gate
@@ -140,18 +141,37 @@ def test_offset_figures_of_two_known_channels(tmp_path):
         assert figures[f"step_low_{name}_mv"] == pytest.approx(15, abs=0.05)
     assert figures["dump_high_16p_fc"] == pytest.approx(12e-3 * 16.2e-12 * 1e15, rel=0.01)
     assert figures["dump_low_10p_fc"] == pytest.approx(15e-3 * 10.15e-12 * 1e15, rel=0.01)
-    # worst delays, each from the slower load here
+
+
+def write_edges(folder, delays):
+    """The edge-time deck's two channels, Cr on the reference channel and 12 pF on the sense one."""
+    time = np.arange(0, 30e-6, STEP)
+    columns = {"time": time, "v(vdda)": np.full_like(time, VDDA)}
+    for name, node_name, channel, load in (("cr", "xdut_cr.cref", "xdut_cr.xcore.x_ref", CR),
+                                            ("cs", "sense", "xdut_cs.xcore.x_sense", 12e-12)):
+        _, node, gates, _ = synthetic_channel(time, load, delays[name], GAPS, STEPS, LEAD if name == "cs" else 0.0)
+        columns[f"v({node_name})"] = node
+        columns.update({f"v({channel}.{gate_name})": trace for gate_name, trace in gates.items()})
+    write_ngspice_raw(folder / "agreement.raw", columns)
+
+
+@pytest.mark.parametrize("order", [("cr", "cs"), ("cs", "cr")])
+def test_worst_delays_come_from_either_channel(tmp_path, order):
+    slow, fast = order
+    write_edges(tmp_path, {slow: {"high": 60e-9, "low": 45e-9}, fast: {"high": 55e-9, "low": 50e-9}})
+    figures = edge_delays(tmp_path, (VH, VL))
+    assert figures[f"td_rise_{slow}_ns"] == pytest.approx(60, abs=0.2)
+    assert figures[f"td_fall_{fast}_ns"] == pytest.approx(50, abs=0.2)
     assert figures["td_rise_ns"] == pytest.approx(60, abs=0.2)
     assert figures["td_fall_ns"] == pytest.approx(50, abs=0.2)
 
 
-def test_worst_delays_come_from_either_load(tmp_path):
-    swapped = {"low": DELAYS["high"], "high": DELAYS["low"]}
-    write_bench(tmp_path, BENCH_VALUES, delays=swapped)
-    figures = offset(tmp_path)
-    assert figures["td_rise_10p_ns"] == pytest.approx(60, abs=0.2)
-    assert figures["td_rise_ns"] == pytest.approx(60, abs=0.2)
-    assert figures["td_fall_ns"] == pytest.approx(50, abs=0.2)
+def test_edge_delays_need_their_gates(tmp_path):
+    write_edges(tmp_path, {"cr": DELAYS["low"], "cs": DELAYS["high"]})
+    time = np.arange(0, 30e-6, STEP)
+    write_ngspice_raw(tmp_path / "agreement.raw", {"time": time, "v(vdda)": np.full_like(time, VDDA)})
+    with pytest.raises(WaveformError):
+        edge_delays(tmp_path, (VH, VL))
 
 
 def test_the_pad_is_kept_out_of_cp(tmp_path):
