@@ -537,7 +537,9 @@ def loop_delays(time, node, gates, vdda, thresholds):
         before = before[(before > previous_on) & (before < off)]
         if not len(before):
             raise WaveformError(f"no threshold crossing ahead of the turn at {off:.6g} s")
-        delays[kind].append(off - before[-1])
+        # behind a series resistor the switch's gates can kick the node back across the threshold
+        # just before the turn, so the ramp's own crossing is the first one
+        delays[kind].append(off - before[0])
     for kind, found_delays in delays.items():
         if not found_delays:
             raise WaveformError(f"no whole {kind} turn after the first charge")
