@@ -4,6 +4,7 @@ tapir jitter: period jitter of the reference channel, an estimate from .noise
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .include ../spice/tapir_top.spice
+.include pad_equivalent.spice
 
 * KLU breaks .noise
 .option sparse
@@ -14,11 +15,17 @@ tapir jitter: period jitter of the reference channel, an estimate from .noise
 vdda vdda 0 {vdd}
 vdda_osc vdda_osc 0 {vdd}
 vdda_bias vdda_bias 0 {vdd}
+* io supply of the pad cells, 3.3 V at tt, 3.0 V at ss_cold and 3.6 V at ff_hot as the kit's io
+* libraries are characterised: the corners set only the core supplies, so it follows vdda
+.param vio={3.3 + 2.5*(vdd - 1.2)}
+vio iovdd 0 {vio}
 
 * reference channel running, for the period and the ramp slopes
 ven en 0 pwl(0 0 0.5u 0 0.51u {vdd})
 vrun run 0 pwl(0 0 8u 0 8.01u {vdd})
-xdut vdda_osc 0 en run 0 sense osc_ref osc_sense tapir_top
+xdut vdda_osc 0 en run 0 sense refpad osc_ref osc_sense tapir_top
+* the unbonded pad copy on Cr; the sense channel stays idle
+xpad_ref 0 vdda_osc 0 iovdd refpad refpad_res 0 tapir_pad_equivalent
 
 * timing current: own bias, both mirrors, outputs held mid-window
 xbias vdda_bias 0 vdda_bias vbp vbpc vbn vbnc tapir_bias

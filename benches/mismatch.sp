@@ -4,13 +4,18 @@ tapir mismatch: one sample of the ratio at 13 pF
 .lib cornerCAP.lib cap_typ_mismatch
 .include ../spice/tapir_top.spice
 .include sensor.spice
+.include pad_equivalent.spice
 
-.param vdd=1.2 vddd=1.2 cs=13p
+.param vdd=1.2 vddd=1.2 cs=13p lead=100
 * run_sense rises after the reference's third rising edge
 .param t_ref=1u t_sense=17u
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
+* io supply of the pad cells, 3.3 V at tt, 3.0 V at ss_cold and 3.6 V at ff_hot as the kit's io
+* libraries are characterised: the corners set only the core supplies, so it follows vdda
+.param vio={3.3 + 2.5*(vdd - 1.2)}
+vio iovdd 0 {vio}
 
 * fixed enable sequence through kit buffers
 ven en_logic 0 pwl(0 0 {t_ref} 0 {t_ref+1n} {vddd})
@@ -20,8 +25,11 @@ xen en en_logic vddd 0 sg13g2_buf_1
 xrun_ref run_ref ref_logic vddd 0 sg13g2_buf_1
 xrun_sense run_sense sense_logic vddd 0 sg13g2_buf_1
 
-xdut vdda 0 en run_ref run_sense sense osc_ref osc_sense tapir_top
-xsensor sense 0 tapir_sensor c={cs}
+xdut vdda 0 en run_ref run_sense sense refpad osc_ref osc_sense tapir_top
+* sense pin on padres of the bonded pad, the sensor on its pad, an unbonded copy on refpad
+xpad_sense 0 vdda 0 iovdd sense_pad sense 0 tapir_pad_equivalent
+xsensor sense_pad 0 tapir_sensor c={cs} lead={lead}
+xpad_ref 0 vdda 0 iovdd refpad refpad_res 0 tapir_pad_equivalent
 * oscillator outputs into the logic's input buffers, each with a flip-flop input after it
 xin_ref osc_ref_in osc_ref vddd 0 sg13g2_buf_1
 cload_ref osc_ref_in 0 3f

@@ -1,6 +1,7 @@
 tapir offset: loop delay, turn step and ramps of one channel on the sensor and one on Cr
 .include ../spice/tapir_top.spice
 .include sensor.spice
+.include pad_equivalent.spice
 
 .param vdd=1.2 vddd=1.2 cs=12p
 
@@ -8,12 +9,20 @@ tapir offset: loop delay, turn step and ramps of one channel on the sensor and o
 * edges into the other. One runs its reference channel on Cr, the other its sense channel on the
 * sensor (12 pF unless the agreement bench sets cs), so both loads see the same current.
 vdda vdda 0 {vdd}
+* io supply of the pad cells, 3.3 V at tt, 3.0 V at ss_cold and 3.6 V at ff_hot as the kit's io
+* libraries are characterised: the corners set only the core supplies, so it follows vdda
+.param vio={3.3 + 2.5*(vdd - 1.2)}
+vio iovdd 0 {vio}
 * run waits 10 us for the bias to settle, because Cp comes from a small difference of two slopes.
 ven en 0 pwl(0 0 0.1u 0 0.11u {vdd})
 vrun run 0 pwl(0 0 10u 0 10.01u {vdd})
-xdut_cr vdda 0 en run 0 idle_sense osc_cr idle_cr tapir_top
-xdut_cs vdda 0 en 0 run sense idle_cs osc_cs tapir_top
-xsensor sense 0 tapir_sensor c={cs}
+xdut_cr vdda 0 en run 0 idle_sense refpad_cr osc_cr idle_cr tapir_top
+xdut_cs vdda 0 en 0 run sense refpad_cs idle_cs osc_cs tapir_top
+* The running channels carry the pads: the sensor behind the bonded pad on the sense pin's padres,
+* and the unbonded copy on Cr. The idle pins are held at vssa and carry none.
+xpad_sense 0 vdda 0 iovdd sense_pad sense 0 tapir_pad_equivalent
+xsensor sense_pad 0 tapir_sensor c={cs}
+xpad_ref 0 vdda 0 iovdd refpad_cr refpad_cr_res 0 tapir_pad_equivalent
 
 * Each channel's fourth rising edge ends the run, which leaves two whole turns of each kind after
 * the first charge from 0 V. The turns, not the ramps, take most of the time points. Each
@@ -45,7 +54,7 @@ set num_threads=1
 option itl2=500
 * Gates by their schematic and their extracted (flat) names: ngspice saves the ones that exist
 save v(vdda) v(sweep) v(phase_test) v(done) v(osc_cr) v(osc_cs) v(en) v(run) v(xdut_cr.vbp) v(xdut_cr.vbn)
-+ v(xdut_cr.cref) v(xdut_cr.xcore.x_ref.chg_p) v(xdut_cr.xcore.x_ref.chg_n)
++ v(xdut_cr.cref) v(refpad_cr) v(xdut_cr.xcore.x_ref.chg_p) v(xdut_cr.xcore.x_ref.chg_n)
 + v(xdut_cr.xcore.x_ref.dis_p) v(xdut_cr.xcore.x_ref.dis_n)
 + v(sense) v(xsensor.plate) v(xdut_cs.xcore.x_sense.chg_p) v(xdut_cs.xcore.x_sense.chg_n)
 + v(xdut_cs.xcore.x_sense.dis_p) v(xdut_cs.xcore.x_sense.dis_n)

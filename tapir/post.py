@@ -337,7 +337,7 @@ def current(folder):
 # Offset bench: one channel on the sensor and one on Cr, each with its own bias
 OFFSET_LOADS = {
     "cs": {"node": "v(sense)", "capacitor": "v(xsensor.plate)", "channel": "xdut_cs.xcore.x_sense"},
-    "cr": {"node": "v(xdut_cr.cref)", "capacitor": "v(xdut_cr.cref)", "channel": "xdut_cr.xcore.x_ref"},
+    "cr": {"node": "v(xdut_cr.cref)", "capacitor": "v(refpad_cr)", "channel": "xdut_cr.xcore.x_ref"},
 }
 
 # Each edge kicks the bias by about 1.5% for about a microsecond, so every ramp is fitted over the

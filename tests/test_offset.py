@@ -20,7 +20,7 @@ CURRENT = {"up": 2.0e-6, "down": 2.1e-6}
 PARASITIC = {"up": 0.15e-12, "down": 0.2e-12}
 CHANNELS = {
     "cs": ("sense", "xsensor.plate", "xdut_cs.xcore.x_sense"),
-    "cr": ("xdut_cr.cref", "xdut_cr.cref", "xdut_cr.xcore.x_ref"),
+    "cr": ("xdut_cr.cref", "refpad_cr", "xdut_cr.xcore.x_ref"),
 }
 
 
