@@ -69,12 +69,17 @@ set num_threads=1
 op
 let supply = v(vdda)
 let half = supply/2
+let io = v(iovdd)
 set supply = $&supply
 set half = $&half
+set io = $&io
 
 * static thresholds
+* The pad's io supply goes off with the oscillator's. With 3.3 V across the idle pad devices the
+* held triggers' operating points needed gmin stepping and landed on the wrong branch.
 alter vdda_osc dc = 0
 alter vdda_bias dc = 0
+alter vio dc = 0
 dc vin_high 0 $supply 2m
 meas dc vh_static when v(out_high)=$half fall=1
 set vh = $&vh_static
@@ -85,6 +90,7 @@ set vl = $&vl_static
 * oscillator: period, swing and slopes between the thresholds, from the third period on
 set offset = 5m
 alter vdda_osc dc = $supply
+alter vio dc = $io
 tran 10n 40u
 meas tran edge_first when v(osc_ref)=$half rise=2
 meas tran edge_last when v(osc_ref)=$half rise=4
@@ -112,10 +118,12 @@ set frequency = $&frequency
 * trigger delay at the third crossing of each threshold, from the node at VH or VL to the
 * channel's output at mid-rail: the time over which the trigger decides, plus the delay of the
 * controller's output gates
-meas tran cross_high when v(xdut.cref)=$vh rise=3
+* The switch's gates kick the node back across the threshold just before the path turns, since Cr
+* sits behind the pad resistor, so each crossing is the first one after its ramp starts.
+meas tran cross_high when v(xdut.cref)=$vh rise=1 td=$&rise_start_time
 set cross_high = $&cross_high
 meas tran flip_high when v(osc_ref)=$half rise=1 td=$cross_high
-meas tran cross_low when v(xdut.cref)=$vl fall=3
+meas tran cross_low when v(xdut.cref)=$vl fall=1 td=$&fall_start_time
 set cross_low = $&cross_low
 meas tran flip_low when v(osc_ref)=$half fall=1 td=$cross_low
 let decide_high = flip_high - cross_high
@@ -126,6 +134,7 @@ set decide_low = $&decide_low
 * timing current noise at the oscillation frequency, outputs at mid-window
 let vmid = ($vh + $vl)/2
 alter vdda_osc dc = 0
+alter vio dc = 0
 alter vdda_bias dc = $supply
 alter vhold dc = vmid
 alter vsrc_idle dc = vmid

@@ -394,7 +394,10 @@ def turn_figures(time, node, capacitor, found, slopes, thresholds):
         after = after[(after > on) & (after < found[index + 1][1])]
         if not (len(before) and len(after)):
             raise WaveformError(f"no threshold crossing around the turn at {off:.6g} s")
-        cross, next_cross = before[-1], after[0]
+        # The switch's gates kick the node across the threshold again just before the path turns
+        # off where the capacitor sits behind the pad resistor, so the ramp's own crossing is the
+        # first one after the previous turn.
+        cross, next_cross = before[0], after[0]
         old_line = np.interp(cross, time, capacitor) + slopes[index - 1] * (off - cross)
         new_line = np.interp(next_cross, time, capacitor) + slopes[index] * (on - next_cross)
         results.append({"kind": kind, "delay": off - cross, "gap": on - off,

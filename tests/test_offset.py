@@ -96,6 +96,21 @@ def test_turns_of_a_known_channel():
         assert turn["step"] == pytest.approx(STEPS[turn["kind"]], abs=0.05e-3)
 
 
+def test_turns_ignore_a_kick_across_the_threshold_before_the_path_turns():
+    time = np.arange(0, 20e-6, STEP)
+    capacitor, node, gates, found_moments = synthetic_channel(time, CR, DELAYS["cr"], GAPS, STEPS)
+    # 10 mV against the ramp for 1 ns, 2 ns before each path turns off: more than the overshoot
+    kicked = node.copy()
+    for kind, _, stop, _ in found_moments:
+        window = (time >= stop - 2e-9) & (time < stop - 1e-9)
+        kicked[window] -= 10e-3 if kind == "high" else -10e-3
+    found = turns(path_events(time, gates, VDDA))
+    slopes = [(capacitor[np.searchsorted(time, on) + 2000] - capacitor[np.searchsorted(time, on) + 1000]) / (1000 * STEP)
+              for _, _, on in found]
+    for turn in turn_figures(time, kicked, capacitor, found, slopes[:-1], (VH, VL)):
+        assert turn["delay"] == pytest.approx(DELAYS["cr"][turn["kind"]], abs=0.2e-9)
+
+
 def test_overlapping_paths_are_refused():
     with pytest.raises(WaveformError):
         turns([(1e-6, "charge", True), (2e-6, "discharge", True), (2.1e-6, "charge", False)])
