@@ -146,6 +146,60 @@ core, extracted, 100 seeds give 0.636% with a bound of 0.721% (`make mismatch100
 16:58 to 17:08 UTC). A seed's draws land on devices in netlist order, so the extracted core's
 samples are other draws than the schematic's, and its first 30 seeds, the CI's, give 0.784%.
 
+### Sense pad
+
+In the chip the sense pin reaches the sensor through the kit's analog pad cell, sg13g2_IOPadAnalog,
+whose 0.26 pF on the sense channel alone would be +2.1 to +2.4% of ratio error. The integrator
+therefore places two of these cells side by side in the pad ring (see Ports): the bonded one, with
+the sense pin on its padres, and an unbonded copy with refpad, the net of Cr, on its pad. tapir_top
+puts the same 2 x 1 um rppd as the cell's secondary protection in front of Cr, so both capacitors
+sit behind one such resistor and beside one pad cell, and both the pad and the resistor cancel in
+the ratio. doc/pad.md gives the reasons for the copy and for padres.
+
+Every whole-IP bench carries both pads with the io supply at 3.3 V (3.0 V at ss_cold, 3.6 V at
+ff_hot). The kit cell's dantenna diodes stall a transient, so the benches use an equivalent of kit
+devices (benches/pad_equivalent.spice). The pad bench runs it beside the cell and meets the
+capacitance rows at every corner (0.53% at worst against 3%). Its leakage misses the leakage rows,
+which are listed in signoff/pending, because the dantenna current that stalls the transient is
+also most of the cell's leakage and no smooth kit device follows it.
+
+The conversion with and without the pads (`signoff sim signoff/tapir.toml convert --corner X --at
+cs=12p,14p`, extracted core, 2026-12-26, 04:50 to 05:24 UTC; without the pads on commit 8b2a7e4):
+
+| Corner | Cs | ratio_error_pct without / with | count_error_pct without / with |
+|---|---|---|---|
+| tt | 12 pF | 0.060 / 0.110 | 0.090 / 0.033 |
+| tt | 14 pF | 0.130 / 0.265 | 0.138 / 0.308 |
+| ss_cold | 12 pF | 0.258 / 0.614 | 0.153 / 0.703 |
+| ss_cold | 14 pF | 0.056 / 0.022 | 0.102 / 0.003 |
+| ff_hot | 12 pF | 0.071 / 0.129 | 0.144 / 0.182 |
+| ff_hot | 14 pF | 0.035 / 0.397 | 0.022 / 0.432 |
+
+The pads move the edge-time ratio by +0.17, -0.14, +0.35, +0.04, -0.06 and -0.36% in the order of
+the table, within 0.01% of Cpad (1/Cs - 1/Cr) with Cr at its corner value, so the rppd in front of
+Cr cancels the one at padres. Every row is met, the worst being 0.61% (ratio) and 0.70% (count) at
+ss_cold and 12 pF. On the mismatch deck at tt the pads add 4.6 and 5.2% of CPU (two seeds, both
+decks run at once), and over the tt runs of every whole-IP bench about 6% (doc/pad.md).
+
+The sensor's lead is a parameter of the sensor model (`lead`, 100 ohm by default). At tt with the
+pads (`signoff sim signoff/tapir.toml convert --corner tt --at cs=12p,14p --at lead=0,500,1000`,
+2026-12-26, 06:20 to 06:46 UTC, extracted core; 100 ohm from the runs above), the edge-time ratio
+error is:
+
+| Lead | 12 pF | 14 pF |
+|---|---|---|
+| 0 ohm | +0.199% | -0.178% |
+| 100 ohm | +0.108% | -0.266% |
+| 500 ohm | -0.258% | -0.638% |
+| 1000 ohm | -0.718% | -1.105%, missed |
+
+Each 100 ohm takes about 0.092% off the ratio at both loads, so at tt the ratio error stays within
+1% up to about 890 ohm of lead, and the count error (1.15% at 14 pF and 1 kohm) up to about 850
+ohm. No series resistor on the Cr side cancels a nominal lead: the lead is the user's wiring and
+varies from board to board, and at 100 ohm such a resistor would lift the worst figure (ss_cold,
+12 pF) from 0.61 to about 0.70% while easing ff_hot at 14 pF by as much. A known lead is better
+taken out by the host.
+
 ### CPU
 
 Each deck but the window deck ends with ngspice's `rusage time`, so every run's log holds its own
@@ -292,7 +346,8 @@ sign-off run's build folder (it needs the plot extra, `pip install -e '.[plot]'`
 | vdda, vssa | supply | analog supply, 1.08 to 1.32 V |
 | en | input | wakes the bias; low is power-down |
 | run_ref, run_sense | input | runs one oscillator; at most one is high |
-| sense | analog | sensor electrode; the sensor's other plate is at vssa |
+| sense | analog | sensor electrode; joined to padres of a bonded sg13g2_IOPadAnalog, whose pad carries the sensor (other plate at vssa) |
+| refpad | analog | Cr's net; joined to the pad of a second sg13g2_IOPadAnalog, left unbonded, placed beside the sense pad, its padres open |
 | osc_ref, osc_sense | output | oscillator outputs, low while idle |
 
 The inputs are logic levels from the sequencer's supply vddd, a separate net at the same voltage as

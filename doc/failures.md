@@ -311,3 +311,27 @@ fault startup_cap_vdda, written against the old grid, no longer applied and the 
 faults check stopped on it. The patch now cuts the wire from the buffered enable short of C1 and
 puts a vdda label on C1's top plate, which gives the same netlist as the old slip
 (`XC1 vdda s cap_cmim`).
+
+## Sense pad
+
+**The kit's analog pad cell stalled every transient.** With a copy of sg13g2_IOPadAnalog on both
+capacitor nets, the mismatch deck at tt did not reach 19 us in 900 s (29 s without it). The kit's
+dantenna diode is the cause: in ngspice 45 its darea model falls into the breakdown branch over the
+whole reverse range, from 3 n Vt (about 80 mV) on, so its current and diffusion charge step there,
+and a timing node charging from 0 V crosses that point slowly. The solver options that let it
+through (trtol=7, second-order gear, trapezoidal) are the ones the benches had given up on. The long
+benches carry an equivalent that keeps every other device of the cell and puts the kit's n+ ESD
+diode, whose reverse characteristic is smooth, in place of the dantenna (doc/pad.md).
+
+**Merged NMOS clamp short of 10 fF.** The NMOS clamp's 20 fingers merged into one device with ng=20,
+with the fingers' summed drain area and perimeter, gave 48.4 fF at 0.6 V and tt against the cell's
+58.5 fF. With ng=1 it gave 58.5 fF but 30 to 35% less leakage, because the channel of a 4.4 um finger
+leaks more per micron than one 88 um wide. The merged device keeps ng=20, and the n+ diode that
+stands in for the dantenna is sized for the missing 10 fF as well (85.5 um2). The PMOS clamp merged
+with ng=40 matches its fingers in both.
+
+**The equivalent's leakage misses its rows.** The cell's leakage at tt is 81 to 190 pA into the pad
+at 0.3 to 0.9 V, and about 135 to 221 pA of that is the dantenna's breakdown-branch current (about
+45 pA a diode at 27 C, whatever its size), the same current that stalls the transient. No smooth
+kit device follows it, so the equivalent leaks -53 to -29 pA there and misses the 3% rows at every
+corner. The rows stand, listed in signoff/pending. The capacitance rows are met within 0.53%.
