@@ -335,3 +335,22 @@ at 0.3 to 0.9 V, and about 135 to 221 pA of that is the dantenna's breakdown-bra
 45 pA a diode at 27 C, whatever its size), the same current that stalls the transient. No smooth
 kit device follows it, so the equivalent leaks -53 to -29 pA there and misses the 3% rows at every
 corner. The rows stand, listed in signoff/pending. The capacitance rows are met within 0.53%.
+
+**Loop delay of 0.5 ns on Cr in the offset bench.** With Cr behind the pad resistor, the switch's
+gates kick the timing node back across VH for about a nanosecond just before the charge path turns
+off, and the bench took the last crossing before the turn, so td_rise on Cr read 0.53 ns and the
+model missed the agreement row by 1.7% at tt. The ramp's own crossing is now the first after the
+previous turn (a planted kick in the offset tests checks it), and the agreement is 0.012%.
+
+**Jitter deck: held Schmitt trigger on the wrong branch.** With 3.3 V of io supply on the pad copy
+while the IP's own supply was switched off for the triggers' operating points, those points needed
+gmin stepping and the trigger held below VH landed on the wrong branch. The io supply now goes off
+with the oscillator's and back on for the transient, and the deck's crossings of VH and VL are taken
+as the first after each ramp starts.
+
+**ngspice crashed at the end of four conversions.** Four convert runs with the pads (tt, 12 and 14
+pF, at 0 and 100 ohm of lead) wrote their raw files and then stopped with "corrupted size vs.
+prev_size" (exit -6), so signoff counted them as failed. Each was one of the first two runs of a
+six-run `signoff sim` command. The same decks ran clean in 16 other runs, the 0 ohm pair among
+them when run as a command of its own. No fix is in. The crash is in ngspice's exit after a run
+that d_cosim drives, as the note on the XSPICE clock above found, and it can fail a CI run.
