@@ -351,6 +351,7 @@ as the first after each ramp starts.
 **ngspice crashed at the end of four conversions.** Four convert runs with the pads (tt, 12 and 14
 pF, at 0 and 100 ohm of lead) wrote their raw files and then stopped with "corrupted size vs.
 prev_size" (exit -6), so signoff counted them as failed. Each was one of the first two runs of a
-six-run `signoff sim` command. The same decks ran clean in 16 other runs, the 0 ohm pair among
-them when run as a command of its own. No fix is in. The crash is in ngspice's exit after a run
-that d_cosim drives, as the note on the XSPICE clock above found, and it can fail a CI run.
+six-run `signoff sim` command. The same deck ran clean in 13 other runs with the pads (and 7
+without), the 0 ohm pair among them when run as a command of its own. No fix is in. The crash is in
+ngspice's exit after a run that d_cosim drives, as the note on the XSPICE clock above found, and it
+can fail a CI run.
