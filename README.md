@@ -164,7 +164,8 @@ which are listed in signoff/pending, because the dantenna current that stalls th
 also most of the cell's leakage and no smooth kit device follows it.
 
 The conversion with and without the pads (`signoff sim signoff/tapir.toml convert --corner X --at
-cs=12p,14p`, extracted core, 2026-12-26, 04:50 to 05:24 UTC; without the pads on commit 8b2a7e4):
+cs=12p,14p`, extracted core, 2026-12-26, 04:50 to 05:24 UTC, and the same command on commit 8b2a7e4
+for the figures without the pads):
 
 | Corner | Cs | ratio_error_pct without / with | count_error_pct without / with |
 |---|---|---|---|
@@ -183,8 +184,8 @@ decks run at once), and over the tt runs of every whole-IP bench about 6% (doc/p
 
 The sensor's lead is a parameter of the sensor model (`lead`, 100 ohm by default). At tt with the
 pads (`signoff sim signoff/tapir.toml convert --corner tt --at cs=12p,14p --at lead=0,500,1000`,
-2026-12-26, 06:20 to 06:46 UTC, extracted core; 100 ohm from the runs above), the edge-time ratio
-error is:
+2026-12-26, 06:20 to 06:46 UTC, extracted core, and 100 ohm from the runs above), the edge-time
+ratio error is:
 
 | Lead | 12 pF | 14 pF |
 |---|---|---|
@@ -195,10 +196,10 @@ error is:
 
 Each 100 ohm takes about 0.092% off the ratio at both loads, so at tt the ratio error stays within
 1% up to about 890 ohm of lead, and the count error (1.15% at 14 pF and 1 kohm) up to about 850
-ohm. No series resistor on the Cr side cancels a nominal lead: the lead is the user's wiring and
-varies from board to board, and at 100 ohm such a resistor would lift the worst figure (ss_cold,
-12 pF) from 0.61 to about 0.70% while easing ff_hot at 14 pF by as much. A known lead is better
-taken out by the host.
+ohm. We leave out a series resistor on the Cr side that would cancel a nominal lead. The lead is
+the user's wiring and varies from board to board, and at 100 ohm such a resistor would lift the
+worst figure (ss_cold, 12 pF) from 0.61 to about 0.70% while easing ff_hot at 14 pF by as much. A
+known lead is better taken out by the host.
 
 ### CPU
 
