@@ -8,8 +8,8 @@ tapir agreement: periods of the reference channel on Cr and of the sense channel
 * Two copies of the IP, each on its own bias, as in the offset deck, so both channels run at once
 * and the run is as long as the slower one's periods.
 vdda vdda 0 {vdd}
-* io supply of the pad cells, 3.3 V at tt, 3.0 V at ss_cold and 3.6 V at ff_hot as the kit's io
-* libraries are characterised: the corners set only the core supplies, so it follows vdda
+* io supply of the pad cells at 3.3 V (3.0 V at ss_cold, 3.6 V at ff_hot), where the kit's io
+* libraries are characterised. The corners set only the core supplies, so it follows vdda.
 .param vio={3.3 + 2.5*(vdd - 1.2)}
 vio iovdd 0 {vio}
 ven en 0 pwl(0 0 0.1u 0 0.11u {vdd})

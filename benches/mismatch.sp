@@ -12,8 +12,8 @@ tapir mismatch: one sample of the ratio at 13 pF
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
-* io supply of the pad cells, 3.3 V at tt, 3.0 V at ss_cold and 3.6 V at ff_hot as the kit's io
-* libraries are characterised: the corners set only the core supplies, so it follows vdda
+* io supply of the pad cells at 3.3 V (3.0 V at ss_cold, 3.6 V at ff_hot), where the kit's io
+* libraries are characterised. The corners set only the core supplies, so it follows vdda.
 .param vio={3.3 + 2.5*(vdd - 1.2)}
 vio iovdd 0 {vio}
 

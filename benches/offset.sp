@@ -9,8 +9,8 @@ tapir offset: loop delay, turn step and ramps of one channel on the sensor and o
 * edges into the other. One runs its reference channel on Cr, the other its sense channel on the
 * sensor (12 pF unless the agreement bench sets cs), so both loads see the same current.
 vdda vdda 0 {vdd}
-* io supply of the pad cells, 3.3 V at tt, 3.0 V at ss_cold and 3.6 V at ff_hot as the kit's io
-* libraries are characterised: the corners set only the core supplies, so it follows vdda
+* io supply of the pad cells at 3.3 V (3.0 V at ss_cold, 3.6 V at ff_hot), where the kit's io
+* libraries are characterised. The corners set only the core supplies, so it follows vdda.
 .param vio={3.3 + 2.5*(vdd - 1.2)}
 vio iovdd 0 {vio}
 * run waits 10 us for the bias to settle, because Cp comes from a small difference of two slopes.

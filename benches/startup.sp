@@ -11,8 +11,8 @@ tapir startup: wake from en with the supply settled or ramping, then a second wa
 * vdda ramps from 0 V from the en edge; vddd is settled or ramps with it
 vdda vdda 0 pwl(0 {vdda_start} {t_wake} {vdda_start} {t_wake+t_rise} {vdd})
 vddd vddd 0 pwl(0 {vddd_start} {t_wake} {vddd_start} {t_wake+t_rise} {vddd})
-* io supply of the pad cells, 3.3 V at tt, 3.0 V at ss_cold and 3.6 V at ff_hot as the kit's io
-* libraries are characterised: the corners set only the core supplies, so it follows vdda
+* io supply of the pad cells at 3.3 V (3.0 V at ss_cold, 3.6 V at ff_hot), where the kit's io
+* libraries are characterised. The corners set only the core supplies, so it follows vdda.
 .param vio={3.3 + 2.5*(vdd - 1.2)}
 vio iovdd 0 {vio}
 

@@ -10,8 +10,8 @@ tapir supply: the ratio at 1.08 V and at 1.32 V
 vlow vdda_low 0 {0.9*vdd}
 vhigh vdda_high 0 {1.1*vdd}
 
-* io supply of the pad cells, 3.3 V at tt, 3.0 V at ss_cold and 3.6 V at ff_hot as the kit's io
-* libraries are characterised: the corners set only the core supplies, so it follows vdda
+* io supply of the pad cells at 3.3 V (3.0 V at ss_cold, 3.6 V at ff_hot), where the kit's io
+* libraries are characterised. The corners set only the core supplies, so it follows vdda.
 .param vio={3.3 + 2.5*(vdd - 1.2)}
 vio iovdd 0 {vio}
 
