@@ -88,6 +88,9 @@ meas dc vl_static when v(out_low)=$half rise=1
 set vl = $&vl_static
 
 * oscillator: period, swing and slopes between the thresholds, from the third period on
+* The switch's gates kick the node back across a threshold for about a nanosecond at each turn,
+* since Cr sits behind the pad resistor, so the ramps are timed on Cr's own voltage (refpad) and
+* each trip is looked for on the node after the ramp has passed the capacitor's mark.
 set offset = 5m
 alter vdda_osc dc = $supply
 alter vio dc = $io
@@ -99,10 +102,19 @@ meas tran node_max max v(xdut.cref) from=edge_first to=edge_last
 meas tran node_min min v(xdut.cref) from=edge_first to=edge_last
 let rise_start = $vl + $offset
 let rise_end = $vh - $offset
-meas tran rise_start_time when v(xdut.cref)=rise_start rise=3
-meas tran rise_end_time when v(xdut.cref)=rise_end rise=3
-meas tran fall_start_time when v(xdut.cref)=rise_end fall=3
-meas tran fall_end_time when v(xdut.cref)=rise_start fall=3
+meas tran rise_start_time when v(refpad)=rise_start rise=3
+meas tran rise_end_time when v(refpad)=rise_end rise=3
+meas tran fall_start_time when v(refpad)=rise_end fall=3
+meas tran fall_end_time when v(refpad)=rise_start fall=3
+
+* trigger delay at the third crossing of each threshold, from the node at VH or VL to the
+* channel's output at mid-rail: the time over which the trigger decides, plus the delay of the
+* controller's output gates
+meas tran cross_high when v(xdut.cref)=$vh rise=1 td=$&rise_end_time
+meas tran flip_high when v(osc_ref)=$half rise=1 td=$&cross_high
+meas tran cross_low when v(xdut.cref)=$vl fall=1 td=$&fall_end_time
+meas tran flip_low when v(osc_ref)=$half fall=1 td=$&cross_low
+
 let slope_rise = (rise_end - rise_start)/(rise_end_time - rise_start_time)
 let slope_fall = (rise_end - rise_start)/(fall_end_time - fall_start_time)
 let time_charge = (node_max - node_min)/slope_rise
@@ -114,18 +126,6 @@ set time_charge = $&time_charge
 set time_discharge = $&time_discharge
 let frequency = 1/period
 set frequency = $&frequency
-
-* trigger delay at the third crossing of each threshold, from the node at VH or VL to the
-* channel's output at mid-rail: the time over which the trigger decides, plus the delay of the
-* controller's output gates
-* The switch's gates kick the node back across the threshold just before the path turns, since Cr
-* sits behind the pad resistor, so each crossing is the first one after its ramp starts.
-meas tran cross_high when v(xdut.cref)=$vh rise=1 td=$&rise_start_time
-set cross_high = $&cross_high
-meas tran flip_high when v(osc_ref)=$half rise=1 td=$cross_high
-meas tran cross_low when v(xdut.cref)=$vl fall=1 td=$&fall_start_time
-set cross_low = $&cross_low
-meas tran flip_low when v(osc_ref)=$half fall=1 td=$cross_low
 let decide_high = flip_high - cross_high
 let decide_low = flip_low - cross_low
 set decide_high = $&decide_high

@@ -345,8 +345,9 @@ previous turn (a planted kick in the offset tests checks it), and the agreement 
 **Jitter deck: held Schmitt trigger on the wrong branch.** With 3.3 V of io supply on the pad copy
 while the IP's own supply was switched off for the triggers' operating points, those points needed
 gmin stepping and the trigger held below VH landed on the wrong branch. The io supply now goes off
-with the oscillator's and back on for the transient, and the deck's crossings of VH and VL are taken
-as the first after each ramp starts.
+with the oscillator's and back on for the transient. At ss_cold the node's kick before each turn
+(see above) then crossed VH - 5 mV as well and the deck counted a ramp too many, so it now times the
+ramps on Cr's own voltage and looks for each trip on the node after them.
 
 **ngspice crashed at the end of four conversions.** Four convert runs with the pads (tt, 12 and 14
 pF, at 0 and 100 ohm of lead) wrote their raw files and then stopped with "corrupted size vs.

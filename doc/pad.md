@@ -170,8 +170,12 @@ shortens both periods alike and so leaves the ratio.
 Behind the rppd the timing node is no longer tied to 13 pF at nanosecond scale, and the switch's
 gates kick it back across the threshold for about a nanosecond just before the path turns off (7 mV
 at tt). The trigger has flipped by then and its hysteresis holds, so the oscillator does not see
-it, but the offset bench took the kick for the ramp's crossing and gave 0.5 ns of delay. The offset
-bench and the jitter deck now take the first crossing after each ramp starts.
+it, but the offset bench took the kick for the ramp's crossing and gave 0.5 ns of delay, and at
+ss_cold the kick reached below VH - 5 mV and upset the jitter deck's count of crossings. The offset
+bench now takes the first crossing after each ramp starts, and the jitter deck times the ramps on
+Cr's own voltage and looks for each trip on the node after the ramp has passed that mark. Its
+estimate with the pads is 0.0708, 0.1417 and 0.0557% at tt, ss_cold and ff_hot (2026-12-26, 06:57
+to 07:03 UTC), against 0.0712, 0.1411 and 0.0561% in the CI run of a838115.
 
 ## Lead resistance
 
