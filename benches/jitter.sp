@@ -4,6 +4,7 @@ tapir jitter: period jitter of the reference channel, an estimate from .noise
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .include ../spice/tapir_top.spice
+.include pad_equivalent.spice
 
 * KLU breaks .noise
 .option sparse
@@ -14,11 +15,17 @@ tapir jitter: period jitter of the reference channel, an estimate from .noise
 vdda vdda 0 {vdd}
 vdda_osc vdda_osc 0 {vdd}
 vdda_bias vdda_bias 0 {vdd}
+* io supply of the pad cells at 3.3 V (3.0 V at ss_cold, 3.6 V at ff_hot), where the kit's io
+* libraries are characterised. The corners set only the core supplies, so it follows vdda.
+.param vio={3.3 + 2.5*(vdd - 1.2)}
+vio iovdd 0 {vio}
 
 * reference channel running, for the period and the ramp slopes
 ven en 0 pwl(0 0 0.5u 0 0.51u {vdd})
 vrun run 0 pwl(0 0 8u 0 8.01u {vdd})
-xdut vdda_osc 0 en run 0 sense osc_ref osc_sense tapir_top
+xdut vdda_osc 0 en run 0 sense refpad osc_ref osc_sense tapir_top
+* the unbonded pad copy on Cr; the sense channel stays idle
+xpad_ref 0 vdda_osc 0 iovdd refpad refpad_res 0 tapir_pad_equivalent
 
 * timing current: own bias, both mirrors, outputs held mid-window
 xbias vdda_bias 0 vdda_bias vbp vbpc vbn vbnc tapir_bias
@@ -62,12 +69,17 @@ set num_threads=1
 op
 let supply = v(vdda)
 let half = supply/2
+let io = v(iovdd)
 set supply = $&supply
 set half = $&half
+set io = $&io
 
 * static thresholds
+* The pad's io supply goes off with the oscillator's. With 3.3 V across the idle pad devices the
+* held triggers' operating points needed gmin stepping and landed on the wrong branch.
 alter vdda_osc dc = 0
 alter vdda_bias dc = 0
+alter vio dc = 0
 dc vin_high 0 $supply 2m
 meas dc vh_static when v(out_high)=$half fall=1
 set vh = $&vh_static
@@ -76,8 +88,12 @@ meas dc vl_static when v(out_low)=$half rise=1
 set vl = $&vl_static
 
 * oscillator: period, swing and slopes between the thresholds, from the third period on
+* The switch's gates kick the node back across a threshold for about a nanosecond at each turn,
+* since Cr sits behind the pad resistor, so the ramps are timed on Cr's own voltage (refpad) and
+* each trip is looked for on the node after the ramp has passed the capacitor's mark.
 set offset = 5m
 alter vdda_osc dc = $supply
+alter vio dc = $io
 tran 10n 40u
 meas tran edge_first when v(osc_ref)=$half rise=2
 meas tran edge_last when v(osc_ref)=$half rise=4
@@ -86,10 +102,19 @@ meas tran node_max max v(xdut.cref) from=edge_first to=edge_last
 meas tran node_min min v(xdut.cref) from=edge_first to=edge_last
 let rise_start = $vl + $offset
 let rise_end = $vh - $offset
-meas tran rise_start_time when v(xdut.cref)=rise_start rise=3
-meas tran rise_end_time when v(xdut.cref)=rise_end rise=3
-meas tran fall_start_time when v(xdut.cref)=rise_end fall=3
-meas tran fall_end_time when v(xdut.cref)=rise_start fall=3
+meas tran rise_start_time when v(refpad)=rise_start rise=3
+meas tran rise_end_time when v(refpad)=rise_end rise=3
+meas tran fall_start_time when v(refpad)=rise_end fall=3
+meas tran fall_end_time when v(refpad)=rise_start fall=3
+
+* trigger delay at the third crossing of each threshold, from the node at VH or VL to the
+* channel's output at mid-rail: the time over which the trigger decides, plus the delay of the
+* controller's output gates
+meas tran cross_high when v(xdut.cref)=$vh rise=1 td=$&rise_end_time
+meas tran flip_high when v(osc_ref)=$half rise=1 td=$&cross_high
+meas tran cross_low when v(xdut.cref)=$vl fall=1 td=$&fall_end_time
+meas tran flip_low when v(osc_ref)=$half fall=1 td=$&cross_low
+
 let slope_rise = (rise_end - rise_start)/(rise_end_time - rise_start_time)
 let slope_fall = (rise_end - rise_start)/(fall_end_time - fall_start_time)
 let time_charge = (node_max - node_min)/slope_rise
@@ -101,16 +126,6 @@ set time_charge = $&time_charge
 set time_discharge = $&time_discharge
 let frequency = 1/period
 set frequency = $&frequency
-
-* trigger delay at the third crossing of each threshold, from the node at VH or VL to the
-* channel's output at mid-rail: the time over which the trigger decides, plus the delay of the
-* controller's output gates
-meas tran cross_high when v(xdut.cref)=$vh rise=3
-set cross_high = $&cross_high
-meas tran flip_high when v(osc_ref)=$half rise=1 td=$cross_high
-meas tran cross_low when v(xdut.cref)=$vl fall=3
-set cross_low = $&cross_low
-meas tran flip_low when v(osc_ref)=$half fall=1 td=$cross_low
 let decide_high = flip_high - cross_high
 let decide_low = flip_low - cross_low
 set decide_high = $&decide_high
@@ -119,6 +134,7 @@ set decide_low = $&decide_low
 * timing current noise at the oscillation frequency, outputs at mid-window
 let vmid = ($vh + $vl)/2
 alter vdda_osc dc = 0
+alter vio dc = 0
 alter vdda_bias dc = $supply
 alter vhold dc = vmid
 alter vsrc_idle dc = vmid

@@ -1,6 +1,7 @@
 tapir offset: loop delay, turn step and ramps of the sense channel on two sensor loads
 .include ../spice/tapir_top.spice
 .include sensor.spice
+.include pad_equivalent.spice
 
 .param vdd=1.2 vddd=1.2
 .param c_low=10p c_high=16p
@@ -10,6 +11,10 @@ tapir offset: loop delay, turn step and ramps of the sense channel on two sensor
 * 1.5 pF from 12 and 14 pF and from Cr at every corner, so the model is checked at loads it was
 * not fitted at.
 vdda vdda 0 {vdd}
+* io supply of the pad cells at 3.3 V (3.0 V at ss_cold, 3.6 V at ff_hot), where the kit's io
+* libraries are characterised. The corners set only the core supplies, so it follows vdda.
+.param vio={3.3 + 2.5*(vdd - 1.2)}
+vio iovdd 0 {vio}
 ven en 0 pwl(0 0 0.1u 0 0.11u {vdd})
 * The high load's run waits 7 us for the bias, which settles to 1 mV within 5.3 us at every
 * corner and crossing, and its first charge takes 6 us more before the first ramp that is fitted.
@@ -18,14 +23,19 @@ ven en 0 pwl(0 0 0.1u 0 0.11u {vdd})
 * microsecond of each other.
 vrun_high run_high 0 pwl(0 0 7u 0 7.01u {vdd})
 vrun_low run_low 0 pwl(0 0 15.3u 0 15.31u {vdd})
-xdut_low vdda 0 en 0 run_low sense_low idle_low osc_low tapir_top
-xsensor_low sense_low 0 tapir_sensor c={c_low}
-xdut_high vdda 0 en 0 run_high sense_high idle_high osc_high tapir_top
-xsensor_high sense_high 0 tapir_sensor c={c_high}
+* Each sense pin joins its bonded pad at padres, with the sensor on the pad. The reference pins
+* are idle, held at vssa, and carry no pad.
+xdut_low vdda 0 en 0 run_low sense_low refpad_low idle_low osc_low tapir_top
+xpad_low 0 vdda 0 iovdd sense_low_pad sense_low 0 tapir_pad_equivalent
+xsensor_low sense_low_pad 0 tapir_sensor c={c_low}
+xdut_high vdda 0 en 0 run_high sense_high refpad_high idle_high osc_high tapir_top
+xpad_high 0 vdda 0 iovdd sense_high_pad sense_high 0 tapir_pad_equivalent
+xsensor_high sense_high_pad 0 tapir_sensor c={c_high}
 
 * Pad capacitance at mid-window, read by the AC analysis below on a copy of the sense pin's pad
 * alone on net pad_probe. A deck without a pad on the sense pins leaves the net empty and reads 0.
 vpad pad_probe 0 dc 0 ac 1
+xpad_probe 0 vdda 0 iovdd pad_probe pad_probe_res 0 tapir_pad_equivalent
 
 * The turn at VL after each channel's third rising edge is the last that the figures use, so the
 * run stops once both channels have made it. The turns, not the ramps, take most of the time

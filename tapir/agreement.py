@@ -130,8 +130,12 @@ def top_instances(lines):
     return found
 
 
+# Positions of run_ref and refpad among tapir_top's pins
+RUN_REF, REFPAD = 3, 6
+
+
 def check_pads(decks):
-    """Every sensor pin in the decks must carry the same pad cells as the offset deck's pad probe.
+    """Every sensor pin, and Cr's net where it runs, must carry the same pad cells as the offset deck's pad probe.
 
     The model adds the probe's capacitance to every load, so a pad on a sensor pin that the probe
     lacks, or the other way round, would go uncounted or be counted twice.
@@ -145,6 +149,8 @@ def check_pads(decks):
         pins = [nodes[0] for nodes, cell in instances if cell == "tapir_sensor"]
         if not pins:
             raise AgreementError(f"the {name} deck has no sensor")
+        # Cr's net (refpad) of every IP whose reference channel runs
+        pins += [nodes[REFPAD] for nodes, cell in instances if cell == "tapir_top" and nodes[RUN_REF] != "0"]
         for pin in pins:
             if on(instances, pin) != probe:
                 raise AgreementError(f"the {name} deck's sensor pin {pin} carries {on(instances, pin) or 'no pad'}, "

@@ -124,34 +124,27 @@ def test_the_project_decks_carry_matching_pads(tmp_path):
     agreement.check_pads(project_decks(tmp_path))
 
 
-PAD_LINES = {
-    "low": "xpad_low sense_low iovdd 0 tapir_pad",
-    "high": "xpad_high sense_high iovdd 0 tapir_pad",
-    "probe": "xpad_probe pad_probe iovdd 0 tapir_pad",
-    "sense": "xpad sense iovdd 0 tapir_pad",
-}
+def without(decks, deck, instance):
+    lines = [line for line in decks[deck].splitlines() if not line.startswith(instance + " ")]
+    assert len(lines) == len(decks[deck].splitlines()) - 1
+    return {**decks, deck: "\n".join(lines) + "\n"}
 
 
-def with_pads(decks, offset_pads, agreement_pads):
-    def added(text, names):
-        lines = text.splitlines()
-        return "\n".join(lines[:2] + [PAD_LINES[name] for name in names] + lines[2:]) + "\n"
-    return {"offset": added(decks["offset"], offset_pads), "agreement": added(decks["agreement"], agreement_pads)}
-
-
-def test_pads_on_every_sensor_pin_and_the_probe_pass(tmp_path):
-    agreement.check_pads(with_pads(project_decks(tmp_path), ("low", "high", "probe"), ("sense",)))
-
-
-@pytest.mark.parametrize("offset_pads, agreement_pads", [
-    (("low", "high"), ("sense",)),
-    (("low", "high", "probe"), ()),
-    (("high", "probe"), ("sense",)),
-    (("probe",), ()),
+@pytest.mark.parametrize("deck, instance", [
+    ("offset", "xpad_probe"), ("offset", "xpad_low"), ("offset", "xpad_high"),
+    ("agreement", "xpad_sense"), ("agreement", "xpad_ref"),
 ])
-def test_a_pad_missing_on_a_pin_or_the_probe_fails(tmp_path, offset_pads, agreement_pads):
+def test_a_pad_missing_on_a_pin_or_the_probe_fails(tmp_path, deck, instance):
     with pytest.raises(agreement.AgreementError):
-        agreement.check_pads(with_pads(project_decks(tmp_path), offset_pads, agreement_pads))
+        agreement.check_pads(without(project_decks(tmp_path), deck, instance))
+
+
+def test_a_pad_on_the_probe_alone_fails(tmp_path):
+    decks = project_decks(tmp_path)
+    lines = decks["offset"].splitlines()
+    decks["offset"] = "\n".join(lines[:2] + ["xextra pad_probe 0 tapir_pad_cell"] + lines[2:]) + "\n"
+    with pytest.raises(agreement.AgreementError):
+        agreement.check_pads(decks)
 
 
 def test_instances_inside_subcircuits_and_the_control_block_are_skipped():

@@ -350,3 +350,48 @@ solves every copy, and once the supplies differ the copies trip at different mom
 CPU grows about as the square of its copies. The bench now runs two copies twice (drift, then
 step, chosen by the parameter stepped) at trtol=2 as the mismatch deck does, 567 and 527 CPU
 seconds. That is still well above the few minutes that the plan allowed.
+
+## Sense pad
+
+**The kit's analog pad cell stalled every transient.** With a copy of sg13g2_IOPadAnalog on both
+capacitor nets, the mismatch deck at tt did not reach 19 us in 900 s (29 s without it). The kit's
+dantenna diode is the cause: in ngspice 45 its darea model falls into the breakdown branch over the
+whole reverse range, from 3 n Vt (about 80 mV) on, so its current and diffusion charge step there,
+and a timing node charging from 0 V crosses that point slowly. The solver options that let it
+through (trtol=7, second-order gear, trapezoidal) are the ones the benches had given up on. The long
+benches carry an equivalent that keeps every other device of the cell and puts the kit's n+ ESD
+diode, whose reverse characteristic is smooth, in place of the dantenna (doc/pad.md).
+
+**Merged NMOS clamp short of 10 fF.** The NMOS clamp's 20 fingers merged into one device with ng=20,
+with the fingers' summed drain area and perimeter, gave 48.4 fF at 0.6 V and tt against the cell's
+58.5 fF. With ng=1 it gave 58.5 fF but 30 to 35% less leakage, because the channel of a 4.4 um finger
+leaks more per micron than one 88 um wide. The merged device keeps ng=20, and the n+ diode that
+stands in for the dantenna is sized for the missing 10 fF as well (85.5 um2). The PMOS clamp merged
+with ng=40 matches its fingers in both.
+
+**The equivalent's leakage misses its rows.** The cell's leakage at tt is 81 to 190 pA into the pad
+at 0.3 to 0.9 V, and about 135 to 221 pA of that is the dantenna's breakdown-branch current (about
+45 pA a diode at 27 C, whatever its size), the same current that stalls the transient. No smooth
+kit device follows it, so the equivalent leaks -53 to -29 pA there and misses the 3% rows at every
+corner. The rows stand, listed in signoff/pending. The capacitance rows are met within 0.53%.
+
+**Loop delay of 0.5 ns on Cr in the offset bench.** With Cr behind the pad resistor, the switch's
+gates kick the timing node back across VH for about a nanosecond just before the charge path turns
+off, and the bench took the last crossing before the turn, so td_rise on Cr read 0.53 ns and the
+model missed the agreement row by 1.7% at tt. The ramp's own crossing is now the first after the
+previous turn (a planted kick in the offset tests checks it), and the agreement is 0.012%.
+
+**Jitter deck: held Schmitt trigger on the wrong branch.** With 3.3 V of io supply on the pad copy
+while the IP's own supply was switched off for the triggers' operating points, those points needed
+gmin stepping and the trigger held below VH landed on the wrong branch. The io supply now goes off
+with the oscillator's and back on for the transient. At ss_cold the node's kick before each turn
+(see above) then crossed VH - 5 mV as well and the deck counted a ramp too many, so it now times the
+ramps on Cr's own voltage and looks for each trip on the node after them.
+
+**ngspice crashed at the end of four conversions.** Four convert runs with the pads (tt, 12 and 14
+pF, at 0 and 100 ohm of lead) wrote their raw files and then stopped with "corrupted size vs.
+prev_size" (exit -6), so signoff counted them as failed. Each was one of the first two runs of a
+six-run `signoff sim` command. The same deck ran clean in 13 other runs with the pads (and 7
+without), the 0 ohm pair among them when run as a command of its own. No fix is in. The crash is in
+ngspice's exit after a run that d_cosim drives, as the note on the XSPICE clock above found, and it
+can fail a CI run.
