@@ -250,7 +250,7 @@ def supply(folder):
 # Drift bench: a steady copy and a moving one, run by one fixed enable sequence in the sequencer's
 # order. The moving copy's vdda drifts over the counted windows, or steps as the sense window opens.
 DRIFT_COPIES = ("steady", "moving")
-DRIFT_PERIODS = 8
+DRIFT_PERIODS = 4
 MOVES_MV = {"drift": -10.0, "step": -5.0}
 HALF_CYCLE = 31.25e-9
 

@@ -14,7 +14,7 @@ RUN_DELAY = 0.25e-6
 CHARGE = {"ref": 5.0e-6, "sense": 5.2e-6}
 PERIOD = {"ref": 5.08e-6, "sense": 5.07e-6}
 # (channel, counted periods) of each window, in order
-WINDOWS = [("ref", 4), ("sense", 8), ("ref", 4)]
+WINDOWS = [("ref", 2), ("sense", 4), ("ref", 2)]
 
 
 def copy_edges(scale, extra_edge=False):
@@ -156,8 +156,8 @@ def test_step_moves_the_ratio_by_half_its_sense_share(tmp_path, stepped):
 def test_linear_drift_nearly_cancels(tmp_path, drifting):
     bench(tmp_path)
     figures = drift(tmp_path)
-    # the first reference window alone against the sense window sees about 0.3% of the drift
-    assert abs(figures["first_window_change_pct"]) > 0.25
+    # the first reference window alone against the sense window sees about 0.19% of the drift
+    assert abs(figures["first_window_change_pct"]) > 0.15
     assert figures["ratio_change_pct"] < 0.02
 
 
