@@ -136,6 +136,7 @@ layout-match: build/layout/tapir_core.gds setup
 	$(PYTHON) -m layout.matching build/extracted/tapir_core.spice
 
 # Crossings, outside CI: each block's shortest bench once at every crossing, on the extracted core
+# A conversion at 129 kHz (ff, wcs, -20 C) lasts about 200 us, past the convert deck's own end.
 CROSSING_CORNERS := ss_cold_1v32,ff_hot_1v08,ss_bcs_hot_1v08,ff_wcs_cold_1v32
 CROSSING_BENCHES ?= bias splitpath window offset startup convert
 
@@ -143,7 +144,7 @@ crossings: all setup
 	$(call need,signoff,install the signoff command)
 	mkdir -p build/crossings
 	status=0; for bench in $(CROSSING_BENCHES); do \
-	  case $$bench in startup) at="--at ramp=0,1u";; convert) at="--at cs=12p,14p";; *) at="";; esac; \
+	  case $$bench in startup) at="--at ramp=0,1u";; convert) at="--at cs=12p,14p --at t_stop=230u";; *) at="";; esac; \
 	  signoff sim crossings/tapir.toml $$bench $$at --corner $(CROSSING_CORNERS) -j $(JOBS) \
 	    --out build/crossings/$$bench 2>&1 | tee build/crossings/$$bench.log || status=1; \
 	done; exit $$status

@@ -28,6 +28,13 @@ xpad_sense 0 vdda 0 iovdd sense_pad sense 0 tapir_pad_equivalent
 xsensor sense_pad 0 tapir_sensor c={cs} lead={lead}
 xpad_ref 0 vdda 0 iovdd refpad refpad_res 0 tapir_pad_equivalent
 
+* The run ends at a fixed time, after done at every corner: a conversion at 14 pF ends by about
+* 140 us at ff_hot. A stop on done left ngspice corrupting its heap while it wrote the raw file
+* after d_cosim's run was cut short, in about one conversion in four (doc/failures.md); running on
+* with the IP powered down costs a few seconds. The crossings pass a later end.
+.param t_stop=160u
+.csparam t_stop={t_stop}
+
 .control
 set num_threads=1
 * Gates by their schematic and their extracted (flat) names: ngspice saves the ones that exist
@@ -43,9 +50,7 @@ save v(vdda) v(osc_ref) v(osc_sense) v(run_ref) v(run_sense) v(en) v(done) v(err
 + v(xdut.xcore.x_ref_chg_p) v(xdut.xcore.x_ref_chg_n) v(xdut.xcore.x_ref_dis_p) v(xdut.xcore.x_ref_dis_n)
 + v(xdut.xcore.x_sense_chg_p) v(xdut.xcore.x_sense_chg_n) v(xdut.xcore.x_sense_dis_p) v(xdut.xcore.x_sense_dis_n)
 
-* A conversion at ss_cold and 14 pF lasts about 160 us, so the run stops once done rises.
-stop when v(done) > 0.6
-tran 20n 200u
+tran 20n $&t_stop
 write convert.raw
 
 * Cr and Cs as simulated, for the expected ratio
