@@ -13,14 +13,46 @@ CORNERS = ("tt", "ss_cold", "ff_hot")
 START = "<!-- characteristics: written by doc/table.py -->"
 END = "<!-- end of characteristics -->"
 
-# What each bench simulates; the agreement bench's own row compares the model with the transistors
-ROW_NETLISTS = {"model_agreement": "model against extracted"}
-NETLISTS = {
-    "convert": "extracted", "mismatch": "extracted", "startup": "extracted", "supply": "extracted",
-    "current": "extracted", "jitter": "extracted", "agreement": "extracted", "core": "extracted",
-    "bias": "schematic", "splitpath": "schematic", "window": "schematic",
-    "sequencer": "model", "flow": "routed logic",
+# The netlist behind each row. "extracted core" is tapir_core as extracted from its layout, with
+# tapir_bias, Cr, the pads and the routes outside the core from their schematics.
+EXTRACTED = "extracted core"
+ROW_NETLISTS = {
+    "ratio_error": EXTRACTED, "ratio_sigma": EXTRACTED, "duty_ref": EXTRACTED, "duty_sense": EXTRACTED,
+    "startup": EXTRACTED, "supply_ratio": EXTRACTED, "active_current": EXTRACTED,
+    "powerdown_current": EXTRACTED,
+    "jitter": "schematic cells (trigger, mirrors, bias), period and slopes from the extracted core",
+    "model_agreement": "model against the extracted core",
+    "function_typical": f"{EXTRACTED} and sequencer RTL", "function": f"{EXTRACTED} and sequencer RTL",
+    "bias_startup": EXTRACTED, "sequencer_bench": "model and sequencer RTL", "sequencer_unknowns": "sequencer RTL",
+    "flow_setup_slack": "routed sequencer", "flow_hold_slack": "routed sequencer",
+    "flow_violations": "routed sequencer",
+    "bias_loop_gain": "schematic (tapir_bias)", "bias_startup_current": "schematic (tapir_bias)",
+    "bias_wake": "schematic (tapir_bias)",
+    "splitpath_gap_min": "schematic (split-path controller)", "splitpath_gap_max": "schematic (split-path controller)",
+    "convert_gap": EXTRACTED, "startup_logic_ramp": EXTRACTED, "bias_startup_logic_ramp": EXTRACTED,
+    "trigger_window": "schematic (Schmitt trigger)", "trigger_window_supply": "schematic (Schmitt trigger)",
+    "trigger_low_headroom": "schematic (Schmitt trigger)", "trigger_high_headroom": "schematic (Schmitt trigger)",
+    "offset_vh": "schematic (Schmitt trigger)", "offset_vl": "schematic (Schmitt trigger)",
+    "offset_c_pad": "schematic (pad equivalent of kit devices)",
+    "offset_td_rise_limit": EXTRACTED, "offset_td_fall_limit": EXTRACTED,
+    "pad_capacitance_03": "schematic (pad cell copy and its equivalent)", "pad_capacitance_06": "schematic (pad cell copy and its equivalent)",
+    "pad_capacitance_09": "schematic (pad cell copy and its equivalent)", "pad_leakage_03": "schematic (pad cell copy and its equivalent)",
+    "pad_leakage_06": "schematic (pad cell copy and its equivalent)", "pad_leakage_09": "schematic (pad cell copy and its equivalent)",
+    "drift_ratio": EXTRACTED, "drift_count": EXTRACTED, "drift_step_ratio": EXTRACTED,
+    "drift_step_count": EXTRACTED,
+    "channel_match": "extracted core alone",
 }
+# The offset deck's fitted figures (currents, Cp, delays, gaps, steps, dumps) run on the extracted core
+OFFSET_FITTED = re.compile(r"offset_(ip|in|cp_up|cp_down|(td_rise|td_fall|gap_high|gap_low|step_high|step_low|"
+                           r"dump_high|dump_low)_\d+p)$")
+
+
+def netlist_of(name):
+    if name in ROW_NETLISTS:
+        return ROW_NETLISTS[name]
+    if OFFSET_FITTED.match(name):
+        return EXTRACTED
+    raise KeyError(f"no netlist is named for the row {name}")
 
 
 def rows(configs):
@@ -69,9 +101,8 @@ def table(configs, value_files):
         if figures is None:
             missing.append(row["name"])
             continue
-        bench = row["figure"].split(".")[0]
         cells = [shown(row, figures.get(corner, [])) for corner in CORNERS]
-        netlist = ROW_NETLISTS.get(row["name"], NETLISTS.get(bench, bench))
+        netlist = netlist_of(row["name"])
         lines.append(f"| {row['name']} | {row['about']} | {limit(row)} | {row.get('unit', '')} | " + " | ".join(cells) + f" | {netlist} |")
     return "\n".join(lines), missing
 
