@@ -6,7 +6,10 @@ range, start-up and stability at the worst corner, the sequencer's mode changes,
 longest run), and only faults that a failing case could show were kept. The plan carries every fix
 below. A second reading of the plan added cases S1 to S4, which were checked against the circuit and
 logic as built. Cases R8 to R12 came from reading the first circuit's netlists, waveforms and
-sign-off run against the plan for the corners, the layout and the model.
+sign-off run against the plan for the corners, the layout and the model. Cases R13 to R18 came from
+running the landed IP as the chip carries it: the kit's analog pad cell on the sense pin, a long
+sensor lead, a supply that moves between the count windows, and the model at loads it was not
+fitted at. R16 and R17 (the drawn core's asymmetries and a swap mode) are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -110,6 +113,41 @@ sign-off run against the plan for the corners, the layout and the model.
        at two of them, and no resize tried brings it back (doc/failures.md).
      - make crossings and doc/crossings.md (every other row met at every crossing, extracted core);
        trigger_window_supply, out of reach and listed in signoff/pending
+   * - R13
+     - The sense pin reaches the sensor through the kit's analog pad cell, 0.26 to 0.30 pF that the
+       reference never sees: +2.1 to +2.4% of ratio error on the sense channel alone.
+     - high
+     - An identical unbonded pad cell on Cr's net (refpad), and the rppd of the cell's secondary
+       protection copied in front of Cr, so both capacitors sit behind one rppd and beside one pad
+       cell. The long benches carry an equivalent of kit devices, because the cell's dantenna
+       diodes stall a transient. What is left is Cpad (1/Cs - 1/Cr), up to +0.35% at ss_cold and
+       12 pF.
+     - ratio_error, function and every whole-IP row with both pads in the deck; pad_capacitance
+       rows (equivalent against the cell); pad_leakage rows, unmet and listed in signoff/pending
+   * - R14
+     - The period follows vdda at 0.073% a millivolt, and the reference and sense windows were
+       counted one after the other, so a supply drift during a conversion landed on the ratio.
+     - high
+     - The sequencer counts half the reference periods, the sense periods, then the other half,
+       so a linear drift cancels to first order. n = 1 keeps one reference window.
+     - drift_ratio (10 mV of drift over the counted windows, at most 0.05%), with the count
+       ratio and a 5 mV step printed beside it; function at every corner; sequencer_bench
+   * - R15
+     - The model was fitted at the loads it was compared at, so model_agreement could not fail.
+     - medium
+     - The offset deck fits the model on 10 and 16 pF, at least 1.5 pF from 12 and 14 pF and from
+       Cr at every corner, and the model is compared at 12 and 14 pF. The linearity figure is
+       taken from the transistors' convert runs.
+     - model_agreement at 12 and 14 pF; offset_td_rise_limit and offset_td_fall_limit, now read on
+       the edge-time deck at the slopes of 12 pF and Cr, as their bars were set
+   * - R18
+     - Adding the chip's figures to every whole-IP deck as first planned would have taken CI to
+       about 330 CPU minutes against 210.
+     - high
+     - The pad equivalent costs about 6% on the whole-IP decks, the drift bench runs two copies a
+       run at n = 4 with a fixed enable sequence, the refit reuses the offset deck, and the
+       start-up fault is caught on the bias bench in seconds.
+     - the CPU table in the README, from the CI run
    * - S1
      - No figure measured the gap between the two paths. An overlap of 2 ns at each edge shifts both
        periods alike and passes every binding row.

@@ -392,6 +392,8 @@ ramps on Cr's own voltage and looks for each trip on the node after them.
 pF, at 0 and 100 ohm of lead) wrote their raw files and then stopped with "corrupted size vs.
 prev_size" (exit -6), so signoff counted them as failed. Each was one of the first two runs of a
 six-run `signoff sim` command. The same deck ran clean in 13 other runs with the pads (and 7
-without), the 0 ohm pair among them when run as a command of its own. No fix is in. The crash is in
-ngspice's exit after a run that d_cosim drives, as the note on the XSPICE clock above found, and it
-can fail a CI run.
+without), the 0 ohm pair among them when run as a command of its own. Each failed log shows the
+stop on done, then "Too many iterations without convergence" as the cut-short transient returned,
+then the crash while the raw file was written, as with the XSPICE clock above. The convert deck now
+runs to a fixed end (160 us, after done at every corner; about 141 us at ff_hot and 14 pF) with no
+stop condition. The IP is powered down after done, so the extra time costs a few seconds.
