@@ -17,8 +17,10 @@ built on IHP SG13G2 with sg13_lv devices, for a 1.08 to 1.32 V supply over -20 t
    | start-up from   |            |  x_sense: the same                       |--> osc_sense
    | the en edge     |            +------+----------------------------+------+
    +-----------------+                   | cref                       | sense
-                                   Cr: 2 x cap_cmim            sense pin -- 100 ohm -- Cs
-                                   (13.0 pF at typical)                 (sensor, bench model)
+                                       rppd                  padres of the sense pad cell
+                                         | refpad                     | rppd
+                              Cr: 2 x cap_cmim (13.0 pF)         pad -- 100 ohm -- Cs
+                              + unbonded pad cell copy               (sensor, bench model)
 
    tapir_sequencer (SystemVerilog): clk 16 MHz, start, n[7:0], osc_ref, osc_sense
         -> en, run_ref, run_sense, busy, done, error, count_ref, count_sense

@@ -32,8 +32,10 @@ every corner.
    | start-up from   |            |  x_sense: the same, mirrored             |--> osc_sense
    | the en edge     |            +------+----------------------------+------+
    +-----------------+                   | cref                       | sense
-                                   Cr: 2 x cap_cmim            sense pin -- 100 ohm -- Cs
-                                   (13.0 pF at typical)                 (sensor)
+                                       rppd                  padres of the sense pad cell
+                                         | refpad                     | rppd
+                              Cr: 2 x cap_cmim (13.0 pF)         pad -- 100 ohm -- Cs
+                              + unbonded pad cell copy               (sensor, bench model)
 
    tapir_sequencer: clk 16 MHz, rst_n, start, n[7:0], osc_ref, osc_sense
         -> en, run_ref, run_sense, busy, done, error, count_ref[20:0], count_sense[20:0]
@@ -49,8 +51,15 @@ Magic. The bias, Cr and the routes to Cr and the sense pin stay outside the core
 | vdda, vssa | supply | analog supply, 1.08 to 1.32 V |
 | en | input | wakes the bias; low is power-down |
 | run_ref, run_sense | input | runs one oscillator; at most one is high |
-| sense | analog | sensor electrode; the sensor's other plate is at vssa |
+| sense | analog | sensor electrode; joined to padres of a bonded sg13g2_IOPadAnalog, whose pad carries the sensor (other plate at vssa) |
+| refpad | analog | Cr's net; joined to the pad of a second sg13g2_IOPadAnalog, left unbonded, placed beside the sense pad, its padres open |
 | osc_ref, osc_sense | output | oscillator outputs, low while idle |
+
+The integrator places the two analog pad cells side by side in the pad ring, both on the chip's io
+supply. The unbonded one is a matched copy of the bonded one: it puts the same pad capacitance and
+leakage on Cr's net as the bonded cell puts on the sensor, and tapir_top puts an rppd equal to the
+cell's secondary protection resistor in front of Cr, so the pad and its resistor cancel in the
+ratio (see "Sense pad").
 
 The analog IP's inputs are logic levels from the sequencer's supply vddd, a separate net at the same
 voltage as vdda, so no level shifter is needed.
