@@ -59,6 +59,20 @@ def values_rows(spec):
     return {(row["row"], row["where"]): (float(row["value"]), row["netlist"]) for row in rows}
 
 
+EXTRACTED_HEADER = "* tapir_core, extracted by Magic"
+
+
+def core_netlist(run):
+    """'extracted core' where the run's cells hold tapir_core as extracted, 'schematic core' otherwise."""
+    path = run / "cells.spice"
+    if not path.is_file():
+        raise ValueError(f"{path} is missing")
+    lines = [line.strip() for line in path.read_text().splitlines()]
+    if not any(line.lower().startswith(".subckt tapir_core ") for line in lines):
+        raise ValueError(f"{path} holds no tapir_core")
+    return "extracted core" if EXTRACTED_HEADER in lines else "schematic core"
+
+
 def convert_point(spec, corner, load, rows):
     """Sensor, Cr and edge-time ratio T_sense / T_ref of one convert run, and its netlist."""
     run = Path(spec) / "convert" / f"{corner}_cs_{load}"
@@ -79,7 +93,8 @@ def convert_point(spec, corner, load, rows):
     key = ("ratio_error", f"{corner} cs={load}")
     if key not in rows:
         raise ValueError(f"values.csv has no ratio_error at {key[1]}")
-    printed, netlist = rows[key]
+    printed, _ = rows[key]
+    netlist = core_netlist(run)
     error = (ratio / (cs / cr) - 1) * 100
     if abs(abs(error) - printed) > 5e-4:
         raise ValueError(f"{run}: the periods give a ratio error of {error:+.5f} %, values.csv {printed} %")

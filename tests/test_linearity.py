@@ -61,6 +61,8 @@ def write_spec(spec, errors, corner="tt", cr=CR, netlist="extracted"):
         (run / "post.log").write_text(f"period_ref_us = {PERIOD_REF_US:.12g}\nperiod_sense_us = {sense:.12g}\n"
                                       f"count_ref = 1300\n")
         (run / "capacitors.txt").write_text(f"cr = {cr:.6E}\ncs = {cs:.6E}\nn = 8\n")
+        header = "* tapir_core, extracted by Magic\n" if netlist == "extracted" else ""
+        (run / "cells.spice").write_text(f"{header}.subckt tapir_core vdda vssa\n.ends tapir_core\n")
         rows.append(f"ratio_error,{corner} cs={load},{abs(error):.6g},%,{netlist}")
     (spec / "values.csv").write_text("\n".join(rows) + "\n")
 
@@ -71,7 +73,7 @@ def test_transistor_departure_has_its_sign_and_size(tmp_path, sign):
     errors = (0.10, 0.10 + sign * 0.01, 0.10)
     write_spec(tmp_path, errors)
     deviation, measured, netlist = transistor_linearity(tmp_path, "tt")
-    assert netlist == "extracted"
+    assert netlist == "extracted core"
     assert measured == pytest.approx(errors, abs=1e-6)
     assert deviation == pytest.approx(sign * 0.01, rel=0.01)
 
@@ -93,7 +95,14 @@ def test_transistor_mode_prints_a_transistor_figure(tmp_path, capsys):
     assert main(["--transistors", str(tmp_path), "--corners", "tt"]) == 0
     out = capsys.readouterr().out
     assert out.startswith("transistor figure")
-    assert "tt (extracted)" in out and "+0.0100 %" in out
+    assert "tt (extracted core)" in out and "+0.0100 %" in out
+
+
+def test_a_schematic_core_is_named_so(tmp_path):
+    # signoff's values.csv says schematic for every run that holds a schematic cell, so the netlist
+    # is read from the run's own cells
+    write_spec(tmp_path, (0.10, 0.11, 0.10), netlist="schematic")
+    assert transistor_linearity(tmp_path, "tt")[2] == "schematic core"
 
 
 def test_model_mode_prints_a_model_figure(tmp_path, capsys):
@@ -118,6 +127,8 @@ def broken(spec, case):
     elif case == "values_disagree":
         text = (spec / "values.csv").read_text().replace("tt cs=13p,0.11,", "tt cs=13p,0.21,")
         (spec / "values.csv").write_text(text)
+    elif case == "no_cells":
+        (run / "cells.spice").unlink()
     elif case == "no_values":
         (spec / "values.csv").unlink()
     elif case == "other_corner":
@@ -126,7 +137,7 @@ def broken(spec, case):
 
 
 @pytest.mark.parametrize("case", ["missing_run", "missing_period", "garbled", "wrong_load", "other_cr",
-                                  "values_disagree", "no_values", "other_corner"])
+                                  "values_disagree", "no_cells", "no_values", "other_corner"])
 def test_broken_runs_fail(tmp_path, case):
     write_spec(tmp_path, (0.10, 0.11, 0.10))
     broken(tmp_path, case)
