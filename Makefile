@@ -95,6 +95,7 @@ check: all setup
 	status=0; $(MAKE) --no-print-directory layout-rules layout-match || status=1; \
 	$(MAKE) --no-print-directory linearity || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
+	$(MAKE) --no-print-directory linearity-transistors || status=1; \
 	echo; echo "Open items (signoff/pending):"; cat signoff/pending; \
 	echo; echo "Sign-off verdicts and the items that did not pass:"; \
 	grep -h -E "^(FAIL|OPEN) |^ +fail |^SIGNOFF" build/signoff-*.log || true; exit $$status
