@@ -206,78 +206,64 @@ to the sensor alike, because the sense pin's pad has a matched copy on the Cr ne
 The agreement bench measures every parameter at each corner on the extracted core with the offset
 deck (benches/offset.sp, run by the bench itself). The deck runs the sense channel on 10 and
 16 pF, loads that no agreement row names and that lie at least 1.5 pF from 12 and 14 pF and from Cr
-at every corner, and an AC analysis reads the pad's capacitance on a copy of the pad alone. The
-bench writes a parameter file, runs the model in Icarus and compares its ratio with the
-transistors' edge-time ratio from its own deck (benches/agreement.sp, the reference channel on Cr
-and the sense channel on the sensor, each on its own bias, two periods a channel). The delay, step
-and dump of 12 pF, 14 pF and Cr are interpolated between the two fit loads, so the comparison is
-made at loads that the fit never saw. The files model/tapir_tt.params, tapir_ss_cold.params and
-tapir_ff_hot.params were copied from the bench's runs at 12 pF (`signoff sim signoff/tapir.toml
-agreement --corner CORNER --at cs=12p`, extracted core, commit 08a73af, 2026-12-26, 04:13 to 04:26
-UTC). The decks carry no pad yet, so C_pad is 0 in them.
+at every corner, each behind its pad, and an AC analysis reads the pad's capacitance on a copy of
+the pad alone. The bench writes a parameter file, runs the model in Icarus and compares its ratio
+with the transistors' edge-time ratio from its own deck (benches/agreement.sp, the reference
+channel on Cr and the sense channel on the sensor, each on its own bias, with both pads, two periods
+a channel). The delay, step and dump of 12 pF, 14 pF and Cr are interpolated between the two fit
+loads, so the comparison is made at loads that the fit never saw. The files model/tapir_tt.params,
+tapir_ss_cold.params and tapir_ff_hot.params were copied from the bench's runs at 12 pF, and their
+first lines name the run.
 
-The agreement at each corner, from those runs and the runs at 14 pF beside them (extracted core).
-The last column gives the parameter files fitted before at the run's own 12 pF and on Cr, against
-the same transistor ratios:
+<!-- agreement: written by doc/table.py -->
+<!-- end of agreement -->
 
-| Corner | Cs | model f_ref/f_sense | transistors f_ref/f_sense | difference (limit 0.3%) | fitted on 12 pF and Cr |
-|---|---|---|---|---|---|
-| tt | 12 pF | 0.921734 | 0.921855 | 0.013% | 0.006% |
-| tt | 14 pF | 1.07460 | 1.07465 | 0.005% | 0.011% |
-| ss_cold | 12 pF | 0.840955 | 0.841170 | 0.026% | 0.022% |
-| ss_cold | 14 pF | 0.977933 | 0.977521 | 0.042% | 0.042% |
-| ff_hot | 12 pF | 1.02353 | 1.02371 | 0.017% | 0.004% |
-| ff_hot | 14 pF | 1.19451 | 1.19464 | 0.011% | 0.076% |
-
-The model's periods come within 1.3 ns of the transistors' (5224.3 against 5225.5 ns for the
-reference channel at ss_cold and 14 pF), although
-the loop delay alone is 4 x 50 to 110 ns of each period, because the model counts each delay twice
-and takes the dumped charge off the next ramp.
+The model's periods come within 40 ns of the transistors' (5181 against 5150 ns for the reference
+channel at tt), although the loop delay alone is 4 x 50 to 110 ns of each period, because the model
+counts each delay twice and takes the dumped charge off the next ramp. Most of that difference is
+the rppd in front of each capacitor, which the model leaves out because it acts alike on both
+channels.
 
 `make linearity` sweeps the model over 21 sensor values from 12 to 14 pF at each corner
 (8 s, also run by `make check`). The largest departure of the model's f_ref/f_sense from the
-straight line through the end points is +0.0027% at tt, +0.0057% at ss_cold and +0.0026% at
-ff_hot, each at 12.9 pF (parameter files above). This is a model figure. The transistors' own figure
-comes from the convert runs of a sign-off run, `make linearity-transistors
-SPEC=build/signoff/tapir/spec`, as the departure of the edge-time ratio at 13 pF from the line
-through its values at 12 and 14 pF. Since Cs/Cr is itself a line in Cs, this is also the departure
-of the ratio error from a straight line, and it is what a two-point trim leaves.
+straight line through the end points is printed by it, and it is a model figure. The transistors'
+own figure comes from the convert runs of a sign-off run (`make linearity-transistors`, also run by
+`make check`), as the departure of the edge-time ratio at 13 pF from the line through its values at
+12 and 14 pF. Since Cs/Cr is itself a line in Cs, this is also the departure of the ratio error from
+a straight line, and it is what a two-point trim leaves. The periods are printed to six digits, so
+the departure is good to about 0.0003%.
 
-| Corner | ratio error at 12 / 13 / 14 pF | departure at 13 pF |
-|---|---|---|
-| tt | -0.0600 / -0.0959 / -0.1302% | +0.0019% |
-| ss_cold | +0.2582 / +0.0902 / -0.0559% | +0.0012% |
-| ff_hot | -0.0713 / -0.0472 / -0.0346% | +0.0043% |
-
-These come from `signoff sim signoff/tapir.toml convert --corner tt,ss_cold,ff_hot --at
-cs=12p,13p,14p` (extracted core, commit 08a73af, 2026-12-26, 04:26 to 04:53 UTC). The periods are
-printed to six digits, so the departure is good to about 0.0003%.
+<!-- linearity: written by doc/table.py -->
+<!-- end of linearity -->
 
 ## Sequencer
 
 The sequencer's self-checking testbench (tests/rtl/tapir_sequencer_model_tb.sv) runs the RTL
 around the model with the tt parameters, a 16 MHz clock and n = 64. Every count must equal the
 number of half clock cycles in n of the model's periods, within one count for each window that
-adds to it (two for count_ref), and the windows must run in the order reference, sense, reference. In the CI run above all
-43 checks passed (sequencer_bench 0) and no output was unknown after reset (sequencer_unknowns 0).
+adds to it (two for count_ref), and the windows must run in the order reference, sense, reference.
 
-| Case | Expected | Result |
-|---|---|---|
-| 12 pF | count_ref 10401.24, count_sense 9587.85 | 10401, 9588 |
-| 13 pF | count_ref 10401.24, count_sense 10382.44 | 10401, 10382 |
-| 14 pF | count_ref 10401.24, count_sense 11176.49 | 10401, 11176 |
-| n = 0 | error, no counting | as expected |
-| open sensor (only Cp) | error from the minimum-period check | as expected |
-| shorted sensor (no edge) | error after the 4096-cycle timeout | as expected |
-| start while busy | ignored, counts of the running conversion | as expected |
-| start in the cycle after done | a new conversion with the right counts | as expected |
-| one-cycle reset mid-conversion, then start | outputs at their reset values, then the right counts | as expected |
+<!-- sequencer: written by doc/table.py -->
+<!-- end of sequencer -->
+
+The same bench checks the cases below, each with its expected outcome, and a reset test in Icarus
+requires every output to be known after reset (sequencer_unknowns).
+
+| Case | Expected |
+|---|---|
+| n = 0 | error, no counting |
+| open sensor (only Cp) | error from the minimum-period check |
+| shorted sensor (no edge) | error after the 4096-cycle timeout |
+| start while busy | ignored, counts of the running conversion |
+| start in the cycle after done | a new conversion with the right counts |
+| one-cycle reset mid-conversion, then start | outputs at their reset values, then the right counts |
 
 The sequencer goes through the kit's stock OpenROAD flow on sg13g2_stdcell at 16 MHz with the slow
-(1.08 V, 125 C) and fast (1.32 V, -40 C) libraries and a 5% derate (doc/sequencer_flow.md). In the
-CI run above it took 874 cells (15406 um2) on a 186 x 186 um die. The worst setup slack is 30.0 ns
-(slow corner, the half-cycle path from the falling-edge synchronisers), the worst hold slack
-0.114 ns (fast corner), and the detailed router left no violation. The flow took 162 CPU seconds.
+(1.08 V, 125 C) and fast (1.32 V, -40 C) libraries and a 5% derate (doc/sequencer_flow.md). The
+worst setup path is the half-cycle path from the falling-edge synchronisers.
+
+<!-- flow: written by doc/table.py -->
+<!-- end of flow -->
 
 ![Routed sequencer](sequencer_layout.png)
 
@@ -330,7 +316,9 @@ devices are silent in a transient. The jitter bench (benches/jitter.sp) takes th
 - Timing current: the noise density of each mirror output at the oscillation frequency, with its
   output held at mid-window, integrated over its ramp as white noise.
 - Threshold noise: the Schmitt trigger's input-referred spectrum from 1 kHz to 1 GHz, solved a
-  few millivolts short of each trip with the controller's input inverter as its load. The trigger
+  few millivolts short of each trip with the controller's input inverter as its load (schematic
+  cells). The spectrum, which ngspice writes at 20 points a decade, is put on a uniform grid of
+  1 / (40 T) before it is weighted, so the correlation term below does not alias. The trigger
   decides over the time from the node's crossing to the channel's output edge (about 50 ns at tt
   and 100 ns at VH at ss_cold, measured in the same deck), so the spectrum is weighted by a box-car
   average over that time, a noise bandwidth of 1 / (2 t_decide). Above that bandwidth the
@@ -342,13 +330,13 @@ devices are silent in a transient. The jitter bench (benches/jitter.sp) takes th
   sample in its middle twice. The period between falling edges is the mirror case, and the larger
   of the two is taken.
 
-In the CI run above the estimate is 0.071% at tt, 0.141% at ss_cold and 0.056% at ff_hot, so
-the specification's stretch limit of 0.05% rms is missed at every corner. At ss_cold the trigger's
-input noise through its crossing is 514 uV at VH and 209 uV at VL, the two threshold terms give
-5.3 and 7.3 ns for the periods between rising and between falling edges, and the timing current
-adds 1.3 ns. The trigger's slow regeneration, which also sets the loop delay, sets the jitter. A count
-over n periods averages the part that is white, so at n = 64 it adds about
-0.141% x sqrt(2 / 64) = 0.025% rms to the count ratio, about as much as the count quantisation.
+<!-- jitter: written by doc/table.py -->
+<!-- end of jitter -->
+
+The specification's stretch limit of 0.05% rms is missed at every corner. The trigger's slow
+regeneration, which also sets the loop delay, sets the jitter. A count over n periods averages the
+part that is white, so at n = 64 the worst corner's estimate adds about 0.14% x sqrt(2 / 64) =
+0.025% rms to the count ratio, about as much as the count quantisation.
 
 ## Schematics
 
