@@ -468,7 +468,9 @@ busy to fall before it pulses start.
 ## Verification
 
 Every bench is a plain ngspice deck in benches/ that includes tapir_top and the sensor model (Cs in
-series with 100 ohm of lead resistance). signoff runs each one at the three corners of the
+series with 100 ohm of lead resistance, or the deck's `lead` parameter). Every whole-IP deck carries
+the pad equivalent on the sense pin (the sensor on its pad) and on refpad, with the io supply at
+3.3 V (3.0 V at ss_cold, 3.6 V at ff_hot). signoff runs each one at the three corners of the
 specification and supplies the kit's models. Cr's value is read from the simulated instances, so
 every ratio is against the capacitor that ran. The measurement code in tapir/ turns each run's raw
 file into figures.
@@ -486,11 +488,12 @@ file into figures.
 | startup | whole IP from en, supply settled or ramped in 1 us (logic supply settled or ramping too), and a second wake 2 us after a power-down | time_us, bias_us, bias_kick_pct |
 | supply | two copies of the IP at 1.08 and 1.32 V, fixed enable sequence, one settled period of each channel | ratio_change_pct |
 | current | a conversion at n = 2 by the sequencer in d_cosim: reference oscillator running, then power-down with the node near VH | active_ua, powerdown_na |
-| drift | two copies of the IP at tt and 13 pF, one fixed enable sequence in the sequencer's order at n = 8 (4 + 8 + 4 periods, each window from its second rising edge), one copy on a steady vdda and one whose vdda drifts down 10 mV from the first counted edge to the last (stepped = 0) or steps down 5 mV as the sense window starts (stepped = 1) | ratio_change_pct from the edge times of the counted windows; count_change_pct, step_ratio_change_pct and step_count_change_pct, printed |
+| drift | two copies of the IP at tt and 13 pF, one fixed enable sequence in the sequencer's order at n = 4 (2 + 4 + 2 periods, each window from its second rising edge, each run falling half a period after the window's last counted edge), one copy on a steady vdda and one whose vdda drifts down 10 mV from the first counted edge to the last (stepped = 0) or steps down 5 mV as the sense window starts (stepped = 1) | ratio_change_pct from the edge times of the counted windows; count_change_pct, step_ratio_change_pct and step_count_change_pct, printed |
 | jitter | .noise on the timing current, and the Schmitt trigger's input noise near each threshold weighted by its crossing (see Jitter estimate) | period_rms_pct (an estimate) |
-| bias | tapir_bias with both mirrors | loop_gain, startup_na, ibias_ua |
+| bias | tapir_bias with both mirrors, woken by en with the supply settled | loop_gain, startup_na, startup_us, ibias_ua |
+| pad | the copy of the kit's analog pad cell and its equivalent side by side on one source at the pad, padres open: AC at 1 MHz and operating points at 0.3, 0.6 and 0.9 V | cap_difference_v03_pct to v09, leak_difference_v03_pct to v09 |
 | splitpath | split-path controller driving its switch | gap_min_ns, gap_max_ns |
-| agreement | a command (tapir/agreement.py) at 12 and 14 pF: the offset deck (two copies of the IP, each on its own bias, each running its sense channel on a sensor, 10 and 16 pF, to the turn at VL after each channel's third rising edge, the trigger's static thresholds from DC sweeps with its real load, and the pad's capacitance from an AC analysis), then its own edge-time deck (one copy's reference channel on Cr and the other's sense channel on the sensor at the run's own Cs, two periods each), then the model in Icarus on the parameters the offset deck gave | ratio_difference_pct, model_ratio, extracted_ratio; VH, VL, Ip, In, Cp on each ramp, the pad's capacitance, and at each load the delay, gap, step and dumped charge at both turns |
+| agreement | a command (tapir/agreement.py) at 12 and 14 pF: the offset deck (two copies of the IP, each on its own bias, each running its sense channel on a sensor, 10 and 16 pF, to the turn at VL after each channel's third rising edge, the trigger's static thresholds from DC sweeps with its real load, and the pad's capacitance from an AC analysis), then its own edge-time deck (one copy's reference channel on Cr and the other's sense channel on the sensor at the run's own Cs, two periods each, both with their pads), then the model in Icarus on the parameters the offset deck gave | ratio_difference_pct, model_ratio, extracted_ratio; VH, VL, Ip, In, Cp on each ramp, the pad's capacitance, and at each fit load the delay, gap, step and dumped charge at both turns; the loop delay on Cr and on the run's sensor in the edge-time deck (td_rise_ns and td_fall_ns, the longer of the two) |
 | window | the Schmitt trigger with its real load, DC sweeps both ways | vh_v, vl_v, window_v, headroom_high_v |
 | sequencer | a command (tapir/sequencer.py): the sequencer's self-checking Icarus testbench around the real-number model with tt parameters, and its reset test | failures, unknown_outputs |
 | flow | a command (flow/run.py): the kit's stock OpenROAD flow on the sequencer, then OpenSTA at the slow and fast corners with a 5% derate | setup_slack_ns, hold_slack_ns, route_violations |
@@ -538,14 +541,15 @@ a start in the cycle after done, and a one-cycle reset followed by a start). The
 measurement is checked end to end on a synthetic conversion written as ngspice writes its raw file,
 and the drift bench's on a steady and a moving synthetic copy. It also holds the real-number model to its
 closed-form period, runs the sequencer bench's runner, and tests the agreement bench's deck
-preparation and pad check, the jitter weighting, the linearity arithmetic on the model and on a
+preparation and pad check, the jitter weighting (white noise at several periods, where a dropped
+or aliased correlation term fails), the linearity arithmetic on the model and on a
 sign-off run's convert runs, and the flow script's parsing.
 
 Four planted faults are in, each a patch that signoff applies to a copy of the project:
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| startup_cap_vdda | the bias's start-up coupling capacitor on vdda instead of the buffered en | startup |
+| startup_cap_vdda | the bias's start-up coupling capacitor on vdda instead of the buffered en | bias_wake, on the bias bench (seconds a corner) |
 | schmitt_feedback_wide | the Schmitt trigger's feedback device MN3 entered with w=31u for 3.1u, so VH and the window (a model parameter) move | trigger_window, on the window bench (DC sweeps, about a second a corner) |
 | source_finger_crossed | one via of the layout's common-centroid PMOS source row on the other channel's track | lvs in signoff/core.toml |
 | sequencer_period_short | the sequencer takes each window's arming edge as its first counted period, so every window stops one period early | sequencer_bench |
