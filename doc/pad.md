@@ -128,6 +128,14 @@ ratio: the leakage is at most 1.3 nA against 2 uA of timing current, it adds to 
 from the other, so its first-order share of the period cancels, and the copy puts the same
 leakage on Cr. The three leakage rows stand as misses in signoff/pending.
 
+Three attempts to meet the leakage rows are recorded in doc/attempts/pad_leakage_1.md to _3.md. An
+off lv NMOS leaker matched tt only, the dantenna split into 60 parts of m=0.05 ran through a 13 pF
+charge at 85 C but brought 171 pS of extra gmin and stalled the mismatch deck, and the dantenna at
+the cell's count met all six pad rows but stalled the transient at 27 and 85 C. Since every diode
+element carries ngspice's gmin of 1 pS, the leakage at ss_cold and 0.3 V allows no more n+ diode
+elements on the pin than the cell's nine, which then carry the breakdown current in parts too large
+to cross 3 n Vt, so the equivalent is unchanged.
+
 ## Cost
 
 The mismatch deck at tt (`signoff sim signoff/tapir.toml mismatch --corner tt --samples 2`, both
