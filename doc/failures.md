@@ -373,7 +373,11 @@ with ng=40 matches its fingers in both.
 at 0.3 to 0.9 V, and about 135 to 221 pA of that is the dantenna's breakdown-branch current (about
 45 pA a diode at 27 C, whatever its size), the same current that stalls the transient. No smooth
 kit device follows it, so the equivalent leaks -53 to -29 pA there and misses the 3% rows at every
-corner. The rows stand, listed in signoff/pending. The capacitance rows are met within 0.53%.
+corner. Three further attempts (doc/attempts, pad_leakage_1 to _3) tried an off MOS leaker, the
+dantenna split into small parts, and the cell's own dantennas with a small correction for the merged
+clamps. Only the last meets the leakage rows (within 1.81%), and it stalls the mismatch deck as the
+cell does, so the rows are printed as out of reach and listed in signoff/pending. The capacitance
+rows are met within 0.53%.
 
 **Loop delay of 0.5 ns on Cr in the offset bench.** With Cr behind the pad resistor, the switch's
 gates kick the timing node back across VH for about a nanosecond just before the charge path turns
