@@ -81,7 +81,8 @@ voltage as vdda, so no level shifter is needed.
 |---|---|
 | supply vdda (and vddd) | 1.08 to 1.32 V |
 | temperature | -20 to 85 C |
-| sensor | 12 to 14 pF to vssa, behind up to 100 ohm of lead |
+| sensor | 12 to 14 pF to vssa, on the bonded pad, behind 100 ohm of lead (see Lead resistance) |
+| io supply of the two pad cells | 3.0 to 3.6 V |
 | clock | 16 MHz |
 | periods n | 1 to 255 (8 in the transistor benches, 64 in the model bench) |
 
@@ -93,6 +94,38 @@ trigger's window follows the supply as well as Vth, and at ff with 1.08 V (0.304
 1.32 V (0.455 V) it leaves the 0.33 to 0.45 V range of its design (window bench on the trigger's
 schematic, in the CI run named under Electrical characteristics). This row,
 trigger_window_supply, is open (see doc/failures.md).
+
+## Sense pad and lead resistance
+
+The sense pin reaches the sensor through a bonded sg13g2_IOPadAnalog, joined at its padres, and
+Cr's net (refpad) carries an unbonded copy of the same cell, joined at its pad. tapir_top puts an
+rppd equal to the cell's secondary protection resistor in front of Cr. Both capacitors then sit
+behind one such resistor and beside one pad cell, so the pad's 0.25 to 0.26 pF and the resistor
+cancel in the ratio, and what is left is Cpad (1/Cs - 1/Cr) with Cr at its corner value: up to
++0.35% at ss_cold and 12 pF, and -0.36% at ff_hot and 14 pF. Without the copy the pad alone would
+put +2.1 to +2.4% on the ratio.
+
+The lead between the pad and the sensor is not cancelled. The trigger sees the pin, not the
+sensor's plate, so the node jumps by 2 I R_lead at each turn and every sense period shortens by
+2 I R_lead / dV, about 0.09% per 100 ohm. The edge-time ratio error at tt (extracted core with both
+pads; 100 ohm from the CI run named under Electrical characteristics, the others from `signoff sim
+signoff/tapir.toml convert --corner tt --at cs=12p,14p --at lead=0,500,1000`, commit eff3785,
+2026-12-26, 08:04 to 08:21 UTC), signed:
+
+| Lead | 12 pF | 14 pF |
+|---|---|---|
+| 0 ohm | +0.197% | -0.179% |
+| 100 ohm | +0.113% | -0.264% |
+| 500 ohm | -0.258% | -0.636% |
+| 1000 ohm | -0.719% | -1.103% |
+
+At tt the ratio error stays within the specification's 1% up to about 890 ohm of lead, and the
+count ratio, which adds the quantisation at n = 8, up to about 770 ohm. At ff_hot, where 14 pF
+already reads -0.40% at 100 ohm, the ratio error reaches 1% near 750 ohm (estimated from the same
+slope, not run). A lead that is known can be taken out by the host as a factor of
+(1 + 2 I R_lead / dV) on the ratio, or by the trim below. No series resistor on the Cr side is
+fitted to cancel a nominal lead, because the lead varies with the board and such a resistor would
+add its own error where the lead is short.
 
 ## Conversion sequence
 
