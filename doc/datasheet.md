@@ -109,7 +109,7 @@ The lead between the pad and the sensor is not cancelled. The trigger sees the p
 sensor's plate, so the node jumps by 2 I R_lead at each turn and every sense period shortens by
 2 I R_lead / dV, about 0.09% per 100 ohm. The edge-time ratio error at tt (extracted core with both
 pads; 100 ohm from the CI run named under Electrical characteristics, the others from `signoff sim
-signoff/tapir.toml convert --corner tt --at cs=12p,14p --at lead=0,500,1000`, commit eff3785,
+signoff/tapir.toml convert --corner tt --at cs=12p,14p --at lead=0,500,1000`, commit 5b80bcc,
 2026-12-26, 08:04 to 08:21 UTC), signed:
 
 | Lead | 12 pF | 14 pF |
