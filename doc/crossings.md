@@ -54,6 +54,11 @@ cells give the range. The start-up cells take the worst of all four start-ups (s
 ramped, logic supply settled or ramping). Every row is met at all four crossings except the
 Schmitt trigger's window, which misses at two of them.
 
+These runs came before the sense pad and its copy were added to the whole-IP decks, before the
+split count order and before the model was refitted on 10 and 16 pF, and they have not been run
+again since. The pad bench and the drift bench have not been run at the crossings. The convert deck
+now ends at a fixed time, which `make crossings` moves to 230 us for the slow crossings.
+
 | Bench | Row | Limit | ss_cold_1v32 | ff_hot_1v08 | ss_bcs_hot_1v08 | ff_wcs_cold_1v32 |
 |---|---|---|---|---|---|---|
 | bias | bias_loop_gain | at most 0.9 | 0.198 | 0.349 | 0.306 | 0.226 |
