@@ -42,12 +42,11 @@ draws nothing in power-down.
 
 The datasheet (doc/datasheet.md) gives every row at every corner, the plots, the model, the
 sequencer and how to use the ratio. The figures below come from the CI run on a clean clone of
-commit a838115 (`CI=true HOME=$(mktemp -d) bash .ci/run`, 2026-12-25, 23:24 to 23:52 UTC, 8
+commit b19b764 (`CI=true HOME=$(mktemp -d) bash .ci/run`, 2026-12-26, 16:48 to 17:38 UTC, 8
 cores), which ended `SIGNOFF PASS` for signoff/core.toml and `SIGNOFF OPEN` for
-signoff/tapir.toml, whose one open item is the row trigger_window_supply (see Status). Later
-commits change only documents. The runs at 349c131 (21:49 to 22:16 UTC) and ce01030 (22:54 to
-23:22 UTC) gave the same values.csv to the last digit, apart from the row that 349c131 did not
-have yet.
+signoff/tapir.toml, whose open items are the row trigger_window_supply and the three pad leakage
+rows (see Status). That commit has both pad cells, the rppd in front of Cr and the split count
+order in every whole-IP bench.
 Every bench of signoff/tapir.toml that runs the whole IP simulates
 tapir_core as extracted from its layout (capacitance only) with tapir_bias, Cr, the kit buffers and
 the routes outside the core from their schematics with estimated wire loads, marked "extracted
@@ -56,28 +55,29 @@ over the corners and points that each row names is given.
 
 | Row | Limit | Figure | Where | Netlist |
 |---|---|---|---|---|
-| ratio error against Cs/Cr (ratio_error) | at most 1% | 0.258% | ss_cold, 12 pF | extracted core |
-| mismatch sigma of the ratio, 30 seeds (ratio_sigma) | at most 1% | 0.784% | tt, 13 pF | extracted core |
+| ratio error against Cs/Cr (ratio_error) | at most 1% | 0.608% | ss_cold, 12 pF | extracted core |
+| mismatch sigma of the ratio, 30 seeds (ratio_sigma) | at most 1% | 0.791% | tt, 13 pF | extracted core |
 | duty cycle, reference (duty_ref) | 47 to 53% | 50.25 to 50.38% | every corner | extracted core |
-| duty cycle, sense (duty_sense) | 47 to 53% | 50.20 to 50.43% | every corner | extracted core |
-| start-up to the first good period (startup) | at most 20 us | 11.03 us | ss_cold, ramped supply | extracted core |
-| ratio change over 1.08 to 1.32 V (supply_ratio) | at most 0.2% | 0.047% | tt, 14 pF | extracted core |
-| supply current, one oscillator (active_current) | at most 25 uA | 15.3 uA | tt | extracted core |
+| duty cycle, sense (duty_sense) | 47 to 53% | 50.22 to 50.43% | every corner | extracted core |
+| start-up to the first good period (startup) | at most 20 us | 10.62 us | ss_cold, settled supply | extracted core |
+| ratio change over 1.08 to 1.32 V (supply_ratio) | at most 0.2% | 0.051% | tt, 14 pF | extracted core |
+| supply current, one oscillator (active_current) | at most 25 uA | 15.4 uA | tt | extracted core |
 | power-down current (powerdown_current) | at most 200 nA | 92.9 nA | ff_hot | extracted core |
-| period jitter, estimate from .noise (stretch) | at most 0.05% | 0.141%, missed | ss_cold | extracted core |
-| model against transistors on f_ref/f_sense (model_agreement) | at most 0.3% | 0.040% | ss_cold, 14 pF | model against extracted core |
-| count ratio error, typical (function_typical) | at most 1% | 0.154% | tt, 13 pF | extracted core |
-| count ratio error, every corner (function) | at most 1% | 0.154% | tt, 13 pF | extracted core |
+| period jitter, estimate from .noise (stretch) | at most 0.05% | 0.142%, missed | ss_cold | schematic cells, period and slopes from the extracted core |
+| model against transistors on f_ref/f_sense (model_agreement) | at most 0.3% | 0.050% | ss_cold, 14 pF | model against extracted core |
+| count ratio error, typical (function_typical) | at most 1% | 0.308% | tt, 14 pF | extracted core |
+| count ratio error, every corner (function) | at most 1% | 0.703% | ss_cold, 12 pF | extracted core |
 | bias settling (bias_startup) | at most 10 us | 3.05 us | ss_cold, ramped supply | extracted core |
-| sequencer bench over the model, failed checks (sequencer_bench) | 0 | 0 of 43 | n = 64 | model and RTL |
+| sequencer bench over the model, failed checks (sequencer_bench) | 0 | 0 of 49 | n = 64 | model and RTL |
 | unknown outputs after reset (sequencer_unknowns) | 0 | 0 | | RTL |
-| setup slack of the routed sequencer (flow_setup_slack) | at least 0 | 30.0 ns | slow | routed logic |
-| hold slack of the routed sequencer (flow_hold_slack) | at least 0 | 0.114 ns | fast | routed logic |
+| setup slack of the routed sequencer (flow_setup_slack) | at least 0 | 30.07 ns | slow | routed logic |
+| hold slack of the routed sequencer (flow_hold_slack) | at least 0 | 0.111 ns | fast | routed logic |
 | routing violations of the sequencer (flow_violations) | 0 | 0 | | routed logic |
-| start-up with the logic supply ramping too | at most 20 us | 11.02 us | ss_cold | extracted core |
+| start-up with the logic supply ramping too | at most 20 us | 10.60 us | ss_cold | extracted core |
 | bias settling with the logic supply ramping too | at most 10 us | 3.05 us | ss_cold | extracted core |
 | bias loop gain at its operating point | at most 0.9 | 0.350 | ff_hot | schematic |
 | start-up path current once settled | at most 1 nA | 0.0008 nA | ff_hot | schematic |
+| bias settling, tapir_bias alone (bias_wake) | at most 10 us | 2.78 us | ff_hot | schematic |
 | smallest gap between the two paths, split-path bench | at least 2 ns | 3.44 ns | ff_hot | schematic |
 | largest gap between the two paths, split-path bench | at most 10 ns | 4.30 ns | ss_cold | schematic |
 | smallest gap between the two paths, whole IP (convert_gap) | at least 2 ns | 4.40 ns | ff_hot | extracted core |
@@ -85,25 +85,29 @@ over the corners and points that each row names is given.
 | Schmitt window at 1.08 and 1.32 V (trigger_window_supply) | 0.33 to 0.45 V | 0.304 to 0.455 V, missed (out of reach, pending) | ff_hot at 1.08 V, ss_cold at 1.32 V | schematic |
 | VL above the sink's headroom (trigger_low_headroom) | at least 0.28 V | 0.335 V | ss_cold | schematic |
 | vdda - VH above the source's headroom (trigger_high_headroom) | at least 0.28 V | 0.376 V | ss_cold | schematic |
-| loop delay at VH, ss_cold (offset_td_rise_limit) | at most 107.2 ns | 105.1 ns | Cr slope | extracted core |
-| loop delay at VL, ss_cold (offset_td_fall_limit) | at most 63.8 ns | 62.0 ns | Cr slope | extracted core |
+| loop delay at VH, ss_cold (offset_td_rise_limit) | at most 107.2 ns | 105.0 ns | Cr slope | extracted core |
+| loop delay at VL, ss_cold (offset_td_fall_limit) | at most 63.8 ns | 62.5 ns | Cr slope | extracted core |
+| pad equivalent against the pad cell, capacitance at 0.3, 0.6, 0.9 V | at most 3% | 0.534% | ss_cold, 0.9 V | schematic |
+| pad equivalent against the pad cell, leakage at 0.3, 0.6, 0.9 V | at most 3% | 1143%, missed (out of reach, pending) | ss_cold, 0.3 V | schematic |
+| edge-time ratio change under a 10 mV drift (drift_ratio) | at most 0.05% | 0.012% | tt, 13 pF | extracted core |
 | channels' period ratio on equal loads (core.toml, channel_match) | at most 0.1% | 0.0054% | ff_hot | extracted core |
 
 In that run signoff/core.toml ended `SIGNOFF PASS`: the kit's DRC has no violation, LVS matches
 102 devices and 12 ports, the core is 120 x 100 um (12000 um2), and the planted layout fault is
-caught by LVS. signoff/tapir.toml ended `SIGNOFF OPEN`: 29 of its 30 spec items met, the open one
-being trigger_window_supply, and all three of its planted faults caught (startup 36.0 us against 20, trigger_window 0.588 V against 0.45,
-sequencer_bench 12 failed checks against 0).
+caught by LVS. signoff/tapir.toml ended `SIGNOFF OPEN`: 34 of its 38 spec items met, the open ones
+being trigger_window_supply and pad_leakage_03, _06 and _09, and all three of its planted faults
+caught (bias_wake 19 us against 10, trigger_window 0.588 V against 0.45, sequencer_bench 12 failed
+checks against 0).
 
 The two loop-delay rows hold the delay at ss_cold at the first circuit's figures, which were taken
 on the schematic with 2 fF estimated loads on every controller line. The core as first drawn loaded
 the trigger's output with 18.1 fF of wire and missed both bars (118.5 and 67.0 ns). The controller's
 input inverter now sits in the trigger's slot, so the trigger drives 7.4 fF and the inverter the
-long line, and both rows are met with 2.1 and 1.8 ns to spare (doc/failures.md, doc/layout.md).
-Since the model is fitted on 10 and 16 pF, the rows take the longer delay of those two loads. At
-ss_cold the 16 pF ramp (0.131 mV/ns) is slower than Cr's (0.146 mV/ns), so the rows read 110.6 and
-64.5 ns in the agreement runs of 2026-12-26 below and miss both bars, while the delay at Cr's slope by
-the model's own law is 104.9 and 62.1 ns (see Status).
+long line. The rows read the agreement bench's edge-time deck, which runs the channels on 12 pF
+and on Cr, the slopes at which the bars were set, and take the longer delay of the two. In the run
+above that is Cr's, 105.0 and 62.5 ns, met with 2.2 and 1.3 ns to spare (doc/failures.md,
+doc/layout.md). The offset deck's fit loads are not held to the bars: at ss_cold its 16 pF ramp is
+slower than Cr's and gives 111.6 and 64.9 ns in the same run.
 The ratio_sigma figure is a fresh draw: which device a seed's draws land on follows the order of
 the devices in the netlist, and the drawing changed it. 100 seeds on this core give 0.636% (see
 Mismatch).
@@ -164,8 +168,8 @@ The jitter row is an estimate from .noise, since ngspice has no periodic noise a
 Schmitt trigger's input-referred spectrum near each trip is now weighted by a box-car average over
 the trigger's own decision time (node crossing to output edge, 45 to 100 ns), and each threshold
 sample counts in both ramps that meet at its turn. The earlier estimate integrated the spectrum to
-1 GHz and counted each sample once. The result, 0.056 to 0.141%, misses the stretch limit of 0.05%
-at every corner (doc/datasheet.md, Jitter estimate).
+1 GHz and counted each sample once. The result, 0.056 to 0.142% in the CI run of b19b764, misses
+the stretch limit of 0.05% at every corner (doc/datasheet.md, Jitter estimate).
 
 ### Mismatch
 
@@ -178,7 +182,8 @@ which about 0.52% is the triggers' and 0.42% the mirrors' by the same split, and
 100 seeds (`make mismatch100`) give 0.624% with a one-sided 95% upper bound of 0.708%. On the final
 core, extracted, 100 seeds give 0.636% with a bound of 0.721% (`make mismatch100`, 2026-12-25,
 16:58 to 17:08 UTC). A seed's draws land on devices in netlist order, so the extracted core's
-samples are other draws than the schematic's, and its first 30 seeds, the CI's, give 0.784%.
+samples are other draws than the schematic's, and its first 30 seeds, the CI's, gave 0.784% before
+the pads (CI run of a838115) and give 0.791% with both pads (CI run of b19b764).
 
 ### Sense pad
 
@@ -266,7 +271,7 @@ n = 8), so its change is printed without a bar.
 ### CPU
 
 Each deck but the window deck ends with ngspice's `rusage time`, so every run's log holds its own
-analysis CPU time. These are the sums from the CI run above (commit a838115, 2026-12-25, 8 cores, nothing else
+analysis CPU time. These are the sums from the CI run of commit a838115 (2026-12-25, 8 cores, nothing else
 running on the machine). The agreement bench runs two decks a run (the offset deck, about 190 s,
 and its own edge-time deck, about 120 s).
 
@@ -337,7 +342,7 @@ The Schmitt trigger's devices are sized for window matching (0.24% of dV a chann
 the 30-seed Monte Carlo of `make trigger`), and the branch that carries the trip current has a W/L
 high enough to keep the delay at the first circuit's or below on the schematic. Its delay from the
 threshold crossing to the path turning off is 100 ns at VH and 61 ns at VL at ss_cold on the
-schematic (mean of the same 30 seeds) and 105.1 and 62.0 ns on the extracted core (offset deck in the agreement bench, CI run above),
+schematic (mean of the same 30 seeds) and 105.0 and 62.5 ns on the extracted core (edge-time deck in the agreement bench, CI run of b19b764),
 far above the 6 to 12 ns that the plan budgets, because the six-transistor cell
 regenerates from nanoamperes at a ramp of 0.15 mV/ns. The ratio error is nonetheless well inside
 its limit at every corner. The delay is not a fixed time (it grows about as the ramp rate to the
@@ -558,28 +563,33 @@ Four planted faults are in, each a patch that signoff applies to a copy of the p
 
 Every analog block is at transistor level, tapir_core is drawn and signed off on its own (DRC, LVS,
 channel matching), and every bench of signoff/tapir.toml that runs the whole IP simulates the
-extracted core. The real-number
-model, fitted on 10 and 16 pF, agrees with the extracted transistors within 0.042% at every corner
-at 12 and 14 pF (runs of 2026-12-26), the sequencer passes its
-self-checking bench over the model and its reset test, and it goes through the kit's stock OpenROAD
-flow with positive slack at the slow and fast corners. In short:
+extracted core. The real-number model, fitted on 10 and 16 pF, agrees with the extracted
+transistors at every corner at 12 and 14 pF within 0.042% in the agreement runs of 08a73af and
+within 0.050% in the CI run of b19b764, the sequencer passes its self-checking bench over the
+model and its reset test, and it goes through the kit's stock OpenROAD flow with positive slack at
+the slow and fast corners. In short:
 
 - The Schmitt trigger's window leaves its 0.33 to 0.45 V range at the ends of the supply range
-  (0.304 V at ff_hot and 1.08 V, 0.455 V at ss_cold and 1.32 V, schematic, in the CI run of
-  a838115 as in the crossings run of 22:47 UTC), which the crossings found. Its
-  thresholds follow vdda as well as Vth, and three attempts at resizing the trigger did not bring
-  the spread within the bar (doc/failures.md). The row trigger_window_supply is printed as out of
-  reach and is the one item in signoff/pending, so signoff/tapir.toml ends `SIGNOFF OPEN`. The
+  (0.304 V at ff_hot and 1.08 V, 0.455 V at ss_cold and 1.32 V, schematic, in the CI run of a838115
+  as in the crossings run of 22:47 UTC), which the crossings found. Its thresholds follow vdda as
+  well as Vth, and three attempts at resizing the trigger did not bring the spread within the bar
+  (doc/failures.md). The row trigger_window_supply is printed as out of reach and stands in
+  signoff/pending with the three pad leakage rows, so signoff/tapir.toml ends `SIGNOFF OPEN`. The
   ratio, count, duty and start-up rows are all met at those supplies.
-- The stretch row for jitter misses (0.056 to 0.141% against 0.05%). It is printed and gates
-  nothing, so signoff does not count it as open, and it is written down here instead. The Schmitt
-  trigger's input noise through its slow crossing dominates.
-- The loop-delay rows offset_td_rise_limit and offset_td_fall_limit read the 16 pF slope since the
-  refit and miss their bars at ss_cold (110.6 against 107.2 ns and 64.5 against 63.8 ns). The
-  trigger is unchanged, and at Cr's slope the delay is 104.9 and 62.1 ns by the model's law.
-- A conversion takes 342 CPU seconds against the plan's 120 s; the whole CI run takes 166 to 171 of
-  its 180 CPU minutes (see CPU). The split count order and the drift bench add about 26 more (8 in
-  the conversions and 18 in the drift bench, timed on 2026-12-26 but not yet in a CI run), which
-  would bring the run to about 192 minutes here and past the 210 that a 2-core machine allows on
-  the machine that took 207.5 for a838115. The drift bench alone is far above the few minutes
-  that the plan gave it, because two whole copies over a conversion cost about 9 minutes a run.
+- The stretch row for jitter misses (0.056 to 0.142% against 0.05%, CI run of b19b764). It is
+  printed and gates nothing, so signoff does not count it as open, and it is written down here
+  instead. The Schmitt trigger's input noise through its slow crossing dominates.
+- The loop-delay rows offset_td_rise_limit and offset_td_fall_limit read the edge-time deck on
+  12 pF and Cr and are met at ss_cold with little to spare (105.0 against 107.2 ns and 62.5
+  against 63.8 ns, CI run of b19b764). The offset deck's 16 pF fit load gives 111.6 and 64.9 ns.
+- A conversion took 342 CPU seconds against the plan's 120 s, and the whole CI run 166 to 171 of its
+  180 CPU minutes, in the runs up to a838115 (see CPU). The split count order and the drift bench
+  add about 26 more (8 in the conversions and 18 in the drift bench, timed on 2026-12-26 before a CI
+  run had them), which would bring the run to about 192 minutes here and past the 210 that a 2-core
+  machine allows on the machine that took 207.5 for a838115. The drift bench alone is far above the
+  few minutes that the plan gave it, because two whole copies over a conversion cost about 9 minutes
+  a run. The CI run of b19b764, the first with these benches, took 49 minutes on a machine of 8
+  cores, past CI's 35, and its decks 302.9 ngspice CPU minutes. Every bench there took 1.4 to 2.2
+  times its CPU time of a838115 (a conversion 672 to 703 s, the flow 367 s against 168 s). How much
+  of that is the machine and how much the new benches and sequencer was not measured, and the whole
+  run's CPU total was not timed there.

@@ -158,62 +158,76 @@ rows run the real-number model in Icarus, and the agreement rows compare the mod
 extracted transistors. Rows without a limit print the model's parameters.
 
 <!-- characteristics: written by doc/table.py -->
-From the CI run of commit a838115 on a clean clone (CI=true, empty HOME, 2026-12-25, 23:24 to 23:52 UTC, 8 cores), which ended SIGNOFF PASS for core and SIGNOFF OPEN for tapir, whose one open item is trigger_window_supply; later commits change only documents.
+From the CI run of commit b19b764 on a clean clone (CI=true, empty HOME, 2026-12-26, 16:48 to 17:38 UTC, 8 cores), which ended SIGNOFF PASS for core and SIGNOFF OPEN for tapir, whose open items are trigger_window_supply and the three pad leakage rows of signoff/pending.
 
 | Row | Description | Limit | Unit | tt | ss_cold | ff_hot | Netlist |
 |---|---|---|---|---|---|---|---|
-| ratio_error | error of f_ref/f_sense against Cs/Cr, Cr at its corner value, before trim | at most 1 | % | 0.1301 | 0.2581 | 0.07128 | extracted |
-| ratio_sigma | mismatch sigma of f_ref/f_sense against Cs/Cr at 13 pF, before trim | at most 1 | % | 0.7843 | - | - | extracted |
-| duty_ref | duty cycle of the reference oscillator | 47 to 53 | % | 50.25 | 50.38 | 50.29 | extracted |
-| duty_sense | duty cycle of the sense oscillator | 47 to 53 | % | 50.22 to 50.29 | 50.39 to 50.43 | 50.2 to 50.28 | extracted |
-| startup | time from enable to the first period within 1% of its settled value (ramp 0: supply settled; 1u: supply ramped in 1 us) | at most 20 | us | 10.43 | 11.03 | 9.604 | extracted |
-| supply_ratio | change in f_ref/f_sense over a 1.08 to 1.32 V supply | at most 0.2 | % | 0.04728 | - | - | extracted |
-| active_current | analog supply current, one oscillator running at 13 pF | at most 25 | uA | 15.32 | - | - | extracted |
-| powerdown_current | analog supply current in power-down | at most 200 | nA | - | - | 92.9 | extracted |
-| jitter | period jitter, an estimate from .noise | at most 0.05 | % | 0.07124 | 0.1411 | 0.05607 | extracted |
-| model_agreement | model against transistors on f_ref/f_sense | at most 0.3 | % | 0.006072 | 0.04001 | 0.004157 | model against extracted |
-| function_typical | conversion: count ratio against Cs/Cr, typical corner | at most 1 | % | 0.154 | - | - | extracted |
-| function | conversion: count ratio against Cs/Cr, every corner | at most 1 | % | 0.154 | 0.1526 | 0.1436 | extracted |
-| bias_startup | time from enable to the reference current within 1% of its settled value | at most 10 | us | 2.75 | 3.05 | 2.9 | extracted |
-| sequencer_bench | sequencer self-checking bench over the model (N = 64; 12, 13, 14 pF) and reset test: failed checks | at most 0 |  | 0 | - | - | model |
-| sequencer_unknowns | outputs unknown after reset in the Icarus reset test | at most 0 |  | 0 | - | - | model |
-| flow_setup_slack | worst setup slack of the routed sequencer, slow and fast corners, 5% derate | at least 0 | ns | 30.02 | - | - | routed logic |
-| flow_hold_slack | worst hold slack of the routed sequencer, slow and fast corners, 5% derate | at least 0 | ns | 0.1142 | - | - | routed logic |
-| flow_violations | routing violations of the sequencer's layout | at most 0 |  | 0 | - | - | routed logic |
-| bias_loop_gain | gain of the self-biased loop at its operating point | at most 0.9 |  | 0.2533 | 0.2062 | 0.3499 | schematic |
-| bias_startup_current | current in the start-up path once the bias has settled | at most 1 | nA | 2.244e-07 | 1.126e-11 | 0.0007735 | schematic |
-| splitpath_gap_min | smallest gap between conduction of the charge and discharge paths, both edges, all four gates | at least 2 | ns | 3.47 | 3.91 | 3.44 | schematic |
-| splitpath_gap_max | largest gap between conduction of the charge and discharge paths, both edges | at most 10 | ns | 3.84 | 4.3 | 3.77 | schematic |
-| convert_gap | smallest gap between conduction of the two paths in the whole IP, both channels, both edges, all four gates | at least 2 | ns | 4.59 | 5.383 | 4.403 | extracted |
-| startup_logic_ramp | start-up time with vdda and the logic supply ramped together in 1 us, en rising with the logic supply | at most 20 | us | 10.42 | 11.02 | 9.59 | extracted |
-| bias_startup_logic_ramp | bias settling time with vdda and the logic supply ramped together in 1 us | at most 10 | us | 2.75 | 3.05 | 2.9 | extracted |
-| trigger_window | static window VH - VL of the Schmitt trigger with its real load | 0.33 to 0.45 | V | 0.383 | 0.369 | 0.3725 | schematic |
-| trigger_window_supply | static window VH - VL of the Schmitt trigger with its real load, at both ends of the supply range | 0.33 to 0.45 | V | 0.345 to 0.4195 | 0.369 to 0.4555 | 0.3045 to 0.3725 | schematic |
-| trigger_low_headroom | static lower threshold VL, above the NMOS sink's headroom | at least 0.28 | V | 0.3998 | 0.3353 | 0.4778 | schematic |
-| trigger_high_headroom | vdda - VH, above the PMOS source's headroom | at least 0.28 | V | 0.4173 | 0.3758 | 0.4698 | schematic |
-| offset_vh | static upper threshold of the Schmitt trigger with its real load | none (printed) | V | 0.7827 | 0.7042 | 0.8502 | extracted |
-| offset_vl | static lower threshold of the Schmitt trigger with its real load | none (printed) | V | 0.3998 | 0.3353 | 0.4778 | extracted |
-| offset_ip | charge current at mid-window, from the ramps on 12 pF and on Cr | none (printed) | uA | 1.988 | 2.12 | 1.779 | extracted |
-| offset_in | discharge current at mid-window, from the ramps on 12 pF and on Cr | none (printed) | uA | 2.012 | 2.124 | 1.802 | extracted |
-| offset_cp_up | timing-node capacitance on the charge ramp, from the ramps on 12 pF and on Cr | none (printed) | fF | 195.5 | 166.7 | 224.5 | extracted |
-| offset_cp_down | timing-node capacitance on the discharge ramp, from the ramps on 12 pF and on Cr | none (printed) | fF | 286.4 | 248.2 | 305.1 | extracted |
-| offset_td_rise_12p | delay from the node crossing VH to the charge path off, at the slope of 12 pF | none (printed) | ns | 51.36 | 96.48 | 50.56 | extracted |
-| offset_td_fall_12p | delay from the node crossing VL to the discharge path off, at the slope of 12 pF | none (printed) | ns | 49.69 | 58.48 | 55.7 | extracted |
-| offset_td_rise_cr | delay from the node crossing VH to the charge path off, at the slope of Cr | none (printed) | ns | 52.75 | 105.1 | 50.1 | extracted |
-| offset_td_fall_cr | delay from the node crossing VL to the discharge path off, at the slope of Cr | none (printed) | ns | 50.98 | 62.02 | 55.12 | extracted |
-| offset_gap_high | gap from the charge path off to the discharge path on, in the running channel on Cr | none (printed) | ns | 4.794 | 5.509 | 4.615 | extracted |
-| offset_gap_low | gap from the discharge path off to the charge path on, in the running channel on Cr | none (printed) | ns | 4.59 | 5.384 | 4.403 | extracted |
-| offset_step_high_12p | step of the capacitor along its new ramp at the turn after VH, on 12 pF | none (printed) | mV | 14.55 | 12.43 | 16.94 | extracted |
-| offset_step_low_12p | step of the capacitor along its new ramp at the turn after VL, on 12 pF | none (printed) | mV | 20.38 | 16.79 | 22.93 | extracted |
-| offset_step_high_cr | step of the capacitor along its new ramp at the turn after VH, on Cr | none (printed) | mV | 13.38 | 10.3 | 17.38 | extracted |
-| offset_step_low_cr | step of the capacitor along its new ramp at the turn after VL, on Cr | none (printed) | mV | 18.89 | 14.37 | 23.48 | extracted |
-| offset_dump_high_12p | charge behind the step at the turn after VH, on 12 pF | none (printed) | fC | 178.8 | 152.2 | 208.4 | extracted |
-| offset_dump_low_12p | charge behind the step at the turn after VL, on 12 pF | none (printed) | fC | 248.5 | 204.3 | 280.3 | extracted |
-| offset_dump_high_cr | charge behind the step at the turn after VH, on Cr | none (printed) | fC | 177.9 | 149.9 | 208.9 | extracted |
-| offset_dump_low_cr | charge behind the step at the turn after VL, on Cr | none (printed) | fC | 249.4 | 208 | 280.3 | extracted |
-| offset_td_rise_limit | delay from the node crossing VH to the charge path off, the longer of the slopes of 12 pF and Cr | at most 107.2 | ns | - | 105.1 | - | extracted |
-| offset_td_fall_limit | delay from the node crossing VL to the discharge path off, the longer of the slopes of 12 pF and Cr | at most 63.8 | ns | - | 62.02 | - | extracted |
-| channel_match | period ratio of the two channels on equal 13 pF loads behind equal routes, from 1 | at most 0.1 | % | 9.865e-05 | 0.003899 | 0.005425 | extracted |
+| ratio_error | error of f_ref/f_sense against Cs/Cr, Cr at its corner value, before trim | at most 1 | % | 0.2643 | 0.6082 | 0.3959 | extracted core |
+| ratio_sigma | mismatch sigma of f_ref/f_sense against Cs/Cr at 13 pF, before trim | at most 1 | % | 0.7905 | - | - | extracted core |
+| duty_ref | duty cycle of the reference oscillator | 47 to 53 | % | 50.25 | 50.38 | 50.35 | extracted core |
+| duty_sense | duty cycle of the sense oscillator | 47 to 53 | % | 50.22 to 50.28 | 50.39 to 50.43 | 50.26 to 50.34 | extracted core |
+| startup | time from enable to the first period within 1% of its settled value (ramp 0: supply settled; 1u: supply ramped in 1 us) | at most 20 | us | 10.37 | 10.62 | 9.594 | extracted core |
+| supply_ratio | change in f_ref/f_sense over a 1.08 to 1.32 V supply | at most 0.2 | % | 0.05082 | - | - | extracted core |
+| active_current | analog supply current, one oscillator running at 13 pF | at most 25 | uA | 15.36 | - | - | extracted core |
+| powerdown_current | analog supply current in power-down | at most 200 | nA | - | - | 92.87 | extracted core |
+| jitter | period jitter, an estimate from .noise | at most 0.05 | % | 0.07088 | 0.1422 | 0.0555 | schematic cells (trigger, mirrors, bias), period and slopes from the extracted core |
+| model_agreement | model against transistors on f_ref/f_sense | at most 0.3 | % | 0.01828 | 0.05048 | 0.02066 | model against the extracted core |
+| function_typical | conversion: count ratio against Cs/Cr, typical corner | at most 1 | % | 0.3079 | - | - | extracted core and sequencer RTL |
+| function | conversion: count ratio against Cs/Cr, every corner | at most 1 | % | 0.3079 | 0.7028 | 0.4318 | extracted core and sequencer RTL |
+| bias_startup | time from enable to the reference current within 1% of its settled value | at most 10 | us | 2.75 | 3.05 | 2.9 | extracted core |
+| sequencer_bench | sequencer self-checking bench over the model (N = 64; 12, 13, 14 pF) and reset test: failed checks | at most 0 |  | 0 | - | - | model and sequencer RTL |
+| sequencer_unknowns | outputs unknown after reset in the Icarus reset test | at most 0 |  | 0 | - | - | sequencer RTL |
+| flow_setup_slack | worst setup slack of the routed sequencer, slow and fast corners, 5% derate | at least 0 | ns | 30.07 | - | - | routed sequencer |
+| flow_hold_slack | worst hold slack of the routed sequencer, slow and fast corners, 5% derate | at least 0 | ns | 0.1107 | - | - | routed sequencer |
+| flow_violations | routing violations of the sequencer's layout | at most 0 |  | 0 | - | - | routed sequencer |
+| bias_loop_gain | gain of the self-biased loop at its operating point | at most 0.9 |  | 0.2533 | 0.2062 | 0.3499 | schematic (tapir_bias) |
+| bias_startup_current | current in the start-up path once the bias has settled | at most 1 | nA | 2.244e-07 | 1.126e-11 | 0.0007735 | schematic (tapir_bias) |
+| bias_wake | time from en to the branch current within 1% of its settled value, tapir_bias alone with its two mirrors, supply settled | at most 10 | us | 2.539 | 2.495 | 2.78 | schematic (tapir_bias) |
+| splitpath_gap_min | smallest gap between conduction of the charge and discharge paths, both edges, all four gates | at least 2 | ns | 3.47 | 3.91 | 3.44 | schematic (split-path controller) |
+| splitpath_gap_max | largest gap between conduction of the charge and discharge paths, both edges | at most 10 | ns | 3.84 | 4.3 | 3.77 | schematic (split-path controller) |
+| convert_gap | smallest gap between conduction of the two paths in the whole IP, both channels, both edges, all four gates | at least 2 | ns | 4.59 | 5.383 | 4.403 | extracted core |
+| startup_logic_ramp | start-up time with vdda and the logic supply ramped together in 1 us, en rising with the logic supply | at most 20 | us | 10.36 | 10.6 | 9.579 | extracted core |
+| bias_startup_logic_ramp | bias settling time with vdda and the logic supply ramped together in 1 us | at most 10 | us | 2.75 | 3.05 | 2.9 | extracted core |
+| trigger_window | static window VH - VL of the Schmitt trigger with its real load | 0.33 to 0.45 | V | 0.383 | 0.369 | 0.3725 | schematic (Schmitt trigger) |
+| trigger_window_supply | static window VH - VL of the Schmitt trigger with its real load, at both ends of the supply range | 0.33 to 0.45 | V | 0.345 to 0.4195 | 0.369 to 0.4555 | 0.3045 to 0.3725 | schematic (Schmitt trigger) |
+| trigger_low_headroom | static lower threshold VL, above the NMOS sink's headroom | at least 0.28 | V | 0.3998 | 0.3353 | 0.4778 | schematic (Schmitt trigger) |
+| trigger_high_headroom | vdda - VH, above the PMOS source's headroom | at least 0.28 | V | 0.4173 | 0.3758 | 0.4698 | schematic (Schmitt trigger) |
+| offset_vh | static upper threshold of the Schmitt trigger with its real load | none (printed) | V | 0.7827 | 0.7042 | 0.8502 | schematic (Schmitt trigger) |
+| offset_vl | static lower threshold of the Schmitt trigger with its real load | none (printed) | V | 0.3998 | 0.3353 | 0.4778 | schematic (Schmitt trigger) |
+| offset_ip | charge current at mid-window, from the ramps on 10 and 16 pF | none (printed) | uA | 1.988 | 2.117 | 1.781 | extracted core |
+| offset_in | discharge current at mid-window, from the ramps on 10 and 16 pF | none (printed) | uA | 2.011 | 2.121 | 1.801 | extracted core |
+| offset_cp_up | timing-node capacitance on the charge ramp less the pad's, from the ramps on 10 and 16 pF | none (printed) | fF | 198.6 | 150.4 | 217.5 | extracted core |
+| offset_cp_down | timing-node capacitance on the discharge ramp less the pad's, from the ramps on 10 and 16 pF | none (printed) | fF | 292 | 238.2 | 334.9 | extracted core |
+| offset_c_pad | capacitance of the sense pin's pad at mid-window, by AC, 0 without a pad | none (printed) | fF | 259.2 | 263.9 | 254.4 | schematic (pad equivalent of kit devices) |
+| offset_td_rise_10p | delay from the node crossing VH to the charge path off, at the slope of 10 pF | none (printed) | ns | 48.82 | 89.05 | 48.19 | extracted core |
+| offset_td_fall_10p | delay from the node crossing VL to the discharge path off, at the slope of 10 pF | none (printed) | ns | 47.45 | 55.73 | 53.27 | extracted core |
+| offset_td_rise_16p | delay from the node crossing VH to the charge path off, at the slope of 16 pF | none (printed) | ns | 57.07 | 111.6 | 56.27 | extracted core |
+| offset_td_fall_16p | delay from the node crossing VL to the discharge path off, at the slope of 16 pF | none (printed) | ns | 55.42 | 64.93 | 62.51 | extracted core |
+| offset_gap_high_10p | gap from the charge path off to the discharge path on, on 10 pF | none (printed) | ns | 4.793 | 5.509 | 4.615 | extracted core |
+| offset_gap_low_10p | gap from the discharge path off to the charge path on, on 10 pF | none (printed) | ns | 4.59 | 5.384 | 4.403 | extracted core |
+| offset_gap_high_16p | gap from the charge path off to the discharge path on, on 16 pF | none (printed) | ns | 4.793 | 5.509 | 4.615 | extracted core |
+| offset_gap_low_16p | gap from the discharge path off to the charge path on, on 16 pF | none (printed) | ns | 4.59 | 5.384 | 4.403 | extracted core |
+| offset_step_high_10p | step of the capacitor along its new ramp at the turn after VH, on 10 pF | none (printed) | mV | 17.32 | 14.65 | 20.4 | extracted core |
+| offset_step_low_10p | step of the capacitor along its new ramp at the turn after VL, on 10 pF | none (printed) | mV | 23.69 | 19.21 | 26.61 | extracted core |
+| offset_step_high_16p | step of the capacitor along its new ramp at the turn after VH, on 16 pF | none (printed) | mV | 10.77 | 9.113 | 12.92 | extracted core |
+| offset_step_low_16p | step of the capacitor along its new ramp at the turn after VL, on 16 pF | none (printed) | mV | 15.23 | 12.89 | 16.93 | extracted core |
+| offset_dump_high_10p | charge behind the step at the turn after VH, on 10 pF | none (printed) | fC | 182.7 | 153.8 | 216.1 | extracted core |
+| offset_dump_low_10p | charge behind the step at the turn after VL, on 10 pF | none (printed) | fC | 247.8 | 200 | 278.6 | extracted core |
+| offset_dump_high_16p | charge behind the step at the turn after VH, on 16 pF | none (printed) | fC | 178.3 | 150.4 | 214.4 | extracted core |
+| offset_dump_low_16p | charge behind the step at the turn after VL, on 16 pF | none (printed) | fC | 250.7 | 211.6 | 278.9 | extracted core |
+| offset_td_rise_limit | delay from the node crossing VH to the charge path off, the longer of the slopes of 12 pF and Cr (edge-time deck) | at most 107.2 | ns | - | 105 | - | extracted core |
+| offset_td_fall_limit | delay from the node crossing VL to the discharge path off, the longer of the slopes of 12 pF and Cr (edge-time deck) | at most 63.8 | ns | - | 62.53 | - | extracted core |
+| pad_capacitance_03 | capacitance of the pad equivalent against the analog pad cell at 0.3 V on the pad, absolute difference | at most 3 | % | 0.3027 | 0.09406 | 0.464 | schematic (pad cell copy and its equivalent) |
+| pad_capacitance_06 | capacitance of the pad equivalent against the analog pad cell at 0.6 V on the pad, absolute difference | at most 3 | % | 0.1214 | 0.265 | 0.06556 | schematic (pad cell copy and its equivalent) |
+| pad_capacitance_09 | capacitance of the pad equivalent against the analog pad cell at 0.9 V on the pad, absolute difference | at most 3 | % | 0.4355 | 0.5338 | 0.451 | schematic (pad cell copy and its equivalent) |
+| pad_leakage_03 | leakage of the pad equivalent against the analog pad cell at 0.3 V on the pad, absolute difference | at most 3 | % | 165.6 | 1143 | 22.31 | schematic (pad cell copy and its equivalent) |
+| pad_leakage_06 | leakage of the pad equivalent against the analog pad cell at 0.6 V on the pad, absolute difference | at most 3 | % | 127.5 | 231.8 | 41.17 | schematic (pad cell copy and its equivalent) |
+| pad_leakage_09 | leakage of the pad equivalent against the analog pad cell at 0.9 V on the pad, absolute difference | at most 3 | % | 115 | 154.8 | 82.32 | schematic (pad cell copy and its equivalent) |
+| drift_ratio | change of the edge-time ratio over the counted windows (2 + 4 + 2 periods) with vdda drifting down 10 mV across them | at most 0.05 | % | 0.0117 | - | - | extracted core |
+| drift_count | change of the count ratio, from the same edges on a 16 MHz clock's both edges, under the same drift; two conversions' quantisation is about 0.08% rms | none (printed) | % | 0.1513 | - | - | extracted core |
+| drift_step_ratio | change of the edge-time ratio with vdda stepping down 5 mV as the sense window starts | none (printed) | % | -0.1878 | - | - | extracted core |
+| drift_step_count | change of the count ratio under the same step | none (printed) | % | -0.1534 | - | - | extracted core |
+| channel_match | period ratio of the two channels on equal 13 pF loads behind equal routes, from 1 | at most 0.1 | % | 9.865e-05 | 0.003899 | 0.005425 | extracted core alone |
 <!-- end of characteristics -->
 
 ## Count ratio, frequency and supply current
@@ -249,6 +263,16 @@ tapir_ss_cold.params and tapir_ff_hot.params were copied from the bench's runs a
 first lines name the run.
 
 <!-- agreement: written by doc/table.py -->
+From the CI run of commit b19b764 on a clean clone (CI=true, empty HOME, 2026-12-26, 16:48 to 17:38 UTC, 8 cores), which ended SIGNOFF PASS for core and SIGNOFF OPEN for tapir, whose open items are trigger_window_supply and the three pad leakage rows of signoff/pending.
+
+| Corner | Cs | model f_ref/f_sense | transistors f_ref/f_sense | difference (limit 0.3%) |
+|---|---|---|---|---|
+| tt | 12 pF | 0.923267 | 0.923436 | 0.018% |
+| tt | 14 pF | 1.0731 | 1.0732 | 0.009% |
+| ss_cold | 12 pF | 0.843845 | 0.84391 | 0.008% |
+| ss_cold | 14 pF | 0.978315 | 0.977821 | 0.050% |
+| ff_hot | 12 pF | 1.023 | 1.02317 | 0.017% |
+| ff_hot | 14 pF | 1.19023 | 1.19048 | 0.021% |
 <!-- end of agreement -->
 
 The model's periods come within 40 ns of the transistors' (5181 against 5150 ns for the reference
@@ -267,6 +291,13 @@ a straight line, and it is what a two-point trim leaves. The periods are printed
 the departure is good to about 0.0003%.
 
 <!-- linearity: written by doc/table.py -->
+From the CI run of commit b19b764 on a clean clone (CI=true, empty HOME, 2026-12-26, 16:48 to 17:38 UTC, 8 cores), which ended SIGNOFF PASS for core and SIGNOFF OPEN for tapir, whose open items are trigger_window_supply and the three pad leakage rows of signoff/pending.
+
+| Corner | ratio error at 12 / 13 / 14 pF | departure at 13 pF |
+|---|---|---|
+| tt | +0.1126 / -0.0867 / -0.2644% | +0.0037% |
+| ss_cold | +0.6082 / +0.2746 / -0.0150% | +0.0019% |
+| ff_hot | -0.1267 / -0.2695 / -0.3959% | +0.0022% |
 <!-- end of linearity -->
 
 ## Sequencer
@@ -277,6 +308,24 @@ number of half clock cycles in n of the model's periods, within one count for ea
 adds to it (two for count_ref), and the windows must run in the order reference, sense, reference.
 
 <!-- sequencer: written by doc/table.py -->
+From the CI run of commit b19b764 on a clean clone (CI=true, empty HOME, 2026-12-26, 16:48 to 17:38 UTC, 8 cores), which ended SIGNOFF PASS for core and SIGNOFF OPEN for tapir, whose open items are trigger_window_supply and the three pad leakage rows of signoff/pending.
+
+| Case | Count | Expected | Result |
+|---|---|---|---|
+| 12 pF | count_ref | 10611.58 | 10612 |
+| 12 pF | count_sense | 9797.32 | 9797 |
+| 13 pF | count_ref | 10611.58 | 10612 |
+| 13 pF | count_sense | 10592.56 | 10592 |
+| 14 pF | count_ref | 10611.58 | 10612 |
+| 14 pF | count_sense | 11387.26 | 11387 |
+| start while busy | count_ref | 10611.58 | 10612 |
+| start while busy | count_sense | 10592.56 | 10592 |
+| start after done | count_ref | 10611.58 | 10612 |
+| start after done | count_sense | 9797.32 | 9797 |
+| after reset | count_ref | 10611.58 | 10612 |
+| after reset | count_sense | 11387.26 | 11387 |
+
+49 checks, 0 failed.
 <!-- end of sequencer -->
 
 The same bench checks the cases below, each with its expected outcome, and a reset test in Icarus
@@ -296,6 +345,14 @@ The sequencer goes through the kit's stock OpenROAD flow on sg13g2_stdcell at 16
 worst setup path is the half-cycle path from the falling-edge synchronisers.
 
 <!-- flow: written by doc/table.py -->
+From the CI run of commit b19b764 on a clean clone (CI=true, empty HOME, 2026-12-26, 16:48 to 17:38 UTC, 8 cores), which ended SIGNOFF PASS for core and SIGNOFF OPEN for tapir, whose open items are trigger_window_supply and the three pad leakage rows of signoff/pending.
+
+| Figure | Slow corner | Fast corner |
+|---|---|---|
+| setup slack | 30.07 ns | 30.65 ns |
+| hold slack | 0.334 ns | 0.111 ns |
+
+1354 cells (21092 um2) on a 215 x 215 um die, 0 routing violations, 367 CPU seconds for the flow.
 <!-- end of flow -->
 
 ![Routed sequencer](sequencer_layout.png)
@@ -364,6 +421,13 @@ devices are silent in a transient. The jitter bench (benches/jitter.sp) takes th
   of the two is taken.
 
 <!-- jitter: written by doc/table.py -->
+From the CI run of commit b19b764 on a clean clone (CI=true, empty HOME, 2026-12-26, 16:48 to 17:38 UTC, 8 cores), which ended SIGNOFF PASS for core and SIGNOFF OPEN for tapir, whose open items are trigger_window_supply and the three pad leakage rows of signoff/pending.
+
+| Corner | trigger noise at VH / VL | threshold term, rising / falling periods | timing current | period jitter |
+|---|---|---|---|---|
+| tt | 236 / 120 uV | 2.74 / 3.35 ns | 1.44 ns | 3.65 ns (0.071%) |
+| ss_cold | 512 / 209 uV | 5.80 / 7.40 ns | 1.28 ns | 7.51 ns (0.142%) |
+| ff_hot | 138 / 101 uV | 1.87 / 2.09 ns | 1.84 ns | 2.78 ns (0.056%) |
 <!-- end of jitter -->
 
 The specification's stretch limit of 0.05% rms is missed at every corner. The trigger's slow
