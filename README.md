@@ -103,13 +103,13 @@ The two loop-delay rows hold the delay at ss_cold at the first circuit's figures
 on the schematic with 2 fF estimated loads on every controller line. The core as first drawn loaded
 the trigger's output with 18.1 fF of wire and missed both bars (118.5 and 67.0 ns). The controller's
 input inverter now sits in the trigger's slot, so the trigger drives 7.4 fF and the inverter the
-long line. The rows read the agreement bench's edge-time deck, which runs the channels on 12 pF
-and on Cr, the slopes at which the bars were set, and take the longer delay of the two. In the run
-above that is Cr's, 105.0 and 62.5 ns, met with 2.2 and 1.3 ns to spare (doc/failures.md,
-doc/layout.md). The offset deck's fit loads are not held to the bars: at ss_cold its 16 pF ramp is
-slower than Cr's and gives 111.6 and 64.9 ns in the same run.
-The ratio_sigma figure is a fresh draw: which device a seed's draws land on follows the order of
-the devices in the netlist, and the drawing changed it. 100 seeds on this core give 0.636% (see
+long line. The rows read the agreement bench's edge-time deck, which runs the channels on 12 pF and
+on Cr, the slopes at which the bars were set, and take the longer delay of the two. In the run above
+that is Cr's, 105.0 and 62.5 ns on the extracted core, met with 2.2 and 1.3 ns to spare
+(doc/failures.md, doc/layout.md). The offset deck's fit loads are not held to the bars: at ss_cold
+its 16 pF ramp is slower than Cr's and gives 111.6 and 64.9 ns in the same run.
+The ratio_sigma figure is a fresh draw: which device a seed's draws land on follows the order of the
+devices in the netlist, and the drawing changed it. 100 seeds on this core give 0.636% (see
 Mismatch).
 
 The agreement bench runs the offset deck for the model's parameters at each corner. The deck runs
@@ -271,9 +271,43 @@ n = 8), so its change is printed without a bar.
 ### CPU
 
 Each deck but the window deck ends with ngspice's `rusage time`, so every run's log holds its own
-analysis CPU time. These are the sums from the CI run of commit a838115 (2026-12-25, 8 cores, nothing else
-running on the machine). The agreement bench runs two decks a run (the offset deck, about 190 s,
-and its own edge-time deck, about 120 s).
+analysis CPU time. The table gives the sums from the CI run of commit b19b764 (2026-12-26, 16:48 to
+17:38 UTC, 8 cores, no other simulation running on the machine). The last column gives the CI run
+of a838115 (2026-12-25), made in an earlier session on a machine not known to be this one, so the
+ratio of the two mixes the machines with the changes between the commits. The agreement bench runs
+two decks a run: in b19b764 the offset deck took 305 to 367 s and its own edge-time deck 199 to
+272 s.
+
+| Bench | Runs | CPU, all runs | CPU, one run (mean) | a838115, all runs |
+|---|---|---|---|---|
+| convert | 9 | 103.7 min | 691 s (at most 703 s) | 51.2 min |
+| agreement | 6 | 55.9 min | 559 s | 30.6 min |
+| startup | 9 | 40.7 min | 272 s | 24.0 min |
+| mismatch | 30 | 36.7 min | 73 s (at most 96 s) | 21.1 min |
+| drift | 2 | 22.6 min | 677 s | not in that run |
+| supply | 2 | 14.6 min | 439 s | 8.1 min |
+| current | 2 | 12.2 min | 367 s | 6.7 min |
+| jitter | 3 | 7.7 min | 154 s | 4.5 min |
+| core (signoff/core.toml) | 3 | 7.4 min | 147 s | 5.2 min |
+| splitpath | 3 | 0.8 min | 17 s | 0.8 min |
+| bias | 3 | 0.2 min | 5 s | 0.2 min |
+| bias under the planted fault startup_cap_vdda | 3 | 0.2 min | 5 s | 8.7 min (6 startup runs) |
+| pad | 3 | under 0.1 min | 0.09 s | not in that run |
+| window at the three corners and at 1.08 and 1.32 V, and under the planted fault schmitt_feedback_wide | 12 | not in the total | about 1 s of wall time a run | not in the total |
+| total ngspice | 84 | 302.9 min | | 161.1 min (82 runs) |
+
+The CI run of b19b764 took 49 minutes on 8 cores from the clone to its last line, past CI's 35,
+and its ngspice decks alone 302.9 CPU minutes, past the 210 that let a 2-core machine finish
+within CI's 120. Its whole CPU total was not timed (no `/usr/bin/time` around `.ci/run`). The flow
+took 367 CPU seconds. No other CI run was made on that machine, so there is no run before it on
+the same machine to compare with.
+
+In the CI run of a838115 the flow took 168 CPU seconds, and the sequencer bench and the linearity
+sweep a few seconds each. That whole run, timed with `/usr/bin/time -v` around `.ci/run`, took
+165.6 CPU minutes (user 9852 s and system 87 s, every tool included) and 27 minutes on 8 cores.
+Earlier runs of the same work took 166.2 (349c131) and 170.9 CPU minutes (1800b55), so about 5
+minutes of spread between runs should be allowed for. A conversion (342 s there) stays above the
+plan's 120 s, because n = 8 and the sequencer's 320-cycle wait fix its length.
 
 Since the refit on 10 and 16 pF, the offset deck stops after the last turn that its figures use.
 In the agreement runs of 2026-12-26 (commit 08a73af, about five other simulations running on the
@@ -282,35 +316,10 @@ took 248 to 285 s, 262 s on average. Run side by side at tt, the offset deck too
 iterations and 160.6 CPU seconds against 121900 and 170.2 s for the deck on 12 pF and Cr that it
 replaces.
 
-| Bench | Runs | CPU, all runs | CPU, one run (mean) |
-|---|---|---|---|
-| convert | 9 | 51.2 min | 342 s |
-| agreement | 6 | 30.6 min | 306 s |
-| startup | 9 | 24.0 min | 160 s |
-| mismatch | 30 | 21.1 min | 42 s (at most 44 s) |
-| startup under the planted fault startup_cap_vdda | 6 | 8.7 min | 87 s |
-| supply | 2 | 8.1 min | 243 s |
-| current | 2 | 6.7 min | 202 s |
-| core (signoff/core.toml) | 3 | 5.2 min | 104 s |
-| jitter | 3 | 4.5 min | 90 s |
-| splitpath | 3 | 0.8 min | 16 s |
-| bias | 3 | 0.2 min | 4 s |
-| window at the three corners and at 1.08 and 1.32 V, and under the planted fault schmitt_feedback_wide | 12 | not in the total | about 1 s of wall time a run |
-| total ngspice | 82 | 161.1 min | |
-
-The flow took 168 CPU seconds, and the sequencer bench and the linearity sweep a few seconds each.
-The whole CI run, timed with `/usr/bin/time -v` around `.ci/run`, took 165.6 CPU minutes (user
-9852 s and system 87 s, every tool included) and 27 minutes on 8 cores, within the 180 that let a
-2-core machine finish within CI's 120 minutes. Earlier runs of the same work took 166.2 (349c131)
-and 170.9 CPU minutes (1800b55), so about 5 minutes of spread between runs should be allowed for. Against the previous CI run's 156.3 minutes of
-ngspice, the agreement bench adds 31 minutes and replaces the offset bench (10.5), and the current
-bench counts two periods a channel instead of eight (6.7 minutes, was 14.5). A conversion (342 s)
-stays above the plan's 120 s, because n = 8 and the sequencer's 320-cycle wait fix its length.
-
-The split count order and the drift bench came after that run, and were timed on one machine on
-2026-12-26 with other simulations running beside them. A conversion at tt and 13 pF took 359 CPU
-seconds, against 305 s for commit 8b2a7e4 (one reference window) on the same machine the same
-night, because the reference's restart adds about 10 us to a conversion. The current bench took
+The split count order and the drift bench came after the CI run of a838115, and were timed on one
+machine on 2026-12-26 with other simulations running beside them. A conversion at tt and 13 pF took
+359 CPU seconds, against 305 s for commit 8b2a7e4 (one reference window) on the same machine the
+same night, because the reference's restart adds about 10 us to a conversion. The current bench took
 209 s, and the drift bench 567 s (stepped = 0) and 527 s (stepped = 1). Nine conversions and the
 drift bench then add about 8 and 18 CPU minutes to CI.
 
@@ -576,20 +585,18 @@ the slow and fast corners. In short:
   (doc/failures.md). The row trigger_window_supply is printed as out of reach and stands in
   signoff/pending with the three pad leakage rows, so signoff/tapir.toml ends `SIGNOFF OPEN`. The
   ratio, count, duty and start-up rows are all met at those supplies.
-- The stretch row for jitter misses (0.056 to 0.142% against 0.05%, CI run of b19b764). It is
+- The stretch row for jitter misses (0.056 to 0.142% against 0.05%, an estimate from .noise on
+  the schematic cells with the period and slopes of the extracted core, CI run of b19b764). It is
   printed and gates nothing, so signoff does not count it as open, and it is written down here
   instead. The Schmitt trigger's input noise through its slow crossing dominates.
 - The loop-delay rows offset_td_rise_limit and offset_td_fall_limit read the edge-time deck on
   12 pF and Cr and are met at ss_cold with little to spare (105.0 against 107.2 ns and 62.5
-  against 63.8 ns, CI run of b19b764). The offset deck's 16 pF fit load gives 111.6 and 64.9 ns.
-- A conversion took 342 CPU seconds against the plan's 120 s, and the whole CI run 166 to 171 of its
-  180 CPU minutes, in the runs up to a838115 (see CPU). The split count order and the drift bench
-  add about 26 more (8 in the conversions and 18 in the drift bench, timed on 2026-12-26 before a CI
-  run had them), which would bring the run to about 192 minutes here and past the 210 that a 2-core
-  machine allows on the machine that took 207.5 for a838115. The drift bench alone is far above the
-  few minutes that the plan gave it, because two whole copies over a conversion cost about 9 minutes
-  a run. The CI run of b19b764, the first with these benches, took 49 minutes on a machine of 8
-  cores, past CI's 35, and its decks 302.9 ngspice CPU minutes. Every bench there took 1.4 to 2.2
-  times its CPU time of a838115 (a conversion 672 to 703 s, the flow 367 s against 168 s). How much
-  of that is the machine and how much the new benches and sequencer was not measured, and the whole
-  run's CPU total was not timed there.
+  against 63.8 ns, extracted core, CI run of b19b764). The offset deck's 16 pF fit load gives
+  111.6 and 64.9 ns in the same run.
+- The CI run of b19b764 took 49 minutes on 8 cores, past CI's 35, and its ngspice decks 302.9 CPU
+  minutes, past the 210 that a 2-core machine allows (see CPU). A conversion took 691 CPU seconds
+  there against the plan's 120 s, and 342 s in the CI run of a838115, made on a machine not known to
+  be the same. The split count order (about 10 us more a conversion) and the drift bench (two whole
+  copies over a conversion, 677 s a run) came in between; how much of the rest is the machine was
+  not measured. The drift bench alone is far above the few minutes that the plan gave it. No deck
+  has been cut since, so CI stays over both bounds.
